@@ -1,0 +1,35 @@
+# pohtrimswitch
+# make build   synthesise the trim logic and prepare its transistor netlist and co-simulation
+# make test    run the tests of the scripts and the logic
+# make trim    trim the macro at the typical corner and print the found code and losses
+# make signoff run every check of the sign-off configuration
+
+PYTHON ?= python3
+STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+LOGIC = build/logic
+
+.PHONY: build test trim signoff clean
+
+build: $(LOGIC)/trim_logic.sp $(LOGIC)/trim_fsm_cosim.vvp
+
+$(LOGIC)/trim_fsm_syn.json: rtl/trim_fsm.sv flow/synth.tcl
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl
+
+$(LOGIC)/trim_logic.sp: $(LOGIC)/trim_fsm_syn.json flow/logic_spice.py
+	$(PYTHON) flow/logic_spice.py $< $(STDCELL_SPICE) $@
+
+$(LOGIC)/trim_fsm_cosim.vvp: rtl/trim_fsm.sv rtl/trim_fsm_cosim.sv flow/build_cosim.sh
+	sh flow/build_cosim.sh
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+trim: build
+	signoff sim signoff/pohtrimswitch.toml trim --corner typ
+	cat build/signoff/pohtrimswitch.sim.trim/spec/trim/typ/post.log
+
+signoff: build
+	signoff run signoff/pohtrimswitch.toml
+
+clean:
+	rm -rf build

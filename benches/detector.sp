@@ -1,0 +1,60 @@
+Detector slope at 0 dBm into TX
+
+.include $ROOT/spice/afe.sp
+.include $ROOT/spice/pohtrimswitch.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param code=7
+
+* Supplies
+VDD vdd 0 {vdd}
+VDDT vdd_trim 0 {vdd}
+
+* RF ports
+VTX tx_src 0 dc 0 sin(0 0.632456 60g)
+RTX tx_src tx 50
+RANT ant 0 50
+RRX rx 0 50
+
+* Tx mode, trim enabled, no strobe
+VMODE mode_src 0 {vdd}
+RMODE mode_src mode 1k
+VEN en_src 0 {vdd}
+REN en_src trim_en 1k
+RTAKEOFF take 0 1k
+RPHOFF ph 0 1k
+RCLKOFF clk 0 50
+VBANK0 bank0_src 0 {vdd*(code-2*floor(code/2))}
+VBANK1 bank1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VBANK2 bank2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VBANK3 bank3_src 0 {vdd*floor(code/8)}
+RBANK0 bank0_src bank0 1k
+RBANK1 bank1_src bank1 1k
+RBANK2 bank2_src bank2 1k
+RBANK3 bank3_src bank3 1k
+XLOAD cmp_load cmp vdd_trim 0 sg13g2_buf_1
+
+XTOP tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim 0 pohtrimswitch
+
+.options method=gear maxord=2
+.control
+* Three input powers
+let level = vector(3)
+let index = 0
+foreach pin -1 0 1
+  let amp = 2*sqrt(0.1*exp(0.230258509*$pin))
+  set amp = "$&amp"
+  alter @VTX[sin] = [ 0 $amp 60e9 ]
+  tran 0.5p 16n 12n 0.5p
+  meas tran det_avg avg v(xtop.det) from=14n to=16n
+  let level[index] = det_avg
+  echo "det at $pin dBm: $&det_avg V"
+  let index = index + 1
+end
+
+* Slope about 0 dBm
+let slope = (level[2] - level[0]) / 2 * 1000
+let det_0dbm = level[1] * 1000
+echo "det_0dbm_mv = $&det_0dbm"
+echo "slope_mv_db = $&slope"
+.endc
+.end

@@ -1,0 +1,87 @@
+Three-port S-parameters of the front end, both modes, all 16 bank codes, 57 to 66 GHz
+
+.include $ROOT/spice/afe.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* Front end with the trim circuitry off
+XAFE tx ant rx mode bank0 bank1 bank2 bank3 trim_en take clk det hold vdd vdd_trim 0 afe
+VDD vdd 0 dc {vdd}
+VDDT vdd_trim 0 dc {vdd}
+RENOFF trim_en 0 1k
+RTAKEOFF take 0 1k
+RCLKOFF clk 0 50
+
+* Supply reference for the control levels
+VREF vref 0 dc {vdd}
+RREF vref 0 10k
+
+* Mode and bank code pins, set per mode and code below
+VMODE mode_src 0 dc 0
+VBANK0 bank0_src 0 dc 0
+VBANK1 bank1_src 0 dc 0
+VBANK2 bank2_src 0 dc 0
+VBANK3 bank3_src 0 dc 0
+RMODE mode_src mode 1k
+RBANK0 bank0_src bank0 1k
+RBANK1 bank1_src bank1 1k
+RBANK2 bank2_src bank2 1k
+RBANK3 bank3_src bank3 1k
+
+* Ports
+VP1 tx 0 dc 0 ac 1 portnum 1 z0 50
+VP2 ant 0 dc 0 ac 1 portnum 2 z0 50
+VP3 rx 0 dc 0 ac 1 portnum 3 z0 50
+
+.control
+* Read the supply
+op
+let vsup = v(vref)
+set vsup = "$&vsup"
+echo "control level $vsup V"
+
+foreach mode tx rx
+  * Set the switch states
+  if $mode = tx
+    alter VMODE dc = $vsup
+  else
+    alter VMODE dc = 0
+  end
+
+  foreach b3 0 1
+    foreach b2 0 1
+      foreach b1 0 1
+        foreach b0 0 1
+          * Set the bank code
+          if $b0 = 1
+            alter VBANK0 dc = $vsup
+          else
+            alter VBANK0 dc = 0
+          end
+          if $b1 = 1
+            alter VBANK1 dc = $vsup
+          else
+            alter VBANK1 dc = 0
+          end
+          if $b2 = 1
+            alter VBANK2 dc = $vsup
+          else
+            alter VBANK2 dc = 0
+          end
+          if $b3 = 1
+            alter VBANK3 dc = $vsup
+          else
+            alter VBANK3 dc = 0
+          end
+
+          * Sweep and write the nine S-parameters
+          sp lin 19 57g 66g
+          set wr_singlescale
+          wrdata sparam_{$mode}_{$b3}{$b2}{$b1}{$b0}.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
+          echo "wrote sparam_{$mode}_{$b3}{$b2}{$b1}{$b0}.txt"
+        end
+      end
+    end
+  end
+end
+.endc
+.end

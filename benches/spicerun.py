@@ -1,0 +1,75 @@
+"""ngspice runs for the command benches."""
+
+import os
+import re
+import resource
+import subprocess
+import time
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class RunError(Exception):
+    pass
+
+
+def write_spiceinit(folder):
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        path = os.path.join(osdi, name + ".osdi")
+        if not os.path.exists(path):
+            raise RunError(f"{path} is missing")
+        lines.append(f"osdi {path}")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def parse_figures(text, wanted):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise RunError(f"figure {name} is not a number: '{value}'")
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise RunError(f"figures {missing} were not printed")
+    return found
+
+
+def run_deck(folder, name, deck, wanted):
+    """Run one deck in folder and return its figures, with the CPU seconds it took."""
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    print(f"{name}: running ngspice", flush=True)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"{name}: {cpu:.1f} CPU s, {time.time() - start:.1f} s", flush=True)
+    if result.returncode != 0:
+        raise RunError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    for line in log.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise RunError(f"{name}: ngspice reported '{line.strip()}'")
+    figures = parse_figures(result.stdout, wanted)
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def header_and_netlist():
+    paths = [os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")]
+    for path in paths:
+        if not path or not os.path.exists(path):
+            raise RunError(f"SIGNOFF_HEADER or SIGNOFF_NETLIST is unset or missing ({path})")
+    return f".include {paths[0]}\n.include {paths[1]}\n"

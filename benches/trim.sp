@@ -1,0 +1,100 @@
+Whole-circuit trim search at 0 dBm and 60 GHz
+
+.include $ROOT/spice/afe.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vos=0
+
+* Supplies
+VDD vdd 0 {vdd}
+VDDT vdd_trim 0 {vdd}
+
+* RF ports, 0 dBm available at TX
+VTX tx_src 0 sin(0 0.632456 60g)
+RTX tx_src tx 50
+RANT ant 0 50
+RRX rx 0 50
+
+* Clock and tester pins through 50 ohm with 100 ps edges
+VCLK clk_src 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+RCLK clk_src clk 50
+VRESET reset_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+RRESET reset_src reset 50
+VSTART start_src 0 pwl(0 0 11.2n 0 11.3n {vdd})
+RSTART start_src trim_start 50
+VMODE mode_src 0 {vdd}
+RMODE mode_src mode 50
+VFUSE_HIGH fuse_high_src 0 {vdd}
+RFUSE_HIGH fuse_high_src fuse_high 50
+VFUSE_LOW fuse_low_src 0 0
+RFUSE_LOW fuse_low_src fuse_low 50
+
+* Trim logic in co-simulation
+* One threshold, because an edge through the unknown state clocks the logic twice
+.model to_digital adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
+AIN [clk reset trim_start mode fuse_high fuse_low fuse_low fuse_low cmp]
++ [d_clk d_reset d_start d_mode d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_cmp] to_digital
+.model trim_logic d_cosim delay=300p simulation="ivlng" sim_args=["$ROOT/build/logic/trim_fsm_cosim.vvp"]
+ALOGIC [d_clk d_reset d_start d_mode d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_cmp]
++ [d_bank3 d_bank2 d_bank1 d_bank0 d_done d_code3 d_code2 d_code1 d_code0 d_en d_ph d_take] trim_logic
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=150p t_fall=150p)
+AOUT [d_bank3 d_bank2 d_bank1 d_bank0 d_done d_code3 d_code2 d_code1 d_code0 d_en d_ph d_take]
++ [bank3 bank2 bank1 bank0 a_done a_code3 a_code2 a_code1 a_code0 trim_en ph take] to_analog
+
+* Macro outputs through the kit's buffers
+XBUF_DONE trim_done a_done vdd_trim 0 sg13g2_buf_1
+XBUF_CODE3 code3 a_code3 vdd_trim 0 sg13g2_buf_1
+XBUF_CODE2 code2 a_code2 vdd_trim 0 sg13g2_buf_1
+XBUF_CODE1 code1 a_code1 vdd_trim 0 sg13g2_buf_1
+XBUF_CODE0 code0 a_code0 vdd_trim 0 sg13g2_buf_1
+CDONE trim_done 0 20f                            ; tester pin load
+CCODE3 code3 0 20f
+CCODE2 code2 0 20f
+CCODE1 code1 0 20f
+CCODE0 code0 0 20f
+
+* Front end and comparator, offset at the live input
+XAFE tx ant rx mode bank0 bank1 bank2 bank3 trim_en take clk det hold vdd vdd_trim 0 afe
+VOS det live {vos}
+XSTROBE strobe clk ph vdd_trim 0 sg13g2_and2_1
+XCMPEN cmp_en trim_en vdd_trim 0 sg13g2_buf_1
+XCMP live hold strobe cmp_en cmp cmp_b vdd_trim 0 sacomp
+
+* Trapezoidal steps of at most 1 ps keep the 60 GHz reactances within about 1 percent. Relative
+* tolerance is relaxed to 1e-3 here because every code is compared within the same run.
+.options method=trap reltol=1e-3
+.save v(ant) v(vdd) v(xafe.k0) v(xafe.k1) v(xafe.k2) v(xafe.k3) v(code0) v(code1) v(code2) v(code3) v(trim_done) v(trim_start) v(xafe.det) v(xafe.hold) v(cmp)
+.control
+tran 1p 361.5n 0 1p
+
+* Write one line a clock cycle: ANT level and the codes
+shell rm -f windows.txt
+echo "# time_ns ant_rms_v bank trim_done code started" > windows.txt
+let half = 0.5 * v(vdd)[0]
+let n = 0
+dowhile n < 36
+  let t_start = 2.5e-9 + n*10e-9 + 6.5e-9
+  let t_stop = t_start + 2e-9
+  meas tran ant_rms rms v(ant) from=$&t_start to=$&t_stop
+  meas tran k0 find v(xafe.k0) at=$&t_stop
+  meas tran k1 find v(xafe.k1) at=$&t_stop
+  meas tran k2 find v(xafe.k2) at=$&t_stop
+  meas tran k3 find v(xafe.k3) at=$&t_stop
+  meas tran c0 find v(code0) at=$&t_stop
+  meas tran c1 find v(code1) at=$&t_stop
+  meas tran c2 find v(code2) at=$&t_stop
+  meas tran c3 find v(code3) at=$&t_stop
+  meas tran done_level find v(trim_done) at=$&t_stop
+  meas tran start_level find v(trim_start) at=$&t_stop
+  let bank = (k0 gt half) + 2*(k1 gt half) + 4*(k2 gt half) + 8*(k3 gt half)
+  let code = (c0 gt half) + 2*(c1 gt half) + 4*(c2 gt half) + 8*(c3 gt half)
+  let done = done_level gt half
+  let started = start_level gt half
+  let time_ns = t_stop*1e9
+  echo "$&time_ns $&ant_rms $&bank $&done $&code $&started" >> windows.txt
+  let n = n + 1
+end
+
+* Report the CPU time of the transient
+rusage time
+.endc
+.end

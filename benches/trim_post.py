@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Tx loss of every code from the whole-circuit trim run."""
+
+import math
+import os
+import re
+import sys
+
+AVAILABLE_W = 1e-3
+LOAD_OHM = 50.0
+COLUMNS = ["time_ns", "ant_rms_v", "bank", "trim_done", "code", "started"]
+
+
+class TrimError(Exception):
+    pass
+
+
+def loss_db(ant_rms_v):
+    if not ant_rms_v > 0:
+        raise TrimError(f"ANT amplitude {ant_rms_v} V is not positive")
+    return 10 * math.log10(AVAILABLE_W / (ant_rms_v ** 2 / LOAD_OHM))
+
+
+def read_windows(path):
+    if not os.path.exists(path):
+        raise TrimError(f"{path} is missing: the deck wrote no window table")
+    windows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            if len(fields) != len(COLUMNS):
+                raise TrimError(f"{path}:{number}: expected {len(COLUMNS)} fields, got {len(fields)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise TrimError(f"{path}:{number}: not a number in '{line.strip()}'")
+            row = dict(zip(COLUMNS, values))
+            for key in ("bank", "trim_done", "code", "started"):
+                row[key] = int(round(row[key]))
+            windows.append(row)
+    if not windows:
+        raise TrimError(f"{path} holds no window")
+    return windows
+
+
+def evaluate(windows, mid_code=8):
+    # Split the run into before, during and after the search
+    before = [w for w in windows if not w["started"]]
+    search = [w for w in windows if w["started"] and not w["trim_done"]]
+    after = [w for w in windows if w["trim_done"]]
+    if not before:
+        raise TrimError("no window before trim_start")
+    if not after:
+        raise TrimError("trim_done never rose")
+
+    # Take the last settled window of each code in the search
+    search_loss = {}
+    for window in search:
+        search_loss[window["bank"]] = loss_db(window["ant_rms_v"])
+    missing = sorted(set(range(16)) - set(search_loss))
+    if missing:
+        raise TrimError(f"codes {missing} were never applied during the search")
+
+    # Check that the bank holds the reported code
+    final = after[-1]
+    if final["bank"] != final["code"]:
+        raise TrimError(f"the bank holds code {final['bank']} but code[3:0] reads {final['code']}")
+    if before[-1]["bank"] != mid_code:
+        raise TrimError(f"the bank held code {before[-1]['bank']} before trim, not the fused {mid_code}")
+
+    best_code = min(search_loss, key=search_loss.get)
+    trimmed_loss = loss_db(final["ant_rms_v"])
+    return {
+        "losses": search_loss,
+        "best_code": best_code,
+        "found_code": final["code"],
+        "il_best_db": search_loss[best_code],
+        "il_trimmed_db": trimmed_loss,
+        "il_gap_db": trimmed_loss - search_loss[best_code],
+        "il_mid_db": loss_db(before[-1]["ant_rms_v"]),
+    }
+
+
+def analysis_seconds(path):
+    """CPU seconds of the transient, from the deck's 'rusage time' line in its log."""
+    if not os.path.exists(path):
+        raise TrimError(f"{path} is missing: no simulator log to read the CPU time from")
+    with open(path, errors="replace") as handle:
+        found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", handle.read(), re.MULTILINE)
+    if len(found) != 1:
+        raise TrimError(f"{path}: expected one 'Total analysis time' line, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise TrimError(f"{path}: analysis time '{found[0]}' is not a number")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        result = evaluate(read_windows(os.path.join(folder, "windows.txt")))
+        cpu_s = analysis_seconds(os.path.join(folder, "run.log"))
+    except TrimError as error:
+        print(f"trim_post: {error}", file=sys.stderr)
+        return 1
+    print("code  Tx loss (dB)")
+    for code in range(16):
+        mark = " best" if code == result["best_code"] else ""
+        print(f"{code:4d}  {result['losses'][code]:.3f}{mark}")
+    for code in range(16):
+        print(f"il_code{code}_db = {result['losses'][code]:.4f}")
+    for name in ("best_code", "found_code"):
+        print(f"{name} = {result[name]}")
+    for name in ("il_best_db", "il_trimmed_db", "il_gap_db", "il_mid_db"):
+        print(f"{name} = {result[name]:.4f}")
+    print(f"cpu_s = {cpu_s:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,270 @@
+pohtrimswitch datasheet
+=======================
+
+pohtrimswitch is a 57 to 66 GHz SPDT transmit/receive switch for IHP SG13G2. It connects ANT to TX in Tx mode and to RX in Rx mode, with 50 ohm ports that are DC-blocked inside the macro. Its ANT resonator carries a 4-bit capacitor bank that is trimmed once at production test. You start the trim with a 0 dBm 60 GHz tone at TX, read the found code and blow it into fuses, and from then on the macro applies the fused code with no clock.
+
+Every figure in this document is a schematic figure with estimated wire loads. Nothing is drawn or extracted yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - tx, ant, rx
+     - RF
+     - 50 ohm ports, DC-blocked inside the macro
+   * - mode
+     - input
+     - 1 selects Tx, 0 selects Rx. Works with no clock.
+   * - trim_start
+     - input
+     - A rising edge starts a search in Tx mode. It is captured with no clock and ignored in Rx mode.
+   * - reset
+     - input
+     - Active high, asserts asynchronously. It clears a held search result and stops a running search. Reset must be high at every power-up, and it may stay high in service.
+   * - fuse_code[3:0]
+     - input
+     - Fused code, applied to the bank whenever no search result is held. Works with no clock.
+   * - clk
+     - input
+     - 100 MHz from the tester, needed only during trim. It may run at any other time.
+   * - trim_done
+     - output
+     - High from the end of a search until reset.
+   * - code[3:0]
+     - output
+     - The found code, valid while trim_done is high, and 0 otherwise.
+   * - vdd
+     - supply
+     - 1.2 V (1.08 to 1.32 V) for the switch and bank drivers
+   * - vdd_trim
+     - supply
+     - 1.2 V for the detector, track-and-hold, comparator and logic. Tie it to vdd in use. It is a separate pin so that its current can be measured.
+   * - vss
+     - ground
+     -
+
+Operation
+---------
+
+In Tx mode the Tx shunt device M3 is off and its off-state capacitance forms the TX-side capacitor of a C-L-C pi network with L3 and the ANT node. The Rx shunt device M4, twice the size of M3, is on and turns L4 and the ANT-side capacitance into a parallel resonator that the Tx path does not see, which also isolates RX. Rx mode is the mirror image. Every drain and source of a switch device sits on a DC island biased through rhigh resistors. An off device has its islands at vdd/2 from a mid rail in the gate driver, so that its gate-drain voltage stays inside the kit's 1.5 V rating at 6 dBm. An on device has its islands at vss.
+
+Trim sequence
+-------------
+
+Hold reset high through power-up and release it before the trim. Select Tx mode, apply the 0 dBm 60 GHz tone at TX and run clk at 100 MHz. A rising edge on trim_start enables the detector and opens the logic's clock gate. Two clock cycles later the search begins at code 0. Each code is applied for two cycles (20 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Time in a code slot
+     - Event
+   * - 0 ns, rising edge
+     - The next code reaches the bank. The ANT level, the detector and its follower settle.
+   * - 10 ns, rising edge
+     - The comparator is strobed with the live level against the held level.
+   * - 15 ns, falling edge
+     - The comparator resets. The logic registers the decision and, if the live level was higher, the code. Code 0 is always taken.
+   * - 15 to 20 ns
+     - The track-and-hold tracks the live level if the code was taken.
+   * - 20 ns, rising edge
+     - The clock edge opens the track-and-hold, before the next code reaches the detector.
+
+The track-and-hold adds a designed positive step of 4 to 6 mV to every held level, so the held level never falls and small errors cannot walk the search away from the best code. After code 15 the logic applies the best code to the bank, raises trim_done, drives code[3:0], disables the detector, preamplifier and comparator, and stops its own clock. The whole search takes 34 clock cycles from the first clock edge after trim_start.
+
+Measured figures
+----------------
+
+The table gives the figures of each bench at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. Each comes from a `signoff sim` run of the named bench on 2026-12-22, and the signoff run in CI on 2026-12-23 gave the same values. The trim rows come from that CI run. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss, which at every corner is all 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 10 12
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - Bench
+   * - Tx insertion loss at 60 GHz (dB)
+     - at most 4.0
+     - 1.74
+     - 1.91
+     - 2.05
+     - 1.75
+     - sparam
+   * - Rx insertion loss at 60 GHz (dB)
+     - at most 3.5
+     - 2.14
+     - 2.34
+     - 2.50
+     - 2.09
+     - sparam
+   * - Tx-mode isolation, 57 to 66 GHz (dB)
+     - at least 18
+     - 26.5
+     - 25.5
+     - 24.2
+     - 26.2
+     - sparam
+   * - ANT return loss in Tx mode, 58 to 64 GHz (dB)
+     - at least 10
+     - 10.8
+     - 11.2
+     - 11.1
+     - 10.4
+     - sparam
+   * - ANT return loss in Rx mode, 58 to 64 GHz (dB)
+     - at least 10
+     - 13.1
+     - 13.4
+     - 13.1
+     - 12.6
+     - sparam
+   * - Code of lowest Tx loss
+     -
+     - 7
+     - 3
+     - 1
+     - 10
+     - sparam
+   * - Input power at which a switch device first reaches 1.5 V (dBm)
+     - at least 6
+     - 12.3
+     - 12.4
+     - 12.2
+     - 12.1
+     - p1db
+   * - Input 1 dB compression, Tx mode, typ (dBm)
+     -
+     - 22.9
+     -
+     -
+     -
+     - p1db
+   * - Detector slope at 0 dBm into TX (mV/dB)
+     - at least 15
+     - 76.1
+     - 81.0
+     - 67.9
+     - 61.6
+     - detector
+   * - Detector level at 0 dBm (mV)
+     -
+     - 305
+     - 132
+     - 168
+     - 483
+     - detector
+   * - Hold step, hold edge moved by plus and minus 300 ps (mV)
+     -
+     - 5.8 to 6.1
+     - 4.0 to 4.6
+     -
+     - 6.8 to 6.9
+     - thold_edge
+   * - Acquisition error after 4.5 ns, 300 mV step (mV)
+     -
+     -
+     - -0.25
+     -
+     -
+     - thold_step
+   * - Comparator offset, 3-sigma bounds of 30 samples (mV)
+     - within plus and minus 3
+     - -1.95 to 2.06
+     -
+     -
+     -
+     - comparator
+   * - Comparator decision time at 1 mV overdrive (ns)
+     -
+     - 2.2 to 2.3
+     -
+     -
+     -
+     - comparator
+   * - Comparator supply current, enabled (uA)
+     -
+     - 61 to 64
+     -
+     -
+     -
+     - comparator
+   * - Trim circuitry current outside trim at 85 C, clock running (uA)
+     - at most 10
+     - 5.37
+     - 4.18
+     - 4.18
+     - 8.26
+     - standby
+   * - Trim-mode supply current (mA)
+     - at most 1.0
+     - 0.386
+     -
+     -
+     -
+     - trimcur
+   * - Searched code above the best code, no offset (dB)
+     - at most 0.3
+     - 0.028
+     -
+     -
+     -
+     - trim
+   * - Searched code above the best code, offset of -3 and +3 mV (dB)
+     - at most 0.3
+     - 0.028
+     - -0.017
+     - -0.017
+     - 0.067
+     - trim
+   * - Tx loss at the mid code 8 before trim (dB)
+     -
+     - 1.654
+     - 1.734
+     - 1.846
+     - 1.676
+     - trim
+   * - Searched code (best code with the detector on)
+     -
+     - 0 (6)
+     - 0 (2)
+     - 0 (0)
+     - 0 (7)
+     - trim
+
+Blank cells were not run. The comparator offset is sampled at typ only and the trim-mode current is set at typ only.
+
+In every whole-circuit run the search kept code 0, with either sign of the comparator offset. A later code is taken only when its detector level beats the held level by the hold step of 4 to 7 mV, about 0.08 dB of Tx loss at the detector slope. In this cut the bank moves the Tx loss by 0.1 dB at typ and 0.33 dB at slow_hot over all 16 codes, and code 0 is never more than 0.07 dB worse than the best code, so no later code clears the step. The trim therefore meets its rows but does not yet improve on code 0. A negative gap means that the loss measured after trim_done, with the detector off, came out below the best loss measured during the search, with the detector on. The two differ by up to 0.02 dB.
+
+Limits of use
+-------------
+
+Every switch device stays within the kit's 1.5 V rating between any two terminals up to an available input power of 12.1 dBm at TX in Tx mode, the lowest over the four corners (p1db bench). At 6 dBm and typ the off M3 sees 0.70 V peak from drain to source and 1.00 V peak from gate to drain, and the on M4 sees its static 1.21 V from gate to drain. The P1dB row is rated at that stress limit, since the switch compresses only near 23 dBm. Do not operate the macro above 12 dBm of input power.
+
+Simulation cost of the trim run
+-------------------------------
+
+One whole-circuit trim run simulates 361.5 ns with the 60 GHz tone, which needs a time step of at most 1 ps (16 points a period with trapezoidal integration keeps the reactances within about 1 percent). That is at least 361,500 time points, and each takes about three Newton iterations over 156 PSP transistors and 40 resistor models, about 1 ms an iteration. The XSPICE bridges of the co-simulation add about a quarter more accepted points and a large number of rejected ones: a 5 ns section of the same circuit took 6,389 accepted and 2,190 rejected points with one bridge, against 5,019 and 8 with none, whatever the truncation tolerance. One run took 25 to 30 CPU minutes (1515 to 1824 s) in the two signoff runs in CI on 2026-12-23, with eight runs sharing eight cores, against an aim of 6. The whole CI run took about 67 minutes on eight cores.
+
+What would cut it, roughly in order of effect: an event interface in the simulator that does not reject analog points, which would save about 40 percent; the trim bank as four binary-sized devices instead of 15 repeated units, about 10 percent; and starting the search sooner after power-up, which is already as short as the fused-code reading allows. A lower tone frequency or a coarser step would change the circuit under test, so neither is used.
+
+What is not measured yet
+------------------------
+
+The following have not been run, and the list in signoff/pending holds each of them:
+
+- extraction of the switch core and trim bank, which are not drawn yet, so no RF figure includes layout parasitics beyond the estimated wire capacitances;
+- the real-number model of the macro and its agreement with the transistors;
+- the trim logic through the OpenROAD flow, with its routing, setup and hold;
+- each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at 1.08 V, typical transistors with wcs and bcs passives);
+- the switching time after a mode change, which the island recharge through rhigh sets.

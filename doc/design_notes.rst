@@ -1,0 +1,66 @@
+Design notes
+============
+
+Each note below records a failure met while the first cut was built, what caused it and what the design now does instead. Figures name the run that showed them.
+
+Bank centred on the match point
+-------------------------------
+
+The first trim bank added its middle capacitance to a fixed ANT capacitor chosen for the best match at 60 GHz. The bank's own switch resistance moves the Tx-loss optimum below the match point, so code 0 was the lowest-loss code and the search always ran to the end of the range. The fixed ANT capacitor was removed and L4 was set to 130 pH, which puts the lowest Tx loss at code 7 at typ and between codes 2 and 10 at the other corners (signoff sim sparam, every corner, 2026-12-22).
+
+Bank switch size against the ANT capacitance
+--------------------------------------------
+
+Wider bank switches lower the on-resistance of each unit but add off-state capacitance at ANT, which the Rx resonator must absorb. Larger switches pushed the smallest bank capacitance past the ANT capacitance that the match leaves for the bank. Each unit is now a 17 um nMOS with four fingers beside a 1.79 um square cap_cmim.
+
+Measures on node differences
+----------------------------
+
+A `meas` on `v(a,b)` inside a `dowhile` loop failed after the first pass, because ngspice evaluates the difference as a behavioural vector that the loop does not rebuild. Every measure in the benches now reads single nodes, and the difference is taken with `let`.
+
+Double clocking in co-simulation
+--------------------------------
+
+With separate low and high thresholds on the `adc_bridge`, a slow clock edge passed through the unknown state and the logic in `d_cosim` saw two rising edges. The bridges now use one threshold at half the supply.
+
+Bridge delays
+-------------
+
+The XSPICE bridges default to 1 ns edges and delays, a tenth of a clock period, which moved the slot edges against the analog clock. The input bridges now take 20 ps, the co-simulated logic 300 ps and the output bridges 150 ps edges ahead of the kit's buffer cells.
+
+Inverters left by flop mapping
+------------------------------
+
+`dfflibmap` placed an inverter ahead of every falling-edge and active-low flop, and the netlist carried inverters that did nothing useful. An `opt` pass after `dfflibmap` and before `abc` merges them, and the logic now maps to 72 kit cells.
+
+Logic on transistors too slow at a fine step
+--------------------------------------------
+
+The synthesised logic on kit-cell transistors ran far beyond the CPU budget over a whole search at a 20 ps step. The logic runs of the standby and trim-current benches have no 60 GHz tone, so they now allow a 200 ps step between edges, which brings one run to about 260 CPU seconds at tt.
+
+Hold step below its target
+--------------------------
+
+The first track-and-hold lifted the held level by only 2.3 mV at the nominal hold edge and 1.6 mV with the edge 300 ps early (signoff sim thold_edge, typ, 2026-12-22), short of the 4 to 6 mV that the search needs so that the held level never falls. The charge of the nMOS switch takes away most of what the step capacitor puts in. The step capacitor was enlarged from 1.8 um to 2.05 um square, after the preamplified comparator had added its input capacitance to the hold node. The step is now 4.0 to 4.6 mV at slow_cold, 5.8 to 6.1 mV at typ and 6.8 to 6.9 mV at fast_hot over a hold edge moved by plus and minus 300 ps (signoff sim thold_edge, 2026-12-22). The step grows with the detector level, because the pMOS half of the switch injects more charge at a higher input, so the spread over corners is wider than the 4 to 6 mV aim.
+
+Comparator offset
+-----------------
+
+The first StrongARM comparator showed a 3.57 mV standard deviation of input offset over 30 seeded samples at typ (signoff sim comparator, typ, 2026-12-22), about three times what its row allows. Gate-offset sensitivity runs at tt showed that the cross-coupled pairs and the reset devices, at 1 um² and 0.13 um², set most of it, because the input pair runs in strong inversion and gives the latch only about twice its own offset in gain. A two-stage static preamplifier with a gain of about 21 now sits ahead of a small latch, so that the latch's offset is divided by that gain. Its first pair is 80 um wide and 0.5 um long, so it runs in weak inversion with 40 um² of gate each. The 3-sigma bounds are now -1.95 and 2.06 mV (signoff sim comparator, typ, 30 samples, 2026-12-22). A single preamplifier stage was tried first and reached only 1.25 mV sigma, and its pair went into triode at 0.05 V input when the latch kicked its outputs.
+
+SR latch at its midpoint
+------------------------
+
+In a plain operating point the comparator's SR latch could settle with both outputs at about half the supply, which draws some 30 uA and would read as an unknown level in the logic. The latch's reset side now takes en as a third input, so a disabled comparator holds out low and outb high.
+
+Off-state stress of the shunt switches
+--------------------------------------
+
+With the off-state drain and source held at vdd, an off shunt device would see about 1.64 V from gate to drain at 6 dBm and 1.32 V, beyond the 1.5 V rating. The gate driver now holds the off islands at a mid rail of vdd/2 from an rhigh divider, and the p1db bench rates the compression point no higher than the power at which any device reaches 1.5 V.
+
+Search that keeps code 0
+------------------------
+
+In every whole-circuit trim run, at all four corners and with -3 and +3 mV at the comparator input, the search kept code 0 and still met its rows, with the searched code at most 0.067 dB above the best (signoff run in CI, 2026-12-23). The cause is the flat loss curve of the bank. Over all 16 codes the Tx loss moves by 0.1 dB at typ and 0.33 dB at slow_hot, and code 0 is never more than 0.07 dB worse than the best code, which is below the hold step of about 0.08 dB at the detector slope. An earlier typ run with a 1.9 um step capacitor and -3 mV at the comparator took the best code 6 (signoff sim trim, typ, 2026-12-22), so the loop can move when a code clears the step.
+
+Moving the bank centre with L4 was tried in a scratch copy. At 124 pH the best code rose by only one, to 8 at typ, and the ANT return loss in Tx mode fell to 9.9 dB at fast_hot, below its row (signoff sim sparam, typ, slow_hot and fast_hot, 2026-12-23), so L4 stays at 130 pH. The fix belongs to the next cut of the bank: a steeper loss curve across the codes, so that a wrong code costs more than the hold step, or a bank centred so that code 0 lies well away from the best code.

@@ -1,0 +1,39 @@
+* Envelope detector
+
+.subckt envdet antn det en vdd vss
+* Enable
+XMENP enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMENN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* Reference current
+XMPEN reftop enb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XRREF reftop vb vss rppd w=0.5u l=70u           ; 36 kohm, 20 uA at typ
+XMREF vb vb vss vss sg13_lv_nmos w=4u l=0.13u
+XMOFF vb enb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; holds the detector off when disabled
+XCVB vb vss cap_cmim w=10u l=10u                ; keeps 60 GHz off the reference diode
+
+* Follower sink reference
+* The sink has its own diode because its drain kicks the gate through Cgd at every code change, and that kick must not reach the detector gate bias.
+XRREFS reftop vbs vss rppd w=0.5u l=70u
+XMREFS vbs vbs vss vss sg13_lv_nmos w=4u l=0.13u
+XMOFFS vbs enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* Coupling and gate bias
+XCC antn gdet cap_cmim w=2.1u l=2.1u            ; 7 fF, the RF core allows 8 fF
+XRB vb gdet vss rhigh w=0.5u l=3u
+CWG gdet vss 1f                                 ; wire estimate
+
+* Square-law device
+XMDET dd gdet vss vss sg13_lv_nmos w=1u l=0.13u    ; small gate keeps the coupling divider near 0.7
+
+* Mirror up to the filter
+XMPD dd dd vdd vdd sg13_lv_pmos w=2u l=0.5u
+XCD dd vdd cap_cmim w=4u l=4u                   ; strips 60 GHz before the mirror
+XMPM vf dd vdd vdd sg13_lv_pmos w=8u l=0.5u
+XRL vf vss vss rppd w=0.5u l=43u
+CWF vf vss 2f                                   ; wire estimate
+
+* Follower
+XMFOL vdd vf det vss sg13_lv_nmos w=12u l=0.13u
+XMSNK det vbs vss vss sg13_lv_nmos w=20u l=0.13u
+.ends

@@ -1,0 +1,7 @@
+* Two cells with the kit's pin orders
+
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
