@@ -3,12 +3,13 @@
 # make test    run the tests of the scripts and the logic
 # make trim    trim the macro at the typical corner and print the found code and losses
 # make signoff run every check of the sign-off configuration
+# make plots   run the sparam bench at every corner and draw doc/plots/sparam_codes.png
 
 PYTHON ?= python3
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC = build/logic
 
-.PHONY: build test trim signoff clean
+.PHONY: build test trim signoff plots clean
 
 build: $(LOGIC)/trim_logic.sp $(LOGIC)/trim_fsm_cosim.vvp
 
@@ -30,6 +31,15 @@ trim: build
 
 signoff: build
 	signoff run signoff/pohtrimswitch.toml
+
+CORNERS = typ slow_cold slow_hot fast_hot
+
+plots: build
+	for corner in $(CORNERS); do \
+		signoff sim signoff/pohtrimswitch.toml sparam --corner $$corner -j 1 --out build/plotruns/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/plot_sparam.py doc/plots/sparam_codes.png "signoff sim sparam, every corner, $$(date -u +%F)" \
+		$(foreach corner,$(CORNERS),$(corner)=build/plotruns/$(corner)/spec/sparam/$(corner))
 
 clean:
 	rm -rf build

@@ -83,6 +83,10 @@ Measured figures
 
 The table gives the figures of each bench at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. Each comes from a `signoff sim` run of the named bench on 2026-12-22, and the signoff run in CI on 2026-12-23 gave the same values. The trim rows come from that CI run. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss, which at every corner is all 16.
 
+.. figure:: plots/sparam_codes.png
+
+   Tx loss at 60 GHz and least ANT return loss over 58 to 64 GHz in Tx mode against the bank code, with the detector off, at the four corners (signoff sim sparam, every corner, 2026-12-23; drawn by benches/plot_sparam.py, `make plots`). The loss curve is flat within about 0.1 dB over the codes at typ and 0.3 dB at slow_hot, which is why every code is choosable.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 14 10 10 10 10 12

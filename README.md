@@ -74,10 +74,11 @@ Run the tests of the measurement scripts and the logic:
 
     make test
 
-`make build` synthesises the trim logic to sg13g2 cells, writes its transistor netlist and compiles its co-simulation image, and both targets above call it. `make signoff` runs every check of `signoff run signoff/pohtrimswitch.toml`. Only a last line of `SIGNOFF PASS` from that command means the macro is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. CI (.ci/run) installs what it needs, builds, runs the tests and the whole sign-off, and prints signoff/pending.
+`make build` synthesises the trim logic to sg13g2 cells, writes its transistor netlist and compiles its co-simulation image, and both targets above call it. `make plots` runs the sparam bench at the four corners and redraws doc/plots/sparam_codes.png from them. `make signoff` runs every check of `signoff run signoff/pohtrimswitch.toml`. Only a last line of `SIGNOFF PASS` from that command means the macro is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. CI (.ci/run) installs what it needs, builds, runs the tests and the whole sign-off, and prints signoff/pending.
 
 ## Documents
 
 - doc/datasheet.rst: pins, operation, the trim sequence and the measured figures
 - doc/design_review.rst: the failing cases found by review, their fixes and the runs that cover them
 - doc/design_notes.rst: design failures met so far, with cause and fix
+- doc/plots/sparam_codes.png: Tx loss and ANT return loss of every bank code at the four corners, drawn by benches/plot_sparam.py (`make plots`)
