@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sparam_post import CODES, MODES, SweepError, code_figures, load_sweep, sweep_name, worst_over_choosable  # noqa: E402
+from sparam_post import SweepError, code_figures, read_networks, worst_over_choosable  # noqa: E402
 
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "pohtrimswitch.limits.toml"
@@ -40,11 +40,7 @@ def corner_table(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise SweepError(f"{folder}: missing run folder")
-    table = {}
-    for code in CODES:
-        networks = {mode: load_sweep(folder / sweep_name(mode, code)) for mode in MODES}
-        table[code] = code_figures(networks["tx"], networks["rx"])
-    return table
+    return {code: code_figures(networks["tx"], networks["rx"]) for code, networks in read_networks(folder)}
 
 
 def parse_pairs(arguments):
@@ -58,6 +54,8 @@ def parse_pairs(arguments):
 
 
 def plot(out, label, tables):
+    tx_il_max = limit("tx_il", "max")
+    ant_rl_tx_min = limit("ant_rl_tx", "min")
     figure, (loss_axis, rl_axis) = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=90)
     for corner, table in tables:
         codes = sorted(table)
@@ -67,13 +65,13 @@ def plot(out, label, tables):
         (line,) = loss_axis.plot(codes, loss, marker=".", label=f"{corner} (best {best})")
         loss_axis.plot(choosable, [table[code]["tx_il_db"] for code in choosable], "o", color=line.get_color(), fillstyle="none")
         rl_axis.plot(codes, rl, marker=".", color=line.get_color(), label=corner)
-    rl_axis.axhline(limit("ant_rl_tx", "min"), color="grey", linestyle="--", linewidth=0.8)
+    rl_axis.axhline(ant_rl_tx_min, color="grey", linestyle="--", linewidth=0.8)
     loss_axis.set_xlabel("bank code")
     loss_axis.set_ylabel("Tx loss at 60 GHz (dB)")
-    loss_axis.set_title(f"TX to ANT loss (limit {limit('tx_il', 'max'):g} dB); circles: choosable", fontsize=9)
+    loss_axis.set_title(f"TX to ANT loss (limit {tx_il_max:g} dB); circles: choosable", fontsize=9)
     rl_axis.set_xlabel("bank code")
     rl_axis.set_ylabel("least ANT return loss, 58-64 GHz (dB)")
-    rl_axis.set_title(f"ANT return loss in Tx mode (dashed: limit {limit('ant_rl_tx', 'min'):g} dB)", fontsize=9)
+    rl_axis.set_title(f"ANT return loss in Tx mode (dashed: limit {ant_rl_tx_min:g} dB)", fontsize=9)
     loss_axis.legend(fontsize=7)
     for axis in (loss_axis, rl_axis):
         axis.grid(True, linewidth=0.4)

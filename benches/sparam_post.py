@@ -55,6 +55,13 @@ def load_sweep(path):
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=50)
 
 
+def read_networks(folder):
+    """Yield each code with its two networks, one a mode, as read from one run folder."""
+    folder = Path(folder)
+    for code in CODES:
+        yield code, {mode: load_sweep(folder / sweep_name(mode, code)) for mode in MODES}
+
+
 def loss_db(trace):
     return -20 * np.log10(np.abs(trace))
 
@@ -108,13 +115,10 @@ def main():
     # Read every sweep and write its touchstone file
     table = {}
     try:
-        for code in CODES:
-            networks = {}
-            for mode in MODES:
-                network = load_sweep(folder / sweep_name(mode, code))
+        for code, networks in read_networks(folder):
+            for mode, network in networks.items():
                 network.name = f"swcore_{mode}_code{code:02d}"
                 network.write_touchstone(str(folder / network.name))
-                networks[mode] = network
             table[code] = code_figures(networks["tx"], networks["rx"])
     except SweepError as error:
         print(f"sparam_post: {error}", file=sys.stderr)
