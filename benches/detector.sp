@@ -3,19 +3,18 @@ Detector slope at 0 dBm into TX
 .include $ROOT/spice/afe.sp
 .include $ROOT/spice/pohtrimswitch.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code=7
 
 * Supplies
 VDD vdd 0 {vdd}
 VDDT vdd_trim 0 {vdd}
 
 * RF ports
-VTX tx_src 0 dc 0 sin(0 0.632456 60g)
+VTX tx_src 0 dc 0 ac 1 sin(0 0.632456 60g)
 RTX tx_src tx 50
 RANT ant 0 50
 RRX rx 0 50
 
-* Tx mode, trim enabled, no strobe
+* Tx mode, trim enabled, no strobe, bank at the worst choosable code
 VMODE mode_src 0 {vdd}
 RMODE mode_src mode 1k
 VEN en_src 0 {vdd}
@@ -23,10 +22,10 @@ REN en_src trim_en 1k
 RTAKEOFF take 0 1k
 RPHOFF ph 0 1k
 RCLKOFF clk 0 50
-VBANK0 bank0_src 0 {vdd*(code-2*floor(code/2))}
-VBANK1 bank1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VBANK2 bank2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VBANK3 bank3_src 0 {vdd*floor(code/8)}
+VBANK0 bank0_src 0 dc 0
+VBANK1 bank1_src 0 dc 0
+VBANK2 bank2_src 0 dc 0
+VBANK3 bank3_src 0 dc 0
 RBANK0 bank0_src bank0 1k
 RBANK1 bank1_src bank1 1k
 RBANK2 bank2_src bank2 1k
@@ -34,10 +33,14 @@ RBANK3 bank3_src bank3 1k
 XLOAD cmp_load cmp vdd_trim 0 sg13g2_buf_1
 
 XTOP tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim 0 pohtrimswitch
++ ltol={ltol} l4tol={l4tol}
+.csparam vdd_ctl={vdd}
 
 .options method=gear maxord=2
+.include $ROOT/benches/worst_code.inc
 .control
 * Three input powers
+setplot const
 let level = vector(3)
 let index = 0
 foreach pin -1 0 1

@@ -1,12 +1,10 @@
 Tx-mode input P1dB at 60 GHz and peak switch device voltages
 
-.param code=7
-
 .include $ROOT/spice/afe.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Front end in Tx mode with the trim circuitry off
-XAFE tx ant rx mode bank0 bank1 bank2 bank3 trim_en take clk det hold vdd vdd_trim 0 afe
+XAFE tx ant rx mode bank0 bank1 bank2 bank3 trim_en take clk det hold vdd vdd_trim 0 afe ltol={ltol} l4tol={l4tol}
 VDD vdd 0 dc {vdd}
 VDDT vdd_trim 0 dc {vdd}
 RENOFF trim_en 0 1k
@@ -15,18 +13,19 @@ RCLKOFF clk 0 50
 VMODE mode_src 0 dc {vdd}
 RMODE mode_src mode 1k
 
-* Bank code
-VBANK0 bank0_src 0 dc {vdd*(code-2*floor(code/2))}
-VBANK1 bank1_src 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
-VBANK2 bank2_src 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
-VBANK3 bank3_src 0 dc {vdd*floor(code/8)}
+* Bank code, set to the worst choosable code below
+VBANK0 bank0_src 0 dc 0
+VBANK1 bank1_src 0 dc 0
+VBANK2 bank2_src 0 dc 0
+VBANK3 bank3_src 0 dc 0
+.csparam vdd_ctl={vdd}
 RBANK0 bank0_src bank0 1k
 RBANK1 bank1_src bank1 1k
 RBANK2 bank2_src bank2 1k
 RBANK3 bank3_src bank3 1k
 
 * Tone at TX through 50 ohm, loads at ANT and RX
-VTX txs 0 dc 0 sin(0 0.1 60g)
+VTX txs 0 dc 0 ac 1 sin(0 0.1 60g)
 RTX txs tx 50
 RANT ant 0 50
 RRX rx 0 50
@@ -44,6 +43,7 @@ BBKDS bkds 0 v=v(xafe.xbank.xu3a.u)
 BBKGD bkgd 0 v=v(xafe.xbank.xu3a.gi)-v(xafe.xbank.xu3a.u)
 
 .options method=gear reltol=1e-4
+.include $ROOT/benches/worst_code.inc
 
 .control
 set num_threads=1

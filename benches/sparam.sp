@@ -4,7 +4,7 @@ Three-port S-parameters of the front end, both modes, all 16 bank codes, 57 to 6
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Front end with the trim circuitry off
-XAFE tx ant rx mode bank0 bank1 bank2 bank3 trim_en take clk det hold vdd vdd_trim 0 afe
+XAFE tx ant rx mode bank0 bank1 bank2 bank3 trim_en take clk det hold vdd vdd_trim 0 afe ltol={ltol} l4tol={l4tol}
 VDD vdd 0 dc {vdd}
 VDDT vdd_trim 0 dc {vdd}
 RENOFF trim_en 0 1k

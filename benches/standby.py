@@ -26,9 +26,9 @@ def main():
         header = spicerun.header_and_netlist()
 
         # Run the front end idle under a 6 dBm tone
-        print("standby: front end, trim idle, 6 dBm at TX", flush=True)
+        print("standby: front end, trim idle, 12 dBm at TX", flush=True)
         front = spicerun.run_deck(folder, "standby_frontend",
-                                  frontend_run.deck(root, stdcells, header, dbm=6, bank=8,
+                                  frontend_run.deck(root, stdcells, header, dbm=12, bank=8,
                                                     trim_en=False, stop_ns=12, window_ns=6),
                                   ["frontend_trim_ua"])
 

@@ -1,8 +1,8 @@
 Whole-circuit trim search at 0 dBm and 60 GHz
 
 .include $ROOT/spice/afe.sp
+.include $ROOT/spice/pohtrimswitch.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vos=0
 
 * Supplies
 VDD vdd 0 {vdd}
@@ -52,18 +52,26 @@ CCODE2 code2 0 20f
 CCODE1 code1 0 20f
 CCODE0 code0 0 20f
 
-* Front end and comparator, offset at the live input
-XAFE tx ant rx mode bank0 bank1 bank2 bank3 trim_en take clk det hold vdd vdd_trim 0 afe
-VOS det live {vos}
-XSTROBE strobe clk ph vdd_trim 0 sg13g2_and2_1
-XCMPEN cmp_en trim_en vdd_trim 0 sg13g2_buf_1
-XCMP live hold strobe cmp_en cmp cmp_b vdd_trim 0 sacomp
+* Macro
+XTOP tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim 0 pohtrimswitch
++ ltol={ltol} l4tol={l4tol}
+XLOAD_CMP cmp_load cmp vdd_trim 0 sg13g2_buf_1        ; logic input as the comparator's load
+
+* Comparator offset, for the control section
+.csparam vos_ctl={vos}
 
 * Trapezoidal steps of at most 1 ps keep the 60 GHz reactances within about 1 percent. Relative
 * tolerance is relaxed to 1e-3 here because every code is compared within the same run.
 .options method=trap reltol=1e-3
-.save v(ant) v(vdd) v(xafe.k0) v(xafe.k1) v(xafe.k2) v(xafe.k3) v(code0) v(code1) v(code2) v(code3) v(trim_done) v(trim_start) v(xafe.det) v(xafe.hold) v(cmp)
+.save v(ant) v(vdd) v(xtop.xafe.k0) v(xtop.xafe.k1) v(xtop.xafe.k2) v(xtop.xafe.k3) v(code0) v(code1) v(code2) v(code3) v(trim_done) v(trim_start) v(xtop.det) v(xtop.hold) v(cmp)
 .control
+* Apply the offset as a threshold shift of the first input device
+* A shift of d on this pMOS acts as d added to the live input, so -vos gives live minus vos.
+let shift = -vos_ctl
+alter @n.xtop.xcmp.xmpp1.nsg13_lv_pmos[delvto] = $&shift
+let vos_mv = vos_ctl*1000
+echo "vos_applied_mv = $&vos_mv"
+
 tran 1p 361.5n 0 1p
 
 * Write one line a clock cycle: ANT level and the codes
@@ -75,10 +83,10 @@ dowhile n < 36
   let t_start = 2.5e-9 + n*10e-9 + 6.5e-9
   let t_stop = t_start + 2e-9
   meas tran ant_rms rms v(ant) from=$&t_start to=$&t_stop
-  meas tran k0 find v(xafe.k0) at=$&t_stop
-  meas tran k1 find v(xafe.k1) at=$&t_stop
-  meas tran k2 find v(xafe.k2) at=$&t_stop
-  meas tran k3 find v(xafe.k3) at=$&t_stop
+  meas tran k0 find v(xtop.xafe.k0) at=$&t_stop
+  meas tran k1 find v(xtop.xafe.k1) at=$&t_stop
+  meas tran k2 find v(xtop.xafe.k2) at=$&t_stop
+  meas tran k3 find v(xtop.xafe.k3) at=$&t_stop
   meas tran c0 find v(code0) at=$&t_stop
   meas tran c1 find v(code1) at=$&t_stop
   meas tran c2 find v(code2) at=$&t_stop

@@ -70,15 +70,19 @@ def evaluate(windows, mid_code=8):
     if before[-1]["bank"] != mid_code:
         raise TrimError(f"the bank held code {before[-1]['bank']} before trim, not the fused {mid_code}")
 
+    # Compare the found code with the best in the same state, detector on
+    # The loss after trim_done is taken with the detector off, so it is reported apart.
     best_code = min(search_loss, key=search_loss.get)
-    trimmed_loss = loss_db(final["ant_rms_v"])
+    found_code = final["code"]
     return {
         "losses": search_loss,
         "best_code": best_code,
-        "found_code": final["code"],
+        "found_code": found_code,
         "il_best_db": search_loss[best_code],
-        "il_trimmed_db": trimmed_loss,
-        "il_gap_db": trimmed_loss - search_loss[best_code],
+        "il_found_db": search_loss[found_code],
+        "il_gap_db": search_loss[found_code] - search_loss[best_code],
+        "il_code0_excess_db": search_loss[0] - search_loss[best_code],
+        "il_trimmed_db": loss_db(final["ant_rms_v"]),
         "il_mid_db": loss_db(before[-1]["ant_rms_v"]),
     }
 
@@ -113,7 +117,7 @@ def main():
         print(f"il_code{code}_db = {result['losses'][code]:.4f}")
     for name in ("best_code", "found_code"):
         print(f"{name} = {result[name]}")
-    for name in ("il_best_db", "il_trimmed_db", "il_gap_db", "il_mid_db"):
+    for name in ("il_best_db", "il_found_db", "il_gap_db", "il_code0_excess_db", "il_trimmed_db", "il_mid_db"):
         print(f"{name} = {result[name]:.4f}")
     print(f"cpu_s = {cpu_s:.1f}")
     return 0

@@ -1,11 +1,11 @@
 * Switch, trim bank and trim front end
 
-.subckt afe tx ant rx mode bank0 bank1 bank2 bank3 trim_en take clk det hold vdd vdd_trim vss
+.subckt afe tx ant rx mode bank0 bank1 bank2 bank3 trim_en take clk det hold vdd vdd_trim vss ltol=1 l4tol=1
 * Switch core and inductors
 XCORE tx ant rx antn txn brn rxn l5n g3 b3 g4 b4 vss swcore
-XL3 txn brn vss ind_q15 l=133p
-XL4 antn rxn vss ind_q15 l=130p
-XL5 rxn l5n vss ind_q15 l=125p
+XL3 txn brn vss ind_q15 l=133p tol={ltol}
+XL4 antn rxn vss ind_q15 l=130p tol={ltol*l4tol}
+XL5 rxn l5n vss ind_q15 l=125p tol={ltol}
 
 * Trim bank and drivers
 XBANK antn k0 k1 k2 k3 n0 n1 n2 n3 vss trimbank

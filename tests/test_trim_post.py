@@ -12,13 +12,14 @@ def rms_for_loss(loss):
     return math.sqrt(1e-3 * 10 ** (-loss / 10) * 50)
 
 
-def windows_for(losses, found, mid_loss=2.0, bank_after=None):
+def windows_for(losses, found, mid_loss=2.0, bank_after=None, trimmed_loss=None):
     rows = [dict(time_ns=5, ant_rms_v=rms_for_loss(mid_loss), bank=8, trim_done=0, code=0, started=0)]
     for code, loss in enumerate(losses):
         rows.append(dict(time_ns=30 + 20 * code, ant_rms_v=rms_for_loss(loss + 1), bank=code, trim_done=0, code=0, started=1))
         rows.append(dict(time_ns=40 + 20 * code, ant_rms_v=rms_for_loss(loss), bank=code, trim_done=0, code=0, started=1))
     bank = found if bank_after is None else bank_after
-    rows.append(dict(time_ns=400, ant_rms_v=rms_for_loss(losses[found]), bank=bank, trim_done=1, code=found, started=1))
+    after = losses[found] if trimmed_loss is None else trimmed_loss
+    rows.append(dict(time_ns=400, ant_rms_v=rms_for_loss(after), bank=bank, trim_done=1, code=found, started=1))
     return rows
 
 
@@ -45,6 +46,21 @@ def test_gap_and_best_both_orders():
     result = trim_post.evaluate(windows_for(reversed_losses, found=8))
     assert result["best_code"] == 8
     assert result["il_gap_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_gap_taken_from_search_loss():
+    print("gap from the search's own loss, trimmed loss reported apart")
+    losses = [2.5 - 0.05 * k for k in range(16)]
+    result = trim_post.evaluate(windows_for(losses, found=12, trimmed_loss=2.0))
+    assert result["best_code"] == 15
+    assert result["il_gap_db"] == pytest.approx(0.15, abs=1e-6)
+    assert result["il_trimmed_db"] == pytest.approx(2.0, abs=1e-6)
+    assert result["il_code0_excess_db"] == pytest.approx(0.75, abs=1e-6)
+    reversed_losses = list(reversed(losses))
+    result = trim_post.evaluate(windows_for(reversed_losses, found=3, trimmed_loss=2.9))
+    assert result["best_code"] == 0
+    assert result["il_gap_db"] == pytest.approx(0.15, abs=1e-6)
+    assert result["il_code0_excess_db"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_settled_window_is_used():
