@@ -4,12 +4,13 @@
 # make trim    trim the macro at the typical corner and print the found code and losses
 # make signoff run every check of the sign-off configuration
 # make plots   run the sparam bench at every corner and draw doc/plots/sparam_codes.png
+# make crossings run the shortest bench of each block at the crossings and write doc/crossings.rst
 
 PYTHON ?= python3
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC = build/logic
 
-.PHONY: build test trim signoff plots clean
+.PHONY: build test trim signoff plots crossings clean
 
 build: $(LOGIC)/trim_logic.sp $(LOGIC)/trim_fsm_cosim.vvp
 
@@ -40,6 +41,24 @@ plots: build
 	done
 	$(PYTHON) benches/plot_sparam.py doc/plots/sparam_codes.png "signoff sim sparam, every corner, $$(date -u +%F)" \
 		$(foreach corner,$(CORNERS),$(corner)=build/plotruns/$(corner)/spec/sparam/$(corner))
+
+PROCESS_CROSSINGS = fast_hot_lowv,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs
+INDUCTOR_CROSSINGS = typ_ind_low,typ_ind_high,slow_hot_ind_low,slow_hot_ind_high,fast_hot_ind_low,fast_hot_ind_high
+
+# A missed row does not stop the loop, because the table records failures too
+crossings: build
+	rm -rf build/crossings
+	for bench in sparam detector; do \
+		signoff sim benches/crossings.toml $$bench --corner $(PROCESS_CROSSINGS),$(INDUCTOR_CROSSINGS) \
+			--samples 0 -j 8 --out build/crossings/$$bench; \
+	done
+	for bench in thold_step comparator; do \
+		signoff sim benches/crossings.toml $$bench --corner $(PROCESS_CROSSINGS) --samples 0 -j 8 \
+			--out build/crossings/$$bench; \
+	done
+	$(PYTHON) benches/crossings_table.py doc/crossings.rst benches/crossings.toml \
+		"signoff sim of sparam, detector, thold_step and comparator on $$(date -u +%F)" \
+		build/crossings/*/spec/values.csv
 
 clean:
 	rm -rf build

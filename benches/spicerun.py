@@ -6,6 +6,15 @@ import resource
 import subprocess
 import time
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Files that a body deck needs ahead of it
+EXTRA = {
+    "frontend.sp": ["spice/afe.sp", "spice/pohtrimswitch.sp"],
+    "logic_search.sp": ["build/logic/trim_logic.sp"],
+}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -73,3 +82,28 @@ def header_and_netlist():
         if not path or not os.path.exists(path):
             raise RunError(f"SIGNOFF_HEADER or SIGNOFF_NETLIST is unset or missing ({path})")
     return f".include {paths[0]}\n.include {paths[1]}\n"
+
+
+def prepare():
+    """Run folder of a command bench, with its .spiceinit written, and the lines that load its models and cells."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RunError("SIGNOFF_DIR is unset")
+    write_spiceinit(folder)
+    stdcells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
+    if not os.path.exists(stdcells):
+        raise RunError(f"{stdcells} is missing")
+    return folder, header_and_netlist() + f".include {stdcells}\n"
+
+
+def deck(title, loads, body, params=None):
+    """A deck that loads models and cells, sets params, and includes a body deck of benches/."""
+    body_path = os.path.join(ROOT, "benches", body)
+    for path in [body_path] + [os.path.join(ROOT, name) for name in EXTRA.get(body, [])]:
+        if not os.path.exists(path):
+            raise RunError(f"{path} is missing")
+    lines = [title, loads.rstrip("\n")]
+    lines += [f".include {os.path.join(ROOT, name)}" for name in EXTRA.get(body, [])]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    lines += [f".include {body_path}", ".end", ""]
+    return "\n".join(lines)

@@ -5,8 +5,6 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import frontend_run  # noqa: E402
-import logic_run  # noqa: E402
 import spicerun  # noqa: E402
 
 
@@ -15,31 +13,26 @@ def total_ma(frontend_trim_ua, frontend_switch_ua, logic_search_ua):
 
 
 def main():
-    root = os.getcwd()
-    folder = os.environ.get("SIGNOFF_DIR")
-    stdcells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                            "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     try:
-        if not folder:
-            raise spicerun.RunError("SIGNOFF_DIR is unset")
-        spicerun.write_spiceinit(folder)
-        header = spicerun.header_and_netlist()
+        folder, loads = spicerun.prepare()
 
         # Run the front end over three code slots with the tone
         print("trimcur: front end in trim, codes 7 to 9, 0 dBm at TX", flush=True)
-        front = spicerun.run_deck(folder, "trimcur_frontend",
-                                  frontend_run.deck(root, stdcells, header, dbm=0, bank=7,
-                                                    trim_en=True, stop_ns=62.5, window_ns=60, slots=True),
-                                  ["frontend_trim_ua", "frontend_switch_ua"])
+        front = spicerun.run_deck(
+            folder, "trimcur_frontend",
+            spicerun.deck("Front end in trim, three code slots", loads, "frontend.sp",
+                          dict(tone_dbm=0, first_code=7, trim_on=1, stop_ns=62.5, window_ns=60)),
+            ["frontend_trim_ua", "frontend_switch_ua"])
 
         # Run the logic over a whole search without the tone
         print("trimcur: logic on transistors over a search", flush=True)
-        logic = spicerun.run_deck(folder, "trimcur_logic", logic_run.deck(root, stdcells, header),
+        logic = spicerun.run_deck(folder, "trimcur_logic",
+                                  spicerun.deck("Trim logic on transistors", loads, "logic_search.sp"),
                                   ["logic_search_ua", "logic_done_v"])
         vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
         if logic["logic_done_v"] < vdd / 2:
             raise spicerun.RunError("the search on transistors did not raise trim_done")
-    except (spicerun.RunError, FileNotFoundError) as error:
+    except spicerun.RunError as error:
         print(f"trimcur: {error}", file=sys.stderr)
         return 1
 

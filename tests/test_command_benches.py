@@ -4,16 +4,9 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import frontend_run  # noqa: E402
 import spicerun  # noqa: E402
 import standby  # noqa: E402
 import trimcur  # noqa: E402
-
-
-def test_tone_amplitude():
-    print("0 dBm into 50 ohm needs 0.6325 V open circuit")
-    assert frontend_run.tone_amplitude(0) == pytest.approx(0.63246, abs=1e-4)
-    assert frontend_run.tone_amplitude(6) == pytest.approx(0.63246 * 10 ** 0.3, rel=1e-4)
 
 
 def test_standby_takes_worse_logic_state():
@@ -45,9 +38,25 @@ def test_header_missing(monkeypatch):
         spicerun.header_and_netlist()
 
 
-def test_frontend_slots_step_codes():
-    text = frontend_run.deck("/r", "/c.spice", "", dbm=0, bank=7, trim_en=True, stop_ns=62.5,
-                             window_ns=60, slots=True)
-    # Code 7 then 8: bit 3 rises at the second slot edge
-    bit3 = next(line for line in text.splitlines() if line.startswith("VB3 "))
-    assert "pwl(0 0 2.5n 0 2.6n 0 22.5n {vdd} 22.6n {vdd}" in bit3
+def test_deck_includes_body_after_its_needs():
+    print("frontend.sp comes after the analog top and the run's parameters")
+    text = spicerun.deck("Title", ".include header\n", "frontend.sp", dict(tone_dbm=12, trim_on=0))
+    lines = text.splitlines()
+    assert lines[0] == "Title"
+    assert lines[1] == ".include header"
+    top = next(i for i, line in enumerate(lines) if line.endswith("spice/pohtrimswitch.sp"))
+    power = lines.index(".param tone_dbm=12")
+    body = next(i for i, line in enumerate(lines) if line.endswith("benches/frontend.sp"))
+    assert top < power < body
+    assert lines[-1] == ".end"
+
+
+def test_deck_missing_body():
+    with pytest.raises(spicerun.RunError, match="missing"):
+        spicerun.deck("Title", "", "no_such_body.sp")
+
+
+def test_prepare_needs_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(spicerun.RunError, match="SIGNOFF_DIR"):
+        spicerun.prepare()
