@@ -105,6 +105,11 @@ def worst_over_choosable(table):
     return best, choosable, worst
 
 
+def excess_over_best(table, best):
+    """Tx loss of each code above the best code's."""
+    return {code: row["tx_il_db"] - table[best]["tx_il_db"] for code, row in table.items()}
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -126,15 +131,16 @@ def main():
     print(f"sparam_post: read {2 * len(table)} sweeps from {folder}")
 
     # Print the table of every code
-    print("code  tx_il_dB  rx_il_dB  isolation_dB  ant_rl_tx_dB  ant_rl_rx_dB")
+    best, choosable, worst = worst_over_choosable(table)
+    excess = excess_over_best(table, best)
+    print("code  tx_il_dB  excess_dB  rx_il_dB  isolation_dB  ant_rl_tx_dB  ant_rl_rx_dB")
     for code, row in table.items():
         print(
-            f"{code:4d}  {row['tx_il_db']:8.3f}  {row['rx_il_db']:8.3f}  {row['isolation_db']:12.2f}"
+            f"{code:4d}  {row['tx_il_db']:8.3f}  {excess[code]:9.3f}  {row['rx_il_db']:8.3f}  {row['isolation_db']:12.2f}"
             f"  {row['ant_rl_tx_db']:12.2f}  {row['ant_rl_rx_db']:12.2f}"
         )
 
     # Report the worst over the choosable codes
-    best, choosable, worst = worst_over_choosable(table)
     print("choosable codes: " + " ".join(str(code) for code in choosable))
     print(f"best_code = {best}")
     for name, value in worst.items():

@@ -4,7 +4,7 @@
 * Switch core and inductors
 XCORE tx ant rx antn txn brn rxn l5n g3 b3 g4 b4 vss swcore
 XL3 txn brn vss ind_q15 l=133p tol={ltol}
-XL4 antn rxn vss ind_q15 l=130p tol={ltol*l4tol}
+XL4 antn rxn vss ind_q15 l=126p tol={ltol*l4tol}
 XL5 rxn l5n vss ind_q15 l=125p tol={ltol}
 
 * Trim bank and drivers

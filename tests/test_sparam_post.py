@@ -48,6 +48,18 @@ def write_set(folder, tx_of_code, rx_of_code):
         write_sweep(folder / sparam_post.sweep_name("rx", code), lambda f, c=code: rx_of_code(c, f))
 
 
+def excess_column(stdout):
+    """Excess loss of each code as printed in the per-code table."""
+    lines = stdout.splitlines()
+    header = next(index for index, line in enumerate(lines) if line.startswith("code"))
+    assert lines[header].split()[2] == "excess_dB"
+    column = {}
+    for line in lines[header + 1:header + 17]:
+        fields = line.split()
+        column[int(fields[0])] = float(fields[2])
+    return column
+
+
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run(
@@ -131,6 +143,37 @@ def test_best_code_and_worst_over_choosable(tmp_path, descending):
     assert figures["ant_rl_rx_db"] == pytest.approx(worst_rl + 1, abs=1e-6)
     expected_rx = 3.0 if descending else 1.5 + 0.1 * 12
     assert figures["rx_il_db"] == pytest.approx(expected_rx, abs=1e-6)
+
+
+def test_excess_over_best_printed(tmp_path):
+    print("loss bowl with its minimum at code 10, excess of code 0 is 0.6 dB and of code 15 is 0.25 dB")
+    losses = {code: 1.7 + (0.06 if code < 10 else 0.05) * abs(code - 10) for code in range(16)}
+    write_set(
+        tmp_path,
+        lambda code, f: matrix(tx_ant=losses[code]),
+        lambda code, f: matrix(tx_ant=30.0),
+    )
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["best_code"] == 10
+    excess = excess_column(result.stdout)
+    assert excess[10] == pytest.approx(0.0, abs=1e-3)
+    assert excess[0] == pytest.approx(0.6, abs=1e-3)
+    assert excess[15] == pytest.approx(0.25, abs=1e-3)
+    assert excess[9] == pytest.approx(0.06, abs=1e-3)
+    assert min(excess.values()) >= 0
+
+
+def test_excess_direct_both_orders():
+    print("excess on a small table, best code first and last")
+    low = dict(tx_il_db=1.25)
+    high = dict(tx_il_db=1.75)
+    for table, best in (({0: low, 1: high}, 0), ({0: high, 1: low}, 1)):
+        assert sparam_post.worst_over_choosable({code: dict(row, rx_il_db=2.0, isolation_db=25.0, ant_rl_tx_db=12.0,
+                                                             ant_rl_rx_db=12.0) for code, row in table.items()})[0] == best
+        excess = sparam_post.excess_over_best(table, best)
+        assert excess[best] == 0.0
+        assert excess[1 - best] == pytest.approx(0.5, abs=1e-12)
 
 
 def test_worst_picking_direct():
