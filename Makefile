@@ -5,12 +5,13 @@
 # make signoff run every check of the sign-off configuration
 # make plots   run the sparam bench at every corner and draw doc/plots/sparam_codes.png
 # make crossings run the shortest bench of each block at the crossings and write doc/crossings.rst
+# make inverted-sense run the detuned trim case on a copy whose search has its comparison inverted
 
 PYTHON ?= python3
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC = build/logic
 
-.PHONY: build test trim signoff plots crossings clean
+.PHONY: build test trim signoff plots crossings inverted-sense clean
 
 build: $(LOGIC)/trim_logic.sp $(LOGIC)/trim_fsm_cosim.vvp
 
@@ -59,6 +60,14 @@ crossings: build
 	$(PYTHON) benches/crossings_table.py doc/crossings.rst benches/crossings.toml \
 		"signoff sim of sparam, detector, thold_step and comparator on $$(date -u +%F)" \
 		build/crossings/*/spec/values.csv
+
+# The copy must fail trim_resolution, which shows that the row can catch a search gone wrong
+inverted-sense:
+	rm -rf build/inverted
+	mkdir -p build/inverted
+	git ls-files | tar -c -T - | tar -x -C build/inverted
+	cd build/inverted && patch -p1 < tests/faults/inverted_sense.patch && $(MAKE) build && \
+		signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0 --at l4tol=0.76 -j 1 --out out
 
 clean:
 	rm -rf build

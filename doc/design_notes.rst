@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note below records a failure met while the first cut was built, what caused it and what the design now does instead. Figures name the run that showed them.
+Each note below records a failure met while the design was built, what caused it and what the design now does instead. Figures name the run that showed them.
 
 Bank centred on the match point
 -------------------------------
@@ -64,3 +64,13 @@ Search that keeps code 0
 In every whole-circuit trim run, at all four corners and with -3 and +3 mV at the comparator input, the search kept code 0 and still met its rows, with the searched code at most 0.067 dB above the best (signoff run in CI, 2026-12-23). The cause is the flat loss curve of the bank. Over all 16 codes the Tx loss moves by 0.1 dB at typ and 0.33 dB at slow_hot, and code 0 is never more than 0.07 dB worse than the best code, which is below the hold step of about 0.08 dB at the detector slope. An earlier typ run with a 1.9 um step capacitor and -3 mV at the comparator took the best code 6 (signoff sim trim, typ, 2026-12-22), so the loop can move when a code clears the step.
 
 Moving the bank centre with L4 was tried in a scratch copy. At 124 pH the best code rose by only one, to 8 at typ, and the ANT return loss in Tx mode fell to 9.9 dB at fast_hot, below its row (signoff sim sparam, typ, slow_hot and fast_hot, 2026-12-23), so L4 stays at 130 pH. The fix belongs to the next cut of the bank: a steeper loss curve across the codes, so that a wrong code costs more than the hold step, or a bank centred so that code 0 lies well away from the best code.
+
+Offset rows that ran without their offset
+-----------------------------------------
+
+The whole-circuit deck set its own default with `.param vos=0`. The sign-off tool writes a row's parameters ahead of the deck body, so the deck's own line overrode them and every trim_offset run of the first cut ran with no offset at all. The two offset signs gave identical figures at every corner, which is how it showed. Decks now set no parameter that a row or a corner can set. benches/defaults.sp holds the defaults (vos, ltol, l4tol) and the configuration includes it through [spice] include, ahead of the tool's own parameter lines. The offset itself is applied as a threshold shift (delvto) of the comparator's first input device, so the bench instantiates the top cell unchanged. A shift of -3 mV there moves the comparator's measured offset to 3.00 mV (comparator bench at typ with the shift applied, plain ngspice, 2026-12-23).
+
+Bank loss against the match
+---------------------------
+
+The bank was to be redesigned so that its lowest-loss code is also its best-match code. Scratch runs showed that this cannot be done with an sg13_lv switch. At typ the 17 um switch has an on-resistance of about 35 ohm and an off capacitance of 7.2 fF, a time constant of 0.25 ps, and the loss that a unit adds per fF of step cannot fall below omega squared times that constant. Units from 17 um to 80 um at the same 2 fF step cut that loss by at most 28%, and the larger units add fixed capacitance at ANT, so L4 must come down and its own loss cancels the gain. A lossless ideal bank puts the lowest loss and the best Tx return loss on the same code, and an ideal switch that does not change over corners narrows the spread of best codes from 2 to 11 to 5 to 9 (sparam at typ and the other corners, scratch netlists). A larger bank with L4 near 105 pH raised Tx loss from 1.57 to 1.78 dB at typ, a bypassed bias on each bit moved the best code by only 1 to 3 codes for 0.02 to 0.05 dB more loss, and a 2.27 fF step left the corner spread at 8 codes. The bank keeps its 17 um units with two fingers instead of four, which halves the device count that extraction will write, and L4 moved from 130 to 126 pH, which centres the best codes at 2 to 11 over the corners (signoff sim sparam, every corner, 2026-12-23). The lowest-loss code still lies 4 to 10 codes below the best-match code, and every choosable code keeps at least 10.2 dB of ANT return loss.
