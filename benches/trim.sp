@@ -17,8 +17,6 @@ RRX rx 0 50
 * Clock and tester pins through 50 ohm with 100 ps edges
 VCLK clk_src 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 RCLK clk_src clk 50
-VRESET reset_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-RRESET reset_src reset 50
 VSTART start_src 0 pwl(0 0 11.2n 0 11.3n {vdd})
 RSTART start_src trim_start 50
 VMODE mode_src 0 {vdd}
@@ -31,8 +29,13 @@ RFUSE_LOW fuse_low_src fuse_low 50
 * Trim logic in co-simulation
 * One threshold, because an edge through the unknown state clocks the logic twice
 .model to_digital adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
-AIN [clk reset trim_start mode fuse_high fuse_low fuse_low fuse_low cmp]
-+ [d_clk d_reset d_start d_mode d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_cmp] to_digital
+AIN [mode fuse_high fuse_low fuse_low fuse_low cmp] [d_mode d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_cmp] to_digital
+
+* Clock, reset and start reach the logic as digital vectors
+* Each edge is where the analog pin crosses mid-rail plus the bridge delay, so the logic sees the
+* same times as through adc_bridge, with no threshold crossing to resolve at every tester edge.
+ATESTER [d_clk d_reset d_start] tester_vectors
+.model tester_vectors d_source(input_file="tester.vec")
 .model trim_logic d_cosim delay=300p simulation="ivlng" sim_args=["$ROOT/build/logic/trim_fsm_cosim.vvp"]
 ALOGIC [d_clk d_reset d_start d_mode d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_cmp]
 + [d_bank3 d_bank2 d_bank1 d_bank0 d_done d_code3 d_code2 d_code1 d_code0 d_en d_ph d_take] trim_logic
@@ -72,7 +75,31 @@ alter @n.xtop.xcmp.xmpp1.nsg13_lv_pmos[delvto] = $&shift
 let vos_mv = vos_ctl*1000
 echo "vos_applied_mv = $&vos_mv"
 
-tran 1p 361.5n 0 1p
+* Write the tester vectors: clk, reset, trim_start
+shell rm -f tester.vec
+echo "0 0s 1s 0s" > tester.vec
+echo "2.572e-9 1s 1s 0s" >> tester.vec
+echo "5.07e-9 1s 0s 0s" >> tester.vec
+echo "7.572e-9 0s 0s 0s" >> tester.vec
+echo "11.27e-9 0s 0s 1s" >> tester.vec
+let cycle = 1
+dowhile cycle < 37
+  let rise = 2.572e-9 + cycle*10e-9
+  let fall = rise + 5e-9
+  echo "$&rise 1s 0s 1s" >> tester.vec
+  echo "$&fall 0s 0s 1s" >> tester.vec
+  let cycle = cycle + 1
+end
+
+* Keep trtol at its default
+* XSPICE lowers trtol to 1 whenever A devices are present, which splits the 1 ps steps and rejects
+* about a quarter of them. With the default, the step limit alone sets the step.
+set xtrtol=7
+
+* Step limit just under 1 ps
+* No multiple of the limit may equal the logic's 300 ps output delay. At exactly 1 ps, a time point
+* can land within rounding of an output event, and the run stops with a time step too small.
+tran 1p 361.5n 0 0.99873p
 
 * Write one line a clock cycle: ANT level and the codes
 shell rm -f windows.txt
