@@ -27,13 +27,18 @@ CWG gdet vss 1f                                 ; wire estimate
 XMDET dd gdet vss vss sg13_lv_nmos w=1u l=0.13u    ; small gate keeps the coupling divider near 0.7
 
 * Mirror up to the filter
-XMPD dd dd vdd vdd sg13_lv_pmos w=2u l=0.5u
+* The gate still gets about 0.7 of the ANT swing while disabled, so the header opens the rectifying branch.
+XMPH vsup enb vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMPD dd dd vsup vdd sg13_lv_pmos w=2u l=0.5u
 XCD dd vdd cap_cmim w=4u l=4u                   ; strips 60 GHz before the mirror
-XMPM vf dd vdd vdd sg13_lv_pmos w=8u l=0.5u
+XMPM vf dd vsup vdd sg13_lv_pmos w=8u l=0.5u
 XRL vf vss vss rppd w=0.5u l=43u
 CWF vf vss 2f                                   ; wire estimate
 
 * Follower
-XMFOL vdd vf det vss sg13_lv_nmos w=12u l=0.13u
-XMSNK det vbs vss vss sg13_lv_nmos w=20u l=0.13u
+* Low current density keeps its gate-source drop small, so that det stays above the sink's saturation
+* down to -4 dBm at slow_cold. The width also keeps the output resistance low, because the comparator's
+* enable kicks the live input by about 5 mV shortly before the first strobe.
+XMFOL vdd vf det vss sg13_lv_nmos w=96u l=0.13u
+XMSNK det vbs vss vss sg13_lv_nmos w=20u l=0.13u    ; 5 times the reference
 .ends
