@@ -53,6 +53,8 @@ crossings: build
 		signoff sim benches/crossings.toml $$bench --corner $(PROCESS_CROSSINGS),$(INDUCTOR_CROSSINGS) \
 			--samples 0 -j 8 --out build/crossings/$$bench; \
 	done
+	signoff sim benches/crossings.toml detector --corner slow_cold_tone_low --samples 0 -j 1 \
+		--out build/crossings/detector_tone_low
 	for bench in thold_step comparator; do \
 		signoff sim benches/crossings.toml $$bench --corner $(PROCESS_CROSSINGS) --samples 0 -j 8 \
 			--out build/crossings/$$bench; \

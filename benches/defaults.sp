@@ -5,3 +5,4 @@
 .param vos=0
 .param ltol=1
 .param l4tol=1
+.param detector_dbm=0

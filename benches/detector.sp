@@ -35,29 +35,31 @@ XLOAD cmp_load cmp vdd_trim 0 sg13g2_buf_1
 XTOP tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim 0 pohtrimswitch
 + ltol={ltol} l4tol={l4tol}
 .csparam vdd_ctl={vdd}
+.csparam centre_dbm={detector_dbm}
 
 .options method=gear maxord=2
 .include $ROOT/benches/worst_code.inc
 .control
-* Three input powers
+* Three input powers, 1 dB apart about detector_dbm
 setplot const
 let level = vector(3)
 let index = 0
-foreach pin -1 0 1
-  let amp = 2*sqrt(0.1*exp(0.230258509*$pin))
+foreach step -1 0 1
+  let pin = centre_dbm + $step
+  let amp = 2*sqrt(0.1*exp(0.230258509*pin))
   set amp = "$&amp"
   alter @VTX[sin] = [ 0 $amp 60e9 ]
   tran 0.5p 16n 12n 0.5p
   meas tran det_avg avg v(xtop.det) from=14n to=16n
   let level[index] = det_avg
-  echo "det at $pin dBm: $&det_avg V"
+  echo "det at $&pin dBm: $&det_avg V"
   let index = index + 1
 end
 
-* Slope about 0 dBm
+* Slope about the centre power
 let slope = (level[2] - level[0]) / 2 * 1000
-let det_0dbm = level[1] * 1000
-echo "det_0dbm_mv = $&det_0dbm"
+let det_centre = level[1] * 1000
+echo "det_centre_mv = $&det_centre"
 echo "slope_mv_db = $&slope"
 .endc
 .end

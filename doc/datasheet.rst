@@ -258,9 +258,15 @@ Every switch device stays within the kit's 1.5 V rating between any two terminal
 Simulation cost of the trim run
 -------------------------------
 
-One whole-circuit trim run simulates 361.5 ns with the 60 GHz tone, which needs a time step of at most 1 ps (16 points a period with trapezoidal integration keeps the reactances within about 1 percent). That is at least 361,500 time points, and each takes about three Newton iterations over 156 PSP transistors and 40 resistor models, about 1 ms an iteration. The XSPICE bridges of the co-simulation add about a quarter more accepted points and a large number of rejected ones: a 5 ns section of the same circuit took 6,389 accepted and 2,190 rejected points with one bridge, against 5,019 and 8 with none, whatever the truncation tolerance. One run took 25 to 30 CPU minutes (1515 to 1824 s) in the two signoff runs in CI on 2026-12-23, with eight runs sharing eight cores, against an aim of 6. The whole CI run took about 67 minutes on eight cores.
+One whole-circuit trim run simulates 361.5 ns with the 60 GHz tone, which needs a time step of at most 1 ps (16 points a period with trapezoidal integration keeps the reactances within about 1 percent). That is at least 361,500 time points, and each takes about three Newton iterations over the PSP transistors of the front end and the comparator.
 
-What would cut it, roughly in order of effect: an event interface in the simulator that does not reject analog points, which would save about 40 percent; the trim bank as four binary-sized devices instead of 15 repeated units, about 10 percent; and starting the search sooner after power-up, which is already as short as the fused-code reading allows. A lower tone frequency or a coarser step would change the circuit under test, so neither is used.
+The run at typ took 1533.7 CPU seconds before and 866.6 after (the deck's `rusage`, `signoff sim trim` at typ with no offset on the first-cut netlists, 2026-12-23), with no code's Tx loss moving by more than 0.0061 dB and the same best and searched codes. The bench now does three things differently:
+
+- It keeps ngspice's truncation tolerance at its default (`set xtrtol=7`). Whenever XSPICE devices are present, ngspice lowers trtol to 1, which split the 1 ps steps and rejected about a quarter of all points. A `.options trtol` line is ignored in that case. This alone gives the whole gain. Over the first 81.5 ns at typ it cut the points from 102,966 accepted and 36,869 rejected to 81,643 and 8, and the CPU time there from 333 to 208 s (plain ngspice on copies of the typ run deck).
+- Its step limit is 0.99873 ps. With a limit of exactly 1 ps, a time point can land within rounding of a logic output event 300 ps after a clock edge, and the run stops with a time step too small.
+- The logic's clock, reset and trim_start come from a digital vector source whose edges sit where the analog pins cross mid-rail, plus the 20 ps bridge delay. The analog clock still drives the track-and-hold and the strobe gate.
+
+What did not help: a smaller charge tolerance or looser voltage tolerances left the rejected points or stopped the run at the first logic event; the KLU solver saved about 2 percent; looser Newton tolerances left about three iterations a point, which is also what the circuit takes with no XSPICE device at all; starting the search sooner saves at most 3 percent, because the synchroniser cycles and the settled mid code before trim_start are fixed. A step limit of 1.5 ps cut the run to 553 s but moved code 15 by 0.036 dB and the best code from 6 to 5, so it was rejected. Ten CPU minutes, the aim, would need fewer Newton iterations a point (a build of ngspice with its predictor), fewer or cheaper transistor evaluations, or a shorter search, and none of these was done.
 
 What is not measured yet
 ------------------------

@@ -74,3 +74,23 @@ Bank loss against the match
 ---------------------------
 
 The bank was to be redesigned so that its lowest-loss code is also its best-match code. Scratch runs showed that this cannot be done with an sg13_lv switch. At typ the 17 um switch has an on-resistance of about 35 ohm and an off capacitance of 7.2 fF, a time constant of 0.25 ps, and the loss that a unit adds per fF of step cannot fall below omega squared times that constant. Units from 17 um to 80 um at the same 2 fF step cut that loss by at most 28%, and the larger units add fixed capacitance at ANT, so L4 must come down and its own loss cancels the gain. A lossless ideal bank puts the lowest loss and the best Tx return loss on the same code, and an ideal switch that does not change over corners narrows the spread of best codes from 2 to 11 to 5 to 9 (sparam at typ and the other corners, scratch netlists). A larger bank with L4 near 105 pH raised Tx loss from 1.57 to 1.78 dB at typ, a bypassed bias on each bit moved the best code by only 1 to 3 codes for 0.02 to 0.05 dB more loss, and a 2.27 fF step left the corner spread at 8 codes. The bank keeps its 17 um units with two fingers instead of four, which halves the device count that extraction will write, and L4 moved from 130 to 126 pH, which centres the best codes at 2 to 11 over the corners (signoff sim sparam, every corner, 2026-12-23). The lowest-loss code still lies 4 to 10 codes below the best-match code, and every choosable code keeps at least 10.2 dB of ANT return loss.
+
+Detector rectifying while disabled
+----------------------------------
+
+With 12 dBm into TX, the highest power the datasheet rates, the disabled detector's gate still got about 0.7 of the ANT swing through the coupling capacitor, and its diode load and mirror had no enable, so the tone was rectified into vdd_trim. The front end drew 91 uA outside trim at fast_hot (standby at 12 dBm, fast_hot, first-cut detector, signoff sim, 2026-12-23). A pMOS header driven by the enable now feeds the sources of the diode load and the mirror, so the rectifying branch is open while disabled, and the detector draws 0.07 uA there. The largest voltage across any detector device at 12 dBm while disabled is 1.35 V at fast_hot (plain ngspice, fast_hot and typ only).
+
+Detector floor at slow_cold
+---------------------------
+
+At ss and -40 C the filter node sits only 0.2 to 0.4 V above ground, below the follower's gate-source drop of about 0.55 V, so the follower was cut off below about -2 dBm and the slope at -3 dBm was 7 mV/dB (detector at -4, -3 and -2 dBm, slow_cold, signoff sim, 2026-12-23). The follower is now 96 um wide on the same 20 um sink, about eight times the width at a lower current, which lowers its gate-source drop by about 100 mV and gives 33 mV/dB at -3 dBm. A first try halved the sink instead, which left 0.28 mV of start-up error at the first strobe at slow_hot, because the comparator's enable kicks the live input by about 5 mV and the weaker follower recovered too slowly. The detector levels at 0 dBm rose by 85 to 150 mV at every corner.
+
+Hold step after the detector change
+-----------------------------------
+
+The higher detector levels and the wider follower raised the designed hold step from about 6 mV to 9.1 to 10.0 mV at typ, slow_cold and fast_hot (thold_edge, signoff sim, 2026-12-23), above the 4 to 7 mV that keeps the search's resolution near 0.1 dB. The step capacitor went from 2.05 um to 1.4 um square, which gives 6.08 mV at typ, 6.24 mV at slow_cold and 5.37 mV at fast_hot with the hold edge on time, and 5.37 to 6.56 mV over a hold edge moved by plus and minus 300 ps (thold_edge, signoff sim, 2026-12-23).
+
+Track-and-hold clock current outside trim
+-----------------------------------------
+
+With the clock running and trim off, the track-and-hold drew 4.1 uA from vdd_trim at fast_hot, and the standby total reached 6.8 uA against a budget of 6 (standby, fast_hot, signoff sim, 2026-12-23). clk drove the top pMOS of the NOR that makes the switch gates, whose channel charge came from vdd_trim at every clock cycle. The take pMOS now sits on top and the clock pMOS below it, so outside trim the clock pMOS has no path to vdd_trim. The standby total is now 3.84 uA at fast_hot and 2.68 uA at typ (signoff sim standby, 2026-12-23). The hold edge is unchanged, since it is made by the NOR's nMOS.

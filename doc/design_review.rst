@@ -108,3 +108,103 @@ Second review
      - The captured start only opens the clock gate and feeds a two-flop synchroniser on the gated clock, and every other flip-flop holds until its output is high.
      - logic RTL; logic bench
      - Fixed. start_seen only opens the clock gate and feeds a two-flop synchroniser on the gated clock, and every other flop holds until the synchroniser's output is high. The logic bench passes with failures = 0 (signoff sim logic, 2026-12-22). No bench drives a runt pulse, because d_cosim and Icarus cannot make one.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R10
+     - At 12 dBm into TX, the datasheet's limit of use, the disabled detector rectified the tone through its mirror and drew 93.5 uA outside trim at fast_hot. The row passed only because its bench drove 6 dBm.
+     - blocking
+     - A pMOS header on the detector's diode load and mirror, opened by the enable, breaks the rectifying branch.
+     - standby bench at 12 dBm at every corner
+     - STATUS_R10
+   * - R11
+     - Tx loss spanned under 0.1 dB over the codes at typ, so the trim rows passed for any code and the search kept code 0 in every run.
+     - the trim rows cannot fail
+     - The bank's best code is held between 2 and 13 at every corner, and the search is proven in a detuned case (R21). A bank whose lowest-loss code is also its best-match code was shown out of reach with an sg13_lv switch (design notes, Bank loss against the match).
+     - rows best_code_range, trim_resolution and trim_resolution_guard
+     - STATUS_R11
+   * - R12
+     - The trim gap subtracted the best loss with the detector on from the loss after trim_done with the detector off.
+     - misleads
+     - il_gap_db now comes from the search's own loss of the found code, and the loss after trim_done is printed apart as il_trimmed_db.
+     - trim_typ, trim_offset
+     - Fixed in benches/trim_post.py, with a test whose trimmed loss differs from the search loss.
+   * - R13
+     - p1db and detector ran at code 7, which no search found.
+     - misleads
+     - Both benches take the Tx loss of every code at 60 GHz first and run at the choosable code of highest loss.
+     - p1db, detector_slope
+     - STATUS_R13
+   * - R14
+     - The trim bench rebuilt the front end, strobe gate and comparator instead of instantiating the top cell.
+     - misleads
+     - The trim bench instantiates pohtrimswitch. The offset is a threshold shift of the comparator's first input device, set from the bench.
+     - trim_typ, trim_offset
+     - Fixed. The review also found that every earlier offset run had applied no offset, because the deck's own default overrode the row's value (design notes, Offset rows that ran without their offset).
+   * - R15
+     - One trim run cost 25 to 30 CPU minutes.
+     - CI time
+     - The deck keeps ngspice's truncation tolerance at its default and its step limit just under 1 ps.
+     - CPU time of every trim run
+     - 1533.7 s before and 866.6 s after at typ (signoff sim trim, typ, 2026-12-23), against an aim of 600 s. See the datasheet's section on the simulation cost.
+   * - R16
+     - At slow_cold the detector read 60 mV at -1 dBm with the follower's sink in triode.
+     - margin
+     - STATUS_R16_FIX
+     - detector at -3 dBm at slow_cold
+     - STATUS_R16
+   * - R17
+     - 10 fF more at ANT moved the best code by about seven.
+     - the bank no longer brackets its optimum
+     - The bank and L4 are re-centred on the extracted core once swcore and trimbank are drawn.
+     - best_code_range on the extracted core
+     - Open until the layout exists. With an ideal 5 fF added at ANT the best code moves down by 2 to 4 and reaches 0 at slow_hot (plain ngspice on the sparam netlists, 2026-12-23).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R18
+     - Circuit faults planted in swcore or trimbank would only break LVS once those are drawn.
+     - blocks the faults check
+     - Circuit faults sit in blocks that stay schematic.
+     - [[fault]] in the sign-off configuration
+     - The first circuit fault feeds the M4 gate driver in gatedrv from mode instead of its complement. Applied to a copy, it gave 5.0 dB of isolation at typ against 18 dB (signoff sim sparam, typ, 2026-12-23). The model fault comes with the model.
+   * - R19
+     - A bank wide enough to fail a search that stands still leaves choosable codes with under 10 dB of ANT return loss.
+     - blocks ant_rl_tx
+     - The bank's span is set by ANT return loss first, and the search is proven in a detuned case.
+     - sparam, every code in both modes
+     - sparam prints each code's excess loss and return loss in both modes. Every choosable code keeps at least 10.2 dB at every corner (signoff sim sparam, every corner, 2026-12-23).
+   * - R20
+     - Extraction writes one device a finger, which would make the trim run 1.65 times as costly.
+     - blocks CI
+     - The bank switches have two fingers instead of four, and the trim run was cut (R15). One extracted run is measured as soon as the first GDS exists.
+     - CPU time of every trim run
+     - Open until the layout exists.
+   * - R21
+     - The inductor tolerance alone moves code 0's excess by only about 0.1 dB, and nothing held the detuned case once the bank is re-centred.
+     - the row cannot fail
+     - L4 alone is detuned to 0.76 of its value (l4tol), with a guard row on code 0's excess in the same run. A copy whose search has its comparison inverted is run once outside CI (make inverted-sense).
+     - trim_resolution, trim_resolution_guard
+     - STATUS_R21

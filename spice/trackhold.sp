@@ -2,11 +2,12 @@
 
 .subckt trackhold in hold take clk pre vdd vss
 * Track while take is high and clk is low
-* clk drives the NOR directly so that the hold edge is one gate after the clk pin.
+* clk drives the NOR directly so that the hold edge is one gate after the clk pin. Its pMOS sits
+* below the take pMOS, so that outside trim the clock no longer pumps channel charge from vdd.
 XMTKP takeb take vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMTKN takeb take vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMNR1P nr1 clk vdd vdd sg13_lv_pmos w=12u l=0.13u
-XMNR2P sn takeb nr1 vdd sg13_lv_pmos w=12u l=0.13u
+XMNR2P nr1 takeb vdd vdd sg13_lv_pmos w=12u l=0.13u
+XMNR1P sn clk nr1 vdd sg13_lv_pmos w=12u l=0.13u
 XMNR1N sn clk vss vss sg13_lv_nmos w=6u l=0.13u
 XMNR2N sn takeb vss vss sg13_lv_nmos w=6u l=0.13u
 XMSPP sp sn vdd vdd sg13_lv_pmos w=6u l=0.13u
@@ -26,7 +27,7 @@ XMDIP in sn in vdd sg13_lv_pmos w=4u l=0.13u
 
 * Designed hold step
 * sp rises at the hold edge, so this capacitor lifts the held level by about 5 mV in the direction of more RF power.
-XCSTEP sp hold cap_cmim w=2.05u l=2.05u
+XCSTEP sp hold cap_cmim w=1.4u l=1.4u
 
 * Hold capacitor and its twin on the live input
 XCH hold vss cap_cmim w=25u l=25u
