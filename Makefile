@@ -51,7 +51,7 @@ crossings: build
 	rm -rf build/crossings
 	for bench in sparam detector; do \
 		signoff sim benches/crossings.toml $$bench --corner $(PROCESS_CROSSINGS),$(INDUCTOR_CROSSINGS) \
-			--samples 0 -j 8 --out build/crossings/$$bench; \
+			--samples 0 -j 5 --out build/crossings/$$bench; \
 	done
 	signoff sim benches/crossings.toml detector --corner slow_cold_tone_low --samples 0 -j 1 \
 		--out build/crossings/detector_tone_low

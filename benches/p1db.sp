@@ -47,6 +47,9 @@ BBKGD bkgd 0 v=v(xafe.xbank.xu3a.gi)-v(xafe.xbank.xu3a.u)
 
 .control
 set num_threads=1
+
+* Keep the constants where every later plot finds them
+setplot const
 let period = 1/60e9
 let tstop = 40*period
 let tstart = 32*period

@@ -76,16 +76,16 @@ Hold reset high through power-up and release it before the trim. Select Tx mode,
    * - 20 ns, rising edge
      - The clock edge opens the track-and-hold, before the next code reaches the detector.
 
-The track-and-hold adds a designed positive step of 4 to 6 mV to every held level, so the held level never falls and small errors cannot walk the search away from the best code. After code 15 the logic applies the best code to the bank, raises trim_done, drives code[3:0], disables the detector, preamplifier and comparator, and stops its own clock. The whole search takes 34 clock cycles from the first clock edge after trim_start.
+The track-and-hold adds a designed positive step of about 6 mV (5.4 to 6.6 mV over the corners and a hold edge moved by 300 ps either way) to every held level, so the held level never falls and small errors cannot walk the search away from the best code. A code is therefore taken only when its level beats the best so far by about 0.1 dB, and the search stops at a code within about that of the best. After code 15 the logic applies the best code to the bank, raises trim_done, drives code[3:0], disables the detector, preamplifier and comparator, and stops its own clock. The whole search takes 34 clock cycles from the first clock edge after trim_start.
 
 Measured figures
 ----------------
 
-The table gives the figures of each bench at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. Each comes from a `signoff sim` run of the named bench on 2026-12-22, and the signoff run in CI on 2026-12-23 gave the same values. The trim rows come from that CI run. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss, which at every corner is all 16.
+The table gives the figures of each bench at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. Unless the row says otherwise, each comes from a whole `signoff run` on 2026-12-23 of the netlists described here. The p1db figures come from `signoff sim p1db` at typ on the same day, because that run's p1db deck had a fault in its control script (the other corners run in CI). The hold-step range at each corner comes from `signoff sim thold_edge`, 2026-12-23. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss, which at every corner is all 16. Blank cells were not run. The comparator offset and the hold step under mismatch are sampled at typ only, and the trim-mode current and the detuned search are set at typ only.
 
 .. figure:: plots/sparam_codes.png
 
-   Tx loss at 60 GHz and least ANT return loss over 58 to 64 GHz in Tx mode against the bank code, with the detector off, at the four corners (signoff sim sparam, every corner, 2026-12-23; drawn by benches/plot_sparam.py, `make plots`). The loss curve is flat within about 0.1 dB over the codes at typ and 0.3 dB at slow_hot, which is why every code is choosable.
+   Tx loss at 60 GHz and least ANT return loss over 58 to 64 GHz in Tx mode against the bank code, with the detector off, at the four corners (drawn by benches/plot_sparam.py with `make plots`; the run is named in the picture).
 
 .. list-table::
    :header-rows: 1
@@ -100,88 +100,102 @@ The table gives the figures of each bench at the four corners of the specificati
      - Bench
    * - Tx insertion loss at 60 GHz (dB)
      - at most 4.0
-     - 1.74
+     - 1.75
      - 1.91
      - 2.05
-     - 1.75
+     - 1.79
      - sparam
    * - Rx insertion loss at 60 GHz (dB)
      - at most 3.5
-     - 2.14
-     - 2.34
-     - 2.50
-     - 2.09
+     - 2.08
+     - 2.26
+     - 2.42
+     - 2.04
      - sparam
    * - Tx-mode isolation, 57 to 66 GHz (dB)
      - at least 18
-     - 26.5
-     - 25.5
-     - 24.2
      - 26.2
+     - 25.2
+     - 24.0
+     - 26.0
      - sparam
    * - ANT return loss in Tx mode, 58 to 64 GHz (dB)
      - at least 10
-     - 10.8
-     - 11.2
+     - 10.7
      - 11.1
-     - 10.4
+     - 11.0
+     - 10.2
      - sparam
    * - ANT return loss in Rx mode, 58 to 64 GHz (dB)
      - at least 10
-     - 13.1
-     - 13.4
-     - 13.1
-     - 12.6
+     - 13.3
+     - 13.5
+     - 13.2
+     - 12.8
      - sparam
-   * - Code of lowest Tx loss
-     -
+   * - Code of lowest Tx loss, detector off
+     - 2 to 13
      - 7
-     - 3
-     - 1
-     - 10
+     - 4
+     - 2
+     - 11
      - sparam
    * - Input power at which a switch device first reaches 1.5 V (dBm)
      - at least 6
-     - 12.3
      - 12.4
-     - 12.2
-     - 12.1
-     - p1db
-   * - Input 1 dB compression, Tx mode, typ (dBm)
      -
-     - 22.9
+     -
+     -
+     - p1db
+   * - Input 1 dB compression, Tx mode (dBm)
+     -
+     - 22.8
      -
      -
      -
      - p1db
    * - Detector slope at 0 dBm into TX (mV/dB)
      - at least 15
-     - 76.1
-     - 81.0
-     - 67.9
-     - 61.6
+     - 77.2
+     - 84.1
+     - 68.2
+     - 62.5
      - detector
    * - Detector level at 0 dBm (mV)
      -
-     - 305
-     - 132
-     - 168
-     - 483
+     - 425
+     - 217
+     - 267
+     - 631
      - detector
+   * - Detector error at the first strobe (mV)
+     - within 0.3
+     - 0.014
+     - 0.020
+     - 0.063
+     - 0.012
+     - det_settle
+   * - Follower ringing after a code step (mV)
+     - at most 0.3
+     - 0.084
+     - 0.148
+     - 0.017
+     - 0.018
+     - det_settle
    * - Hold step, hold edge moved by plus and minus 300 ps (mV)
      -
-     - 5.8 to 6.1
-     - 4.0 to 4.6
+     - 6.08 to 6.56
+     - 6.14 to 6.53
      -
-     - 6.8 to 6.9
+     - 5.37 to 5.85
      - thold_edge
-   * - Acquisition error after 4.5 ns, 300 mV step (mV)
+   * - Hold step under mismatch, 30 samples (mV)
+     - at least 3
+     - 4.03 to 6.53
      -
      -
-     - -0.25
      -
-     -
-     - thold_step
+     - thold_mismatch
    * - Comparator offset, 3-sigma bounds of 30 samples (mV)
      - within plus and minus 3
      - -1.95 to 2.06
@@ -189,71 +203,71 @@ The table gives the figures of each bench at the four corners of the specificati
      -
      -
      - comparator
-   * - Comparator decision time at 1 mV overdrive (ns)
-     -
-     - 2.2 to 2.3
-     -
-     -
-     -
-     - comparator
-   * - Comparator supply current, enabled (uA)
-     -
-     - 61 to 64
-     -
-     -
-     -
-     - comparator
-   * - Trim circuitry current outside trim at 85 C, clock running (uA)
+   * - Trim circuitry current outside trim at 85 C, 12 dBm at TX, clock running (uA)
      - at most 10
-     - 5.37
-     - 4.18
-     - 4.18
-     - 8.26
+     - 2.68
+     - 2.26
+     - 2.26
+     - 3.84
      - standby
    * - Trim-mode supply current (mA)
      - at most 1.0
-     - 0.386
+     - 0.403
      -
      -
      -
      - trimcur
    * - Searched code above the best code, no offset (dB)
      - at most 0.3
-     - 0.028
+     - 0.046
      -
      -
      -
      - trim
    * - Searched code above the best code, offset of -3 and +3 mV (dB)
      - at most 0.3
-     - 0.028
-     - -0.017
-     - -0.017
-     - 0.067
+     - 0.046
+     - 0.007
+     - 0.000
+     - 0.001 to 0.074
+     - trim
+   * - Searched code above the best code, L4 at 0.76 of its value (dB)
+     - at most 0.15
+     - 0.041
+     -
+     -
+     -
+     - trim
+   * - Code 0 above the best code, L4 at 0.76 of its value (dB)
+     - at least 0.2
+     - 0.232
+     -
+     -
+     -
      - trim
    * - Tx loss at the mid code 8 before trim (dB)
      -
-     - 1.654
-     - 1.734
-     - 1.846
-     - 1.676
+     - 1.680
+     - 1.752
+     - 1.869
+     - 1.710
      - trim
    * - Searched code (best code with the detector on)
      -
-     - 0 (6)
+     - 0 (7)
      - 0 (2)
      - 0 (0)
-     - 0 (7)
+     - 9 or 0 (10)
      - trim
 
-Blank cells were not run. The comparator offset is sampled at typ only and the trim-mode current is set at typ only.
+At the nominal inductors the whole Tx loss curve is flat. Over the 16 codes it moves by less than 0.1 dB at typ, and code 0 lies at most 0.074 dB above the best code. The search therefore keeps code 0 in most runs, and that still meets the trim rows. It took code 9 at fast_hot with -3 mV at the comparator, where the offset lowers the threshold. The detuned case shows that the search moves when it must. With L4 at 0.76 of its value (l4tol), code 0 lies 0.23 dB above the best code 15, and the search stops at code 9, 0.041 dB above the best. The loss after trim_done, with the detector off, is printed apart (il_trimmed_db) and is not used for the gap.
 
-In every whole-circuit run the search kept code 0, with either sign of the comparator offset. A later code is taken only when its detector level beats the held level by the hold step of 4 to 7 mV, about 0.08 dB of Tx loss at the detector slope. In this cut the bank moves the Tx loss by 0.1 dB at typ and 0.33 dB at slow_hot over all 16 codes, and code 0 is never more than 0.07 dB worse than the best code, so no later code clears the step. The trim therefore meets its rows but does not yet improve on code 0. A negative gap means that the loss measured after trim_done, with the detector off, came out below the best loss measured during the search, with the detector on. The two differ by up to 0.02 dB.
+The bank's lowest-loss code lies 4 to 10 codes below the code of best ANT return loss at every corner. The switch's on-resistance and off capacitance set that (design notes, Bank loss against the match), and every choosable code keeps at least 10.2 dB of return loss.
 
 Limits of use
 -------------
 
-Every switch device stays within the kit's 1.5 V rating between any two terminals up to an available input power of 12.1 dBm at TX in Tx mode, the lowest over the four corners (p1db bench). At 6 dBm and typ the off M3 sees 0.70 V peak from drain to source and 1.00 V peak from gate to drain, and the on M4 sees its static 1.21 V from gate to drain. The P1dB row is rated at that stress limit, since the switch compresses only near 23 dBm. Do not operate the macro above 12 dBm of input power.
+Every switch device stays within the kit's 1.5 V rating between any two terminals up to an available input power of 12.4 dBm at TX in Tx mode at typ, at the worst choosable code (p1db bench, signoff sim, typ, 2026-12-23). The first cut's runs gave 12.1 dBm as the lowest over the four corners. At 6 dBm and typ the off M3 sees 0.69 V peak from drain to source and 0.99 V peak from gate to drain, and the on M4 sees its static 1.21 V from gate to drain. The P1dB row is rated at that stress limit, since the switch compresses only near 23 dBm. Do not operate the macro above 12 dBm of input power. At that power, with trim off, the disabled detector draws 0.07 uA and no detector device sees more than 1.35 V.
 
 Simulation cost of the trim run
 -------------------------------
@@ -271,10 +285,11 @@ What did not help: a smaller charge tolerance or looser voltage tolerances left 
 What is not measured yet
 ------------------------
 
-The following have not been run, and the list in signoff/pending holds each of them:
+The following have not been run. signoff/pending lists the first three with every other open item:
 
 - extraction of the switch core and trim bank, which are not drawn yet, so no RF figure includes layout parasitics beyond the estimated wire capacitances;
 - the real-number model of the macro and its agreement with the transistors;
 - the trim logic through the OpenROAD flow, with its routing, setup and hold;
-- each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at 1.08 V, typical transistors with wcs and bcs passives);
-- the switching time after a mode change, which the island recharge through rhigh sets.
+- the switching time after a mode change, which the island recharge through rhigh sets and which no row of the specification bounds.
+
+The crossings of the ranges were run once outside CI (`make crossings`). doc/crossings.rst holds every figure against its limit, and the failures are listed in signoff/pending.

@@ -94,3 +94,8 @@ Track-and-hold clock current outside trim
 -----------------------------------------
 
 With the clock running and trim off, the track-and-hold drew 4.1 uA from vdd_trim at fast_hot, and the standby total reached 6.8 uA against a budget of 6 (standby, fast_hot, signoff sim, 2026-12-23). clk drove the top pMOS of the NOR that makes the switch gates, whose channel charge came from vdd_trim at every clock cycle. The take pMOS now sits on top and the clock pMOS below it, so outside trim the clock pMOS has no path to vdd_trim. The standby total is now 3.84 uA at fast_hot and 2.68 uA at typ (signoff sim standby, 2026-12-23). The hold edge is unchanged, since it is made by the NOR's nMOS.
+
+Control vectors lost between plots
+----------------------------------
+
+The p1db and detector decks now run an AC point for every code before their transients, to find the worst choosable code. ngspice creates each `let` vector in the plot that is current at the time, and a later analysis only finds vectors of its own plot or of the constants plot. The p1db deck defined its period after the AC runs, so its transient steps could not read it, the deck wrote rows with a field missing, and the post script failed the bench at every corner (signoff run, 2026-12-23). Both decks now switch to the constants plot (`setplot const`) before defining their own vectors. p1db at typ then gave 12.37 dBm (signoff sim p1db, typ, 2026-12-23).

@@ -21,7 +21,7 @@ Plan review
      - blocking
      - The held level never falls. The track-and-hold adds a designed positive step of 4 to 6 mV to every held level, and the detector slope is designed for 40 mV/dB.
      - trim bench with the offset at both signs; logic bench staircase case
-     - Hold step 4.0 to 4.6 mV at slow_cold, 5.8 to 6.1 mV at typ and 6.8 to 6.9 mV at fast_hot over the hold-edge sweep (signoff sim thold_edge, 2026-12-22). The fast_hot step is above the 6 mV aim, which the detector slope of 68 mV/dB or more (signoff sim detector, typ and slow_hot, 2026-12-22) keeps at 0.15 dB. With -3 and +3 mV at the comparator input the searched code is at most 0.067 dB above the best at every corner, and the search never walked (signoff run in CI, 2026-12-23). In those runs it kept code 0 throughout, because no code beat code 0 by the hold step, so the runs show no walk but do not show the search taking a later code either. That stays open as a margin item of the bank.
+     - Hold step 4.0 to 4.6 mV at slow_cold, 5.8 to 6.1 mV at typ and 6.8 to 6.9 mV at fast_hot over the hold-edge sweep (signoff sim thold_edge, 2026-12-22). The fast_hot step is above the 6 mV aim, which the detector slope of 68 mV/dB or more (signoff sim detector, typ and slow_hot, 2026-12-22) keeps at 0.15 dB. The first cut's offset runs applied no offset (design notes, Offset rows that ran without their offset). With -3 and +3 mV applied, the searched code is at most 0.074 dB above the best at every corner, and with L4 detuned the search walks from code 0 to code 9 and no further (signoff run, 2026-12-23). The step is now 5.4 to 6.6 mV over the corners and the hold-edge sweep (thold_edge, 2026-12-23).
    * - R2
      - The comparator reset edge coupled about 13 mV onto the held level when it was also the hold edge.
      - blocking
@@ -57,7 +57,7 @@ Plan review
      - CI time
      - trimcur sums two runs, the front end with the tone over three code slots and the logic on transistors over a whole search without it.
      - CPU time printed per bench run
-     - Not met. One whole-circuit trim run took 25 to 30 CPU minutes at each corner (two signoff runs in CI, 2026-12-23), against an aim of 6. See the trim bench notes in the datasheet.
+     - Not met. One whole-circuit trim run took 25 to 30 CPU minutes in the first cut and now takes 890 to 950 CPU seconds (signoff run, 2026-12-23), against an aim of 6 minutes in this plan and 10 in the revised one (R15).
    * - R8
      - The RF rows could only ever be schematic figures in a configuration of kind models.
      - plan gap
@@ -89,7 +89,7 @@ Second review
      - blocking
      - One follower drives both the comparator live input and the track-and-hold, so its offset cancels.
      - envdet netlist; trim bench with the offset at both signs
-     - Fixed. envdet has one follower, whose output is both the comparator's live input and the track-and-hold input, and the track-and-hold carries a twin of the hold capacitor on the live side. The whole-circuit runs with -3 and +3 mV at the comparator input give a searched code at most 0.067 dB above the best at every corner (signoff run in CI, 2026-12-23).
+     - Fixed. envdet has one follower, whose output is both the comparator's live input and the track-and-hold input, and the track-and-hold carries a twin of the hold capacitor on the live side. The first cut's runs with -3 and +3 mV in fact applied no offset (design notes, Offset rows that ran without their offset). With the offset applied, the searched code is at most 0.074 dB above the best at every corner (signoff run, 2026-12-23).
    * - S2
      - A fused part that powers up without a reset can apply a random code or leave the detector on.
      - blocking
@@ -127,13 +127,13 @@ Review of the first cut
      - blocking
      - A pMOS header on the detector's diode load and mirror, opened by the enable, breaks the rectifying branch.
      - standby bench at 12 dBm at every corner
-     - STATUS_R10
+     - Fixed. trim_off_ua is 2.68 uA at typ and 3.84 uA at fast_hot with 12 dBm at TX and the clock running (signoff run, 2026-12-23). The detector draws 0.07 uA of it.
    * - R11
      - Tx loss spanned under 0.1 dB over the codes at typ, so the trim rows passed for any code and the search kept code 0 in every run.
      - the trim rows cannot fail
      - The bank's best code is held between 2 and 13 at every corner, and the search is proven in a detuned case (R21). A bank whose lowest-loss code is also its best-match code was shown out of reach with an sg13_lv switch (design notes, Bank loss against the match).
      - rows best_code_range, trim_resolution and trim_resolution_guard
-     - STATUS_R11
+     - Best codes 7, 4, 2 and 11 (signoff run, 2026-12-23). In the detuned case code 0 lies 0.23 dB above the best and the search stops 0.041 dB above it, at code 9 (same run). The nominal runs still keep code 0, which meets their rows.
    * - R12
      - The trim gap subtracted the best loss with the detector on from the loss after trim_done with the detector off.
      - misleads
@@ -145,7 +145,7 @@ Review of the first cut
      - misleads
      - Both benches take the Tx loss of every code at 60 GHz first and run at the choosable code of highest loss.
      - p1db, detector_slope
-     - STATUS_R13
+     - Fixed. Both run at code 15 at typ, slow_cold and slow_hot and at code 0 at fast_hot (signoff run, 2026-12-23).
    * - R14
      - The trim bench rebuilt the front end, strobe gate and comparator instead of instantiating the top cell.
      - misleads
@@ -161,9 +161,9 @@ Review of the first cut
    * - R16
      - At slow_cold the detector read 60 mV at -1 dBm with the follower's sink in triode.
      - margin
-     - STATUS_R16_FIX
+     - The follower is 96 um wide on the same sink, which lowers its gate-source drop by about 100 mV.
      - detector at -3 dBm at slow_cold
-     - STATUS_R16
+     - Before the fix the slope at -3 dBm was 7 mV/dB, after it 33 mV/dB (detector at -4, -3 and -2 dBm, slow_cold, signoff sim, 2026-12-23). The case is kept as the crossing slow_cold_tone_low of make crossings.
    * - R17
      - 10 fF more at ANT moved the best code by about seven.
      - the bank no longer brackets its optimum
@@ -207,4 +207,4 @@ Review of the revised plan
      - the row cannot fail
      - L4 alone is detuned to 0.76 of its value (l4tol), with a guard row on code 0's excess in the same run. A copy whose search has its comparison inverted is run once outside CI (make inverted-sense).
      - trim_resolution, trim_resolution_guard
-     - STATUS_R21
+     - trim_resolution 0.041 dB and its guard 0.232 dB (signoff run, 2026-12-23). The inverted-sense copy was not caught: it takes every code and ends at code 15, which is the best code in this case, so its gap is 0 dB (make inverted-sense, 2026-12-23). A case that catches it needs both ends of the bank more than 0.15 dB above the best, which a span set by ANT return loss does not give. It stays listed in signoff/pending.
