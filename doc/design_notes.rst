@@ -68,7 +68,7 @@ Moving the bank centre with L4 was tried in a scratch copy. At 124 pH the best c
 Offset rows that ran without their offset
 -----------------------------------------
 
-The whole-circuit deck set its own default with `.param vos=0`. The sign-off tool writes a row's parameters ahead of the deck body, so the deck's own line overrode them and every trim_offset run of the first cut ran with no offset at all. The two offset signs gave identical figures at every corner, which is how it showed. Decks now set no parameter that a row or a corner can set. benches/defaults.sp holds the defaults (vos, ltol, l4tol) and the configuration includes it through [spice] include, ahead of the tool's own parameter lines. The offset itself is applied as a threshold shift (delvto) of the comparator's first input device, so the bench instantiates the top cell unchanged. A shift of -3 mV there moves the comparator's measured offset to 3.00 mV (comparator bench at typ with the shift applied, plain ngspice, 2026-12-23).
+The whole-circuit deck set its own default with `.param vos=0`. The sign-off tool writes a row's parameters ahead of the deck body, so the deck's own line overrode them and every trim_offset run of the first cut ran with no offset at all. It showed in the generated run deck, where the deck's line stands after the tool's, and a two-line ngspice deck confirmed that the later definition wins. Decks now set no parameter that a row or a corner can set. benches/defaults.sp holds the defaults (vos, ltol, l4tol) and the configuration includes it through [spice] include, ahead of the tool's own parameter lines. The offset itself is applied as a threshold shift (delvto) of the comparator's first input device, so the bench instantiates the top cell unchanged. A shift of -3 mV there moves the comparator's measured offset to 3.00 mV (comparator bench at typ with the shift applied, plain ngspice, 2026-12-23).
 
 Bank loss against the match
 ---------------------------
