@@ -81,7 +81,7 @@ The track-and-hold adds a designed positive step of about 6 mV (5.4 to 6.6 mV ov
 Measured figures
 ----------------
 
-The table gives the figures of each bench at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. Unless the row says otherwise, each comes from a whole `signoff run` on 2026-12-23 of the netlists described here. The p1db figures come from `signoff sim p1db` at typ on the same day, because that run's p1db deck had a fault in its control script (the other corners run in CI). The hold-step range at each corner comes from `signoff sim thold_edge`, 2026-12-23. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss, which at every corner is all 16. Blank cells were not run. The comparator offset and the hold step under mismatch are sampled at typ only, and the trim-mode current and the detuned search are set at typ only.
+The table gives the figures of each bench at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. Unless the row says otherwise, each comes from a whole `signoff run` on 2026-12-23 of the netlists described here. The p1db figures come from the CI run on a clean clone on the same day, because that whole run's p1db deck had a fault in its control script, and the compression point from `signoff sim p1db` at typ. The hold-step range at each corner comes from `signoff sim thold_edge`, 2026-12-23. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss, which at every corner is all 16. Blank cells were not run. The comparator offset and the hold step under mismatch are sampled at typ only, and the trim-mode current and the detuned search are set at typ only.
 
 .. figure:: plots/sparam_codes.png
 
@@ -143,9 +143,9 @@ The table gives the figures of each bench at the four corners of the specificati
    * - Input power at which a switch device first reaches 1.5 V (dBm)
      - at least 6
      - 12.4
-     -
-     -
-     -
+     - 12.3
+     - 12.1
+     - 12.0
      - p1db
    * - Input 1 dB compression, Tx mode (dBm)
      -
@@ -267,7 +267,7 @@ The bank's lowest-loss code lies 4 to 10 codes below the code of best ANT return
 Limits of use
 -------------
 
-Every switch device stays within the kit's 1.5 V rating between any two terminals up to an available input power of 12.4 dBm at TX in Tx mode at typ, at the worst choosable code (p1db bench, signoff sim, typ, 2026-12-23). The first cut's runs gave 12.1 dBm as the lowest over the four corners. At 6 dBm and typ the off M3 sees 0.69 V peak from drain to source and 0.99 V peak from gate to drain, and the on M4 sees its static 1.21 V from gate to drain. The P1dB row is rated at that stress limit, since the switch compresses only near 23 dBm. Do not operate the macro above 12 dBm of input power. At that power, with trim off, the disabled detector draws 0.07 uA and no detector device sees more than 1.35 V.
+Every switch device stays within the kit's 1.5 V rating between any two terminals up to an available input power of 12.0 dBm at TX in Tx mode, the lowest over the four corners (fast_hot), at the worst choosable code (p1db bench, CI run on a clean clone, 2026-12-23). At 6 dBm and typ the off M3 sees 0.69 V peak from drain to source and 0.99 V peak from gate to drain, and the on M4 sees its static 1.21 V from gate to drain. The P1dB row is rated at that stress limit, since the switch compresses only near 23 dBm. Do not operate the macro above 12 dBm of input power. At that power, with trim off, the disabled detector draws 0.07 uA and no detector device sees more than 1.35 V.
 
 Simulation cost of the trim run
 -------------------------------

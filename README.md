@@ -37,7 +37,7 @@ The circuits are hand-written SPICE on the kit's sg13_lv devices (one block a fi
 
 ## Results
 
-All figures are schematic figures with estimated wire loads, from a whole `signoff run` on 2026-12-23 (typ is tt, 1.2 V, 27 C; slow_cold ss, 1.08 V, -40 C; slow_hot ss, 1.08 V, 85 C; fast_hot ff, 1.32 V, 85 C). The p1db row comes from `signoff sim p1db` at typ on the same day, because that run's p1db deck failed in its control script before the fix; CI runs it at every corner. The RF rows are the worst over every code within 0.3 dB of the best Tx loss.
+All figures are schematic figures with estimated wire loads, from a whole `signoff run` on 2026-12-23 (typ is tt, 1.2 V, 27 C; slow_cold ss, 1.08 V, -40 C; slow_hot ss, 1.08 V, 85 C; fast_hot ff, 1.32 V, 85 C). The p1db row comes from the CI run on a clean clone on the same day, because that whole run's p1db deck failed in its control script before the fix. The RF rows are the worst over every code within 0.3 dB of the best Tx loss.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ All figures are schematic figures with estimated wire loads, from a whole `signo
 | ANT return loss, Tx, 58 to 64 GHz | at least 10 dB | 10.7 | 11.1 | 11.0 | 10.2 | sparam |
 | ANT return loss, Rx, 58 to 64 GHz | at least 10 dB | 13.3 | 13.5 | 13.2 | 12.8 | sparam |
 | Best code, detector off | 2 to 13 | 7 | 4 | 2 | 11 | sparam |
-| Input P1dB, Tx mode (rated at the 1.5 V device limit) | at least 6 dBm | 12.4 | | | | p1db |
+| Input P1dB, Tx mode (rated at the 1.5 V device limit) | at least 6 dBm | 12.4 | 12.3 | 12.1 | 12.0 | p1db |
 | Detector slope at 0 dBm | at least 15 mV/dB | 77.2 | 84.1 | 68.2 | 62.5 | detector |
 | Detector error at the first strobe | within 0.3 mV | 0.014 | 0.020 | 0.063 | 0.012 | det_settle |
 | Follower ringing after a code step | at most 0.3 mV | 0.084 | 0.148 | 0.017 | 0.018 | det_settle |
