@@ -68,7 +68,7 @@ def meets(spec, value):
     return (low is None or value >= low) and (high is None or value <= high)
 
 
-def table(limits, values, title):
+def table(limits, values):
     """An RST list-table, one line a row and one column a corner; a missed figure is marked."""
     corners = list(dict.fromkeys(corner for _, corner, _, _ in values))
     names = list(dict.fromkeys(name for name, _, _, _ in values))
@@ -100,7 +100,7 @@ def main(argv):
         return 2
     out, config, title, paths = argv[1], argv[2], argv[3], argv[4:]
     try:
-        text, missed = table(read_limits(config), read_values(paths), title)
+        text, missed = table(read_limits(config), read_values(paths))
     except TableError as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1

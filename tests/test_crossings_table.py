@@ -27,7 +27,7 @@ def test_marks_only_values_outside(tmp_path):
         ("window", "a", -0.31), ("window", "b", 0.29),
         ("tx_il_stretch", "a", 3.9),
     ])])
-    text, missed = crossings_table.table(LIMITS, values, "run")
+    text, missed = crossings_table.table(LIMITS, values)
     assert missed == 3
     lines = text.splitlines()
     assert lines.index("     - 4.1 (missed)") > lines.index("   * - tx_il")
@@ -40,7 +40,7 @@ def test_marks_only_values_outside(tmp_path):
 
 def test_corner_not_run(tmp_path):
     values = crossings_table.read_values([write_csv(tmp_path / "v.csv", [("tx_il", "a", 3.0), ("isolation", "b", 20)])])
-    text, missed = crossings_table.table(LIMITS, values, "run")
+    text, missed = crossings_table.table(LIMITS, values)
     assert missed == 0
     assert text.count("not run") == 2
 
@@ -57,7 +57,7 @@ def test_missing_and_garbled(tmp_path):
         crossings_table.read_values([bad])
     values = crossings_table.read_values([write_csv(tmp_path / "v.csv", [("unknown", "a", 1.0)])])
     with pytest.raises(crossings_table.TableError, match="no limit"):
-        crossings_table.table(LIMITS, values, "run")
+        crossings_table.table(LIMITS, values)
 
 
 def test_limits_follow_includes(tmp_path):
