@@ -1,6 +1,7 @@
 # pohtrimswitch
 # make build   synthesise the trim logic and prepare its transistor netlist and co-simulation
 # make test    run the tests of the scripts and the logic
+# make layout  draw swcore and trimbank into build/gds
 # make trim    trim the macro at the typical corner and print the found code and losses
 # make signoff run every check of the sign-off configuration
 # make plots   run the sparam bench at every corner and draw doc/plots/sparam_codes.png
@@ -11,7 +12,7 @@ PYTHON ?= python3
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC = build/logic
 
-.PHONY: build test trim signoff plots crossings inverted-sense clean
+.PHONY: build test trim signoff plots crossings inverted-sense layout clean
 
 build: $(LOGIC)/trim_logic.sp $(LOGIC)/trim_fsm_cosim.vvp
 
@@ -23,6 +24,16 @@ $(LOGIC)/trim_logic.sp: $(LOGIC)/trim_fsm_syn.json flow/logic_spice.py
 
 $(LOGIC)/trim_fsm_cosim.vvp: rtl/trim_fsm.sv rtl/trim_fsm_cosim.sv flow/build_cosim.sh
 	sh flow/build_cosim.sh
+
+# Each script imports the kit's PCells, which write their temporary files into TMPDIR, so every run gets its own
+PYTHON_EXE ?= python3
+LAYOUTS = build/gds/swcore.gds build/gds/trimbank.gds
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	mkdir -p build/gds
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/$*.py $@; status=$$?; rm -rf $$scratch; exit $$status
 
 test: build
 	$(PYTHON) -m pytest -q tests
