@@ -2,6 +2,7 @@
 # make build   synthesise the trim logic and prepare its transistor netlist and co-simulation
 # make test    run the tests of the scripts and the logic
 # make layout  draw swcore and trimbank into build/gds
+# make layout-plots  draw doc/plots/swcore_layout.png and doc/plots/trimbank_layout.png from the GDS
 # make trim    trim the macro at the typical corner and print the found code and losses
 # make signoff run every check of the sign-off configuration
 # make plots   run the sparam bench at every corner and draw doc/plots/sparam_codes.png
@@ -12,7 +13,7 @@ PYTHON ?= python3
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC = build/logic
 
-.PHONY: build test trim signoff plots crossings inverted-sense layout clean
+.PHONY: build test trim signoff plots crossings inverted-sense layout layout-plots clean
 
 build: $(LOGIC)/trim_logic.sp $(LOGIC)/trim_fsm_cosim.vvp
 
@@ -34,6 +35,10 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/$*.py $@; status=$$?; rm -rf $$scratch; exit $$status
+
+layout-plots: $(LAYOUTS)
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/swcore.gds doc/plots/swcore_layout.png 900
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/trimbank.gds doc/plots/trimbank_layout.png 900
 
 test: build
 	$(PYTHON) -m pytest -q tests
