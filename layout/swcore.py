@@ -1,0 +1,295 @@
+# RF switch core
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import LAYER, Drawing  # noqa: E402
+
+# Finger count of M3 and of each M4 unit. Each finger's own gate resistance
+# is small against the 7.2u rhigh gate resistor, so fewer, longer fingers cost
+# nothing in switching and cut the device count that extraction writes.
+FINGERS = 10
+WIDTH = 120.0
+FINGER = WIDTH / FINGERS
+PITCH = 0.51
+ACTIV = PITCH * FINGERS + 0.3
+
+# TopMetal2 carries 16 mA/um, so 4 um takes 64 mA against 25 mA peak at 12 dBm
+# and stays narrow to keep the wiring capacitance of the RF nodes low.
+RF_WIDTH = 4.0
+STRAP = 8.0
+PLATE = 22.0
+RING = 5.63
+DECK = PLATE + 2 * RING + 1.0
+
+CAP = dict(w="22u", l="22u", wfeed="20u")
+RHIGH = dict(w="0.5u", l="7.2u")
+
+# Via size, space and metal margin
+VIAS = {
+    "Via1": (19, 0.19, 0.29, 0.06),
+    "Via2": (29, 0.19, 0.29, 0.06),
+    "Via3": (49, 0.19, 0.29, 0.06),
+    "Via4": (66, 0.19, 0.29, 0.06),
+    "TopVia1": (125, 0.42, 0.58, 0.42),
+    "TopVia2": (133, 0.90, 1.10, 0.50),
+}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUT = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+
+class Frame:
+    def __init__(self, drawing, trans=db.DTrans()):
+        self.drawing = drawing
+        self.trans = trans
+
+    def sub(self, x=0.0, y=0.0, rotation=0, mirror=False):
+        return Frame(self.drawing, self.trans * db.DTrans(rotation, mirror, db.DVector(x, y)))
+
+    def point(self, x, y):
+        return self.trans * db.DPoint(x, y)
+
+    def device(self, pcell, x, y, rotation=0, mirror=False, **params):
+        cell = self.drawing.layout.create_cell(pcell, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"kit PCell {pcell} not found")
+        trans = self.trans * db.DTrans(rotation, mirror, db.DVector(x, y))
+        self.drawing.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.drawing.shapes(layer).insert(shape.transformed(self.trans))
+
+    def cut(self, name, x1, y1, x2, y2):
+        # Centred array of square cuts inside the box less its margin
+        number, size, space, margin = VIAS[name]
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        shapes = self.drawing.top.shapes(self.drawing.layout.layer(number, 0))
+        columns = int((x2 - x1 - 2 * margin + space) / (size + space) + 1e-6)
+        rows = int((y2 - y1 - 2 * margin + space) / (size + space) + 1e-6)
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no room for {name} in {x1},{y1},{x2},{y2}")
+        span_x = columns * size + (columns - 1) * space
+        span_y = rows * size + (rows - 1) * space
+        left = snap(x1 + (x2 - x1 - span_x) / 2)
+        bottom = snap(y1 + (y2 - y1 - span_y) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x = left + i * (size + space)
+                y = bottom + j * (size + space)
+                shapes.insert(db.DBox(x, y, x + size, y + size).transformed(self.trans))
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        # Metals from bottom to top over one box, with every via between them
+        first, last = STACK.index(bottom), STACK.index(top)
+        for metal in STACK[first:last + 1]:
+            self.box(metal, x1, y1, x2, y2)
+        for via in CUT[first:last]:
+            self.cut(via, x1, y1, x2, y2)
+
+    def label(self, metal, text, x, y):
+        point = self.point(x, y)
+        self.drawing.label(metal, text, point.x, point.y)
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def rhigh_ends(frame, x, y):
+    # Cut from each Metal1 pad of an upright rhigh to a Metal2 landing
+    frame.device("rhigh", x, y, **RHIGH)
+    centre = x + 0.25
+    frame.box("Metal1", x + 0.02, y + 7.35, x + 0.48, y + 8.0)
+    frame.stack("Metal1", "Metal2", centre - 0.23, y + 7.55, centre + 0.23, y + 8.0)
+    frame.box("Metal1", x + 0.02, y - 0.8, x + 0.48, y - 0.15)
+    frame.stack("Metal1", "Metal2", centre - 0.23, y - 0.8, centre + 0.23, y - 0.35)
+    return centre, y + 7.75, y - 0.58
+
+
+def transistor(frame):
+    # Fingers, gate bar and both combs in the PCell's own frame
+    frame.device("nmos", 0, 0, w=f"{WIDTH:g}u", l="0.13u", ng=str(FINGERS))
+    stripes = [0.07 + PITCH * k for k in range(FINGERS + 1)]
+    for k, x in enumerate(stripes):
+        if k % 2:
+            frame.box("Metal1", x, FINGER, x + 0.16, FINGER + 1.2)
+        else:
+            frame.box("Metal1", x, -1.2, x + 0.16, 0)
+    frame.box("GatPoly", -1.3, FINGER + 0.18, ACTIV - 0.34, FINGER + 0.88)
+    frame.box("Cont", -1.03, FINGER + 0.45, -0.87, FINGER + 0.61)
+    frame.box("Metal1", -2.2, FINGER + 0.23, -0.65, FINGER + 0.83)
+    frame.stack("Metal1", "Metal2", -2.15, FINGER + 0.28, -1.65, FINGER + 0.78)
+
+    # Drain comb up to TopMetal2, source comb up to TopMetal1
+    frame.stack("Metal1", "TopMetal2", -1.5, FINGER + 1.2, ACTIV + 1.5, FINGER + 5.7)
+    frame.stack("Metal1", "TopMetal1", -1.5, -5.7, ACTIV + 1.5, -1.2)
+
+
+def switch_unit(frame, resistors, gate_pin, paired):
+    # Shunt device, its bypass and ground strap, right of a trunk on x = 0
+    drain_left = RF_WIDTH / 2 + 1.0
+    x0 = FINGER + drain_left + 5.7
+    y0 = PLATE / 2 - ACTIV / 2
+    transistor(frame.sub(x0, y0, rotation=1))
+    frame.box("TopMetal2", 0, y0 - 1.5, drain_left + 1.0, y0 + ACTIV + 1.5)
+
+    # Source bypass and its ground strap
+    tie = x0 + 6.7
+    cap = tie + 0.78 + 1.0 + RING
+    frame.device("rfcmim", cap, 0, **CAP)
+    frame.box("TopMetal1", x0 + 1.2, max(y0 - 1.5, 1.0), cap - 3.6, min(y0 + ACTIV + 1.5, 21.0))
+    strap = cap + PLATE + 3.6
+    frame.stack("Metal1", "Metal5", strap, -20.0, strap + STRAP, PLATE + RING - 2.0)
+
+    # Substrate ties beside the source comb
+    for k in range(int(ACTIV // 2) + 2):
+        frame.device("ptap1", tie, y0 - 1.5 + 2.0 * k)
+    frame.box("Metal1", tie + 0.14, y0 - 1.41, cap - RING + 0.5, y0 - 1.5 + 2.0 * (int(ACTIV // 2) + 1) + 0.69)
+
+    # Drops to the resistor row
+    drain_x = drain_left + 0.5
+    gate_x = x0 - FINGER - 0.53
+    source_x = x0 + 1.7
+    resistor_y = -15.0
+    landing = resistor_y + 7.75
+    if "drain" in resistors:
+        frame.box("Metal2", drain_x - 0.4, landing - 0.25, drain_x + 0.4, y0 - 1.5)
+    frame.box("Metal2", gate_x - 0.25, landing - 0.25, gate_x + 0.25, y0 - 1.65)
+    frame.box("Metal2", source_x - 0.4, min(landing, -3.0) - 0.25, source_x + 0.4, y0 - 1.5)
+
+    # Gate resistor, its end taken to Metal4
+    _, _, low = rhigh_ends(frame, gate_x - 0.25, resistor_y)
+    frame.stack("Metal2", "Metal4", gate_x - 0.25, low - 0.22, gate_x + 0.25, low + 0.22)
+    frame.box("Metal4", gate_x - 0.25, -21.0 if gate_pin else -19.4, gate_x + 0.25, low + 0.22)
+
+    # Bias resistors and their join on Metal3
+    bias = []
+    if "drain" in resistors:
+        bias.append(drain_x)
+    if "source" in resistors:
+        bias.append(source_x)
+    for x in bias:
+        _, _, low = rhigh_ends(frame, x - 0.25, resistor_y)
+        frame.box("Metal2", x - 0.25, -17.2, x + 0.25, low + 0.22)
+        frame.cut("Via2", x - 0.25, -17.2, x + 0.25, -16.6)
+    frame.box("Metal3", 0 if paired else min(bias) - 0.3, -17.4, max(bias) + 0.3, -16.4)
+    return dict(cap=cap, strap=strap, gate_x=gate_x, source_x=source_x, bias=bias, y0=y0)
+
+
+def plus_feed_up(frame, band):
+    # TopVia2 from a plate's TopMetal1 feed to a TopMetal2 pad across band
+    frame.box("TopMetal2", -5.6, band[0], -1.55, band[1])
+    frame.cut("TopVia2", -5.6, band[0], -1.55, band[1])
+
+
+def minus_feed_up(frame, band, top="TopMetal2"):
+    # Metal5 feed through TopMetal1 to TopMetal2, clear of the plate
+    frame.box("TopMetal1", 23.4, 1.0, 27.6, 21.0)
+    frame.cut("TopVia1", 23.4, 1.0, 27.6, 21.0)
+    if top == "TopMetal2":
+        frame.box("TopMetal2", 23.4, band[0], 27.6, band[1])
+        frame.cut("TopVia2", 23.4, band[0], 27.6, band[1])
+
+
+def block(frame, x, y):
+    # DC block turned so its plate feed points down and its Metal5 feed up
+    frame.device("rfcmim", x + PLATE / 2, y, rotation=1, **CAP)
+    return frame.sub(x + PLATE / 2, y, rotation=1)
+
+
+def main(path):
+    drawing = Drawing("swcore")
+    top = Frame(drawing)
+    half = RF_WIDTH / 2
+    band = (PLATE / 2 - half, PLATE / 2 + half)
+    bottom = -21.0
+    upper = DECK
+    ceiling = upper + PLATE + RING + 1.0
+
+    # ANT column: CANT over CBR, antn between them
+    ant_x = RING + PLATE / 2 + 1.0
+    branch = block(top, ant_x, 0)
+    antenna = block(top, ant_x, DECK)
+    plus_feed_up(branch, band)
+    top.box("TopMetal2", ant_x - half, bottom, ant_x + half, -1.55)
+    top.label("TopMetal2", "brn", ant_x, bottom + 0.5)
+    minus_feed_up(branch, band, top="TopMetal1")
+    top.box("TopMetal1", ant_x - 10.0, 23.4, ant_x + 10.0, DECK - 4.6)
+    top.box("TopMetal1", 0, 24.5, ant_x - 10.0, 28.5)
+    top.label("TopMetal1", "antn", 0.5, 26.5)
+    minus_feed_up(antenna, band)
+    top.box("TopMetal2", ant_x - half, DECK + 27.6, ant_x + half, ceiling)
+    top.label("TopMetal2", "ant", ant_x, ceiling - 0.5)
+
+    # TX column: CTX over the txn trunk, M3 to its right
+    tx_x = ant_x + PLATE + 2 * RING + 1.0
+    transmit = block(top, tx_x, upper)
+    plus_feed_up(transmit, band)
+    minus_feed_up(transmit, band)
+    top.box("TopMetal2", tx_x - half, bottom, tx_x + half, upper - 1.55)
+    top.box("TopMetal2", tx_x - half, upper + 27.6, tx_x + half, ceiling)
+    top.label("TopMetal2", "txn", tx_x, bottom + 0.5)
+    top.label("TopMetal2", "tx", tx_x, ceiling - 0.5)
+    m3 = switch_unit(top.sub(tx_x, 0), ("drain", "source"), True, False)
+    top.label("Metal2", "g3i", tx_x + m3["gate_x"], -5.0)
+    top.label("Metal2", "s3", tx_x + m3["source_x"], -5.0)
+    top.label("Metal4", "g3", tx_x + m3["gate_x"], bottom + 0.5)
+    top.box("Metal4", tx_x + m3["source_x"] - 0.25, bottom, tx_x + m3["source_x"] + 0.25, -16.6)
+    top.cut("Via3", tx_x + m3["source_x"] - 0.25, -17.2, tx_x + m3["source_x"] + 0.25, -16.6)
+    top.label("Metal4", "b3", tx_x + m3["source_x"], bottom + 0.5)
+
+    # RX column: M4 as two units mirrored about the rxn trunk
+    rx_x = tx_x + 2 * (m3["strap"]) + STRAP
+    receive = block(top, rx_x, upper)
+    plus_feed_up(receive, band)
+    minus_feed_up(receive, band)
+    top.box("TopMetal2", rx_x - half, bottom, rx_x + half, upper - 1.55)
+    top.box("TopMetal2", rx_x - half, upper + 27.6, rx_x + half, ceiling)
+    top.label("TopMetal2", "rxn", rx_x, bottom + 0.5)
+    top.label("TopMetal2", "rx", rx_x, ceiling - 0.5)
+    right = top.sub(rx_x, 0)
+    left = top.sub(rx_x, 0, rotation=2, mirror=True)
+    m4b = switch_unit(right, ("source",), True, True)
+    m4a = switch_unit(left, ("drain",), False, True)
+    left.label("Metal2", "g4a", m4a["gate_x"], -5.0)
+    right.label("Metal2", "g4b", m4b["gate_x"], -5.0)
+    right.label("Metal2", "s4", m4b["source_x"], -5.0)
+
+    # Shared source, gate join and bias pin of the pair
+    for side in (left, right):
+        side.box("Metal3", 0, -3.0, m4b["source_x"] + 0.4, -2.0)
+        side.cut("Via2", m4b["source_x"] - 0.4, -3.0, m4b["source_x"] + 0.4, -2.0)
+        side.box("Metal3", 0, -19.4, m4b["gate_x"] + 0.25, -18.6)
+        side.cut("Via3", m4b["gate_x"] - 0.25, -19.4, m4b["gate_x"] + 0.25, -18.6)
+    right.box("Metal4", m4b["source_x"] - 0.25, bottom, m4b["source_x"] + 0.25, -16.6)
+    right.cut("Via3", m4b["source_x"] - 0.25, -17.2, m4b["source_x"] + 0.25, -16.6)
+    top.label("Metal4", "g4", rx_x + m4b["gate_x"], bottom + 0.5)
+    top.label("Metal4", "b4", rx_x + m4b["source_x"], bottom + 0.5)
+
+    # L5 return beside the right strap
+    ret_x = m4b["strap"] + STRAP - 2.0 + PLATE + RING - 0.03
+    right.device("rfcmim", ret_x, PLATE, rotation=2, **CAP)
+    retframe = right.sub(ret_x, PLATE, rotation=2)
+    retframe.box("TopMetal2", -5.6, 16.0, -1.55, 21.0)
+    retframe.cut("TopVia2", -5.6, 16.0, -1.55, 21.0)
+    right.box("TopMetal2", ret_x + 1.55, bottom, ret_x + 5.6, 6.0)
+    top.label("TopMetal2", "l5n", rx_x + ret_x + 3.5, bottom + 0.5)
+
+    # Ground rail along the gap between the two rows, clear of the RF feeds
+    rail = (PLATE + RING - 2.0, DECK - RING + 2.0)
+    edges = [ant_x + 11.0, tx_x - 11.0, tx_x + 11.0, rx_x - 11.0, rx_x + 11.0, rx_x + ret_x + RING]
+    for x1, x2 in zip(edges[::2], edges[1::2]):
+        top.box("Metal1", x1, rail[0], x2, rail[1])
+    top.label("Metal1", "vss", tx_x + m3["strap"] + STRAP / 2, bottom + 0.5)
+    top.box("Metal1", tx_x + m3["strap"], bottom, tx_x + m3["strap"] + STRAP, -20.0)
+
+    drawing.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
