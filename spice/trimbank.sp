@@ -1,8 +1,8 @@
 * Binary trim bank on the ANT node
 
 .subckt trimunit antn k n vss
-XC antn u cap_cmim w=1.79u l=1.79u                  ; 5.0 fF plate, 1.9 fF step at typ
-XM u gi vss vss sg13_lv_nmos w=17u l=0.13u ng=2     ; two fingers, so extraction writes 30 bank devices, not 60
+XC antn u cap_cmim w=1.79u l=1.79u                  ; 5.0 fF plate, 1.5 fF step at typ
+XM u gi vss vss sg13_lv_nmos w=17u l=0.13u ng=1     ; one finger, because extraction writes a device a finger and the trim run is costed per device
 XRG gi k vss rhigh w=0.5u l=7.2u
 XRN u n vss rhigh w=0.5u l=7.2u
 .ends

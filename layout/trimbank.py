@@ -1,0 +1,167 @@
+# Binary trim bank
+import sys
+
+import klayout.db as db
+
+from kit import LAYER, VIA, Drawing
+
+SIDE = 1.79          # unit capacitor side, um
+PITCH = 5.0          # unit pitch along the row
+# Common-centroid order about the ANT feed, bit 0 at the centre
+ORDER = ["dummy", 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3, "dummy"]
+
+# Column geometry, relative to the nmos origin
+RES_X = 1.81         # rhigh body left edge
+RES_MID = RES_X + 0.25
+BIAS_Y = 1.65        # bias rhigh body bottom
+GATE_Y = 10.07       # gate rhigh body bottom, so its top pad meets the gate contact row
+GATE_PAD_Y = 17.5
+DRAIN = (0.56, 0.90)
+SPINE = (2.49, 2.79)
+STACK_Y = 18.4
+CAP_X = 1.2
+CAP_Y = 19.4
+BUS_MARGIN = 0.7     # beyond the MIM, so the bus covers every bottom plate rim alike
+END_MARGIN = 0.6     # beyond the end plates, as far as the inner units see
+
+# Substrate strap and control lines below the row
+STRAP = (-2.1, -1.12)
+LINE_TOP = -3.0
+LINE_PITCH = 0.9
+LINE_WIDTH = 0.4
+LINES = ["k0", "k1", "k2", "k3", "n0", "n1", "n2", "n3"]
+
+VIA_SIZE = {"Metal1": 0.19, "Metal2": 0.19, "Metal3": 0.19, "Metal4": 0.19, "Metal5": 0.42}
+PAD = {"Metal1": 0.4, "Metal2": 0.4, "Metal3": 0.4, "Metal4": 0.4, "Metal5": 0.62,
+       "TopMetal1": 1.64}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
+def cut(drawing, number, x, y, size):
+    # Whole database units, because float sums land a nanometre off the 5 nm grid
+    dbu = drawing.layout.dbu
+    half = round(size / 2 / dbu)
+    x, y = round(x / dbu), round(y / dbu)
+    drawing.top.shapes(drawing.layout.layer(number, 0)).insert(
+        db.Box(x - half, y - half, x + half, y + half))
+
+
+def via(drawing, x, y, bottom, top):
+    # Pads of 0.4 um keep every lone via landing above the metal area rules
+    first, last = STACK.index(bottom), STACK.index(top)
+    for index in range(first, last + 1):
+        half = PAD[STACK[index]] / 2
+        drawing.box(STACK[index], x - half, y - half, x + half, y + half)
+    for index in range(first, last):
+        cut(drawing, VIA[STACK[index]], x, y, VIA_SIZE[STACK[index]])
+
+
+def line_y(name):
+    return LINE_TOP - LINES.index(name) * LINE_PITCH
+
+
+def unit(drawing, x0, bit, name=None):
+    dummy = bit == "dummy"
+
+    # Devices
+    drawing.device("nmos", x0, 0.0, w="17u", l="0.13u", ng=1)
+    drawing.device("rhigh", x0 + RES_X, BIAS_Y, w="0.5u", l="7.2u")
+    drawing.device("rhigh", x0 + RES_X, GATE_Y, w="0.5u", l="7.2u")
+    cap_left = x0 + CAP_X - SIDE / 2
+    cap, cap_trans = drawing.device("cmim", cap_left, CAP_Y, w=f"{SIDE}u", l=f"{SIDE}u")
+
+    # Source to the substrate strap
+    drawing.box("Metal1", x0 - 0.2, STRAP[0], x0 + 0.23, 17.0)
+
+    # Drain strapped in Metal1 and Metal2, up to the bottom plate
+    drawing.box("Metal1", x0 + DRAIN[0], 0.0, x0 + DRAIN[1], 17.0)
+    drawing.box("Metal2", x0 + DRAIN[0], 0.0, x0 + DRAIN[1], STACK_Y + 0.2)
+    centre = x0 + sum(DRAIN) / 2
+    for row in range(28):
+        cut(drawing, VIA["Metal1"], centre, 0.3 + 0.6 * row, VIA_SIZE["Metal1"])
+    via(drawing, centre, STACK_Y, "Metal2", "Metal5")
+    plate = SIDE / 2 + 0.6
+    drawing.box("Metal5", x0 + CAP_X - plate, STACK_Y - 0.31, x0 + CAP_X + plate, CAP_Y)
+
+    # Gate contact and gate resistor top pad
+    gate = x0 + 0.405
+    drawing.box("GatPoly", x0 + 0.34, 17.0, x0 + 0.47, GATE_PAD_Y)
+    drawing.device("via_stack", gate, GATE_PAD_Y, b_layer="GatPoly", t_layer="Metal1",
+                   vn_columns=1, vn_rows=1)
+    drawing.box("Metal1", gate - 0.13, GATE_Y + 7.35, x0 + RES_X + 0.48, GATE_Y + 7.61)
+
+    # Drain to the bias resistor top pad
+    drawing.box("Metal1", x0 + DRAIN[0], BIAS_Y + 7.35, x0 + RES_X + 0.48, BIAS_Y + 7.61)
+
+    if dummy:
+        # Every terminal and both plates on vss, so LVS drops the whole unit
+        drawing.box("Metal1", x0 + SPINE[0], STRAP[0], x0 + SPINE[1], GATE_Y + 7.61)
+        for pad_y in (BIAS_Y - 0.41, BIAS_Y + 7.35, GATE_Y - 0.41, GATE_Y + 7.35):
+            drawing.box("Metal1", x0 + RES_X + 0.3, pad_y, x0 + SPINE[1], pad_y + 0.26)
+        via(drawing, x0 + CAP_X, STACK_Y + 0.1, "Metal5", "TopMetal1")
+        square = max(1.64, SIDE - 0.53) / 2
+        drawing.box("TopMetal1", x0 + CAP_X - square, STACK_Y + 0.1 - 0.82,
+                    x0 + CAP_X + square, CAP_Y + SIDE / 2 + square)
+        # The kit's top plate outgrows the MIM at the larger sides
+        plate_box = cap.dbbox_per_layer(drawing.layout.layer(*LAYER["TopMetal1"])).transformed(cap_trans)
+        return min(plate_box.left, x0 + CAP_X - square), max(plate_box.right, x0 + CAP_X + square)
+
+    # Inner nets named as in the schematic, for probes on the extracted bank
+    drawing.label("Metal2", f"{name}/u", centre, 12.0)
+    drawing.label("Metal1", f"{name}/gi", x0 + 1.2, GATE_Y + 7.48)
+
+    # Gate resistor foot to its k line
+    k_line = line_y(f"k{bit}")
+    via(drawing, x0 + RES_MID, GATE_Y - 0.28, "Metal1", "Metal3")
+    drawing.box("Metal3", x0 + RES_MID - 0.15, k_line, x0 + RES_MID + 0.15, GATE_Y - 0.28)
+    via(drawing, x0 + RES_MID, k_line, "Metal3", "Metal4")
+
+    # Bias resistor foot to its n line
+    n_line = line_y(f"n{bit}")
+    via(drawing, x0 + RES_MID, BIAS_Y - 0.28, "Metal1", "Metal2")
+    drawing.box("Metal2", x0 + RES_MID - 0.15, n_line, x0 + RES_MID + 0.15, BIAS_Y - 0.28)
+    via(drawing, x0 + RES_MID, n_line, "Metal2", "Metal4")
+
+
+def main(path):
+    drawing = Drawing("trimbank")
+
+    # Units, lettered from the left within each bit as in the schematic
+    count, dummies = {}, []
+    for place, bit in enumerate(ORDER):
+        name = None
+        if bit != "dummy":
+            count[bit] = count.get(bit, 0) + 1
+            name = f"xu{bit}" + ("abcdefgh"[count[bit] - 1] if bit else "")
+        extent = unit(drawing, place * PITCH, bit, name)
+        if extent:
+            dummies.append(extent)
+    print(f"trimbank: {len(ORDER)} units at {PITCH} um pitch, capacitor side {SIDE} um")
+
+    # Substrate strap under the row
+    left, right = -1.0, (len(ORDER) - 1) * PITCH + 3.2
+    drawing.device("ptap1", left, STRAP[0] + 0.1, w=f"{right - left:.2f}u", l="0.78u")
+    drawing.box("Metal1", left, STRAP[0], right, STRAP[1])
+    drawing.label("Metal1", "vss", left + 0.5, sum(STRAP) / 2)
+
+    # Control lines
+    for name in LINES:
+        y = line_y(name)
+        drawing.box("Metal4", left, y - LINE_WIDTH / 2, right, y + LINE_WIDTH / 2)
+        drawing.label("Metal4", name, left + 0.5, y)
+
+    # ANT bus over the top plates, fed at the centre
+    plate = SIDE / 2 + 0.6
+    first = max(PITCH + CAP_X - plate - END_MARGIN, dummies[0][1] + 1.7)
+    last = min((len(ORDER) - 2) * PITCH + CAP_X + plate + END_MARGIN, dummies[-1][0] - 1.7)
+    bus_low, bus_high = CAP_Y - BUS_MARGIN, CAP_Y + SIDE + BUS_MARGIN
+    drawing.box("TopMetal1", first, bus_low, last, bus_high)
+    feed = (len(ORDER) // 2) * PITCH + CAP_X
+    drawing.box("TopMetal1", feed - 2.0, bus_low, feed + 2.0, bus_high + 3.0)
+    drawing.label("TopMetal1", "antn", feed, bus_high + 2.0)
+
+    drawing.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
