@@ -10,8 +10,8 @@ from kit import LAYER, Drawing  # noqa: E402
 # Finger count of M3 and of each M4 unit. Each finger's own gate resistance
 # is small against the 7.2u rhigh gate resistor, so fewer, longer fingers cost
 # nothing in switching and cut the device count that extraction writes.
-FINGERS = 10
-WIDTH = 120.0
+FINGERS = 5
+WIDTH = 90.0
 FINGER = WIDTH / FINGERS
 PITCH = 0.51
 ACTIV = PITCH * FINGERS + 0.3

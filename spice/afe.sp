@@ -5,7 +5,7 @@
 XCORE tx ant rx antn txn brn rxn l5n g3 b3 g4 b4 vss swcore
 XL3 txn brn vss ind_q15 l=133p tol={ltol}
 XL4 antn rxn vss ind_q15 l=126p tol={ltol*l4tol}
-XL5 rxn l5n vss ind_q15 l=125p tol={ltol}
+XL5 rxn l5n vss ind_q15 l=100p tol={ltol}
 
 * Trim bank and drivers
 XBANK antn k0 k1 k2 k3 n0 n1 n2 n3 vss trimbank
