@@ -1,10 +1,10 @@
 # pohtrimswitch
-# make build   synthesise the trim logic and prepare its transistor netlist and co-simulation
+# make build   synthesise the trim logic, prepare its transistor netlist and co-simulation, and draw the layouts
 # make test    run the tests of the scripts and the logic
 # make layout  draw swcore and trimbank into build/gds
 # make layout-plots  draw doc/plots/swcore_layout.png and doc/plots/trimbank_layout.png from the GDS
 # make trim    trim the macro at the typical corner and print the found code and losses
-# make signoff run every check of the sign-off configuration
+# make signoff run every check of the three sign-off configurations
 # make plots   run the sparam bench at every corner and draw doc/plots/sparam_codes.png
 # make crossings run the shortest bench of each block at the crossings and write doc/crossings.rst
 # make inverted-sense run the detuned trim case on a copy whose search has its comparison inverted
@@ -12,10 +12,12 @@
 PYTHON ?= python3
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC = build/logic
+PYTHON_EXE ?= python3
+LAYOUTS = build/gds/swcore.gds build/gds/trimbank.gds
 
 .PHONY: build test trim signoff plots crossings inverted-sense layout layout-plots clean
 
-build: $(LOGIC)/trim_logic.sp $(LOGIC)/trim_fsm_cosim.vvp
+build: $(LOGIC)/trim_logic.sp $(LOGIC)/trim_fsm_cosim.vvp $(LAYOUTS)
 
 $(LOGIC)/trim_fsm_syn.json: rtl/trim_fsm.sv flow/synth.tcl
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
@@ -26,12 +28,9 @@ $(LOGIC)/trim_logic.sp: $(LOGIC)/trim_fsm_syn.json flow/logic_spice.py
 $(LOGIC)/trim_fsm_cosim.vvp: rtl/trim_fsm.sv rtl/trim_fsm_cosim.sv flow/build_cosim.sh
 	sh flow/build_cosim.sh
 
-# Each script imports the kit's PCells, which write their temporary files into TMPDIR, so every run gets its own
-PYTHON_EXE ?= python3
-LAYOUTS = build/gds/swcore.gds build/gds/trimbank.gds
-
 layout: $(LAYOUTS)
 
+# Each script imports the kit's PCells, which write their temporary files into TMPDIR, so every run gets its own
 build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/$*.py $@; status=$$?; rm -rf $$scratch; exit $$status
@@ -47,8 +46,11 @@ trim: build
 	signoff sim signoff/pohtrimswitch.toml trim --corner typ
 	cat build/signoff/pohtrimswitch.sim.trim/spec/trim/typ/post.log
 
+CONFIGS = signoff/swcore.toml signoff/trimbank.toml signoff/pohtrimswitch.toml
+
+# Every configuration runs, and the target fails if any of them fails
 signoff: build
-	signoff run signoff/pohtrimswitch.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 CORNERS = typ slow_cold slow_hot fast_hot
 

@@ -39,8 +39,8 @@ BM3DS m3ds 0 v=v(xafe.txn)-v(xafe.xcore.s3)
 BM3GD m3gd 0 v=v(xafe.xcore.g3i)-v(xafe.txn)
 BM4DS m4ds 0 v=v(xafe.rxn)-v(xafe.xcore.s4)
 BM4GD m4gd 0 v=v(xafe.xcore.g4a)-v(xafe.rxn)
-BBKDS bkds 0 v=v(xafe.xbank.xu3a.u)
-BBKGD bkgd 0 v=v(xafe.xbank.xu3a.gi)-v(xafe.xbank.xu3a.u)
+BBKDS bkds 0 v=v(xafe.xbank.xu3a_u)
+BBKGD bkgd 0 v=v(xafe.xbank.xu3a_gi)-v(xafe.xbank.xu3a_u)
 
 .options method=gear reltol=1e-4
 .include $ROOT/benches/worst_code.inc

@@ -65,7 +65,10 @@ XLOAD_CMP cmp_load cmp vdd_trim 0 sg13g2_buf_1        ; logic input as the compa
 
 * Trapezoidal steps of at most 1 ps keep the 60 GHz reactances within about 1 percent. Relative
 * tolerance is relaxed to 1e-3 here because every code is compared within the same run.
-.options method=trap reltol=1e-3
+* The extracted blocks tie each resistor body's capacitance to ground through 1e15 ohm only, and
+* those nodes cost a third of the run. A 1e12 ohm shunt on every node removes that cost and drains
+* the hold capacitor by less than 1 uV over a comparison.
+.options method=trap reltol=1e-3 rshunt=1e12
 .save v(ant) v(vdd) v(xtop.xafe.k0) v(xtop.xafe.k1) v(xtop.xafe.k2) v(xtop.xafe.k3) v(code0) v(code1) v(code2) v(code3) v(trim_done) v(trim_start) v(xtop.det) v(xtop.hold) v(cmp)
 .control
 * Apply the offset as a threshold shift of the first input device
