@@ -11,12 +11,16 @@ PITCH = 5.0          # unit pitch along the row
 ORDER = ["dummy", 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3, "dummy"]
 
 # Column geometry, relative to the nmos origin
-RES_X = 1.81         # rhigh body left edge
-RES_MID = RES_X + 0.25
+BIAS_X = 1.81        # bias rhigh body left edge, beside its own drain
+BIAS_MID = BIAS_X + 0.25
+GATE_X = 2.9         # gate rhigh body left edge, 2 um clear of the drain strap
+GATE_MID = GATE_X + 0.25
+RISER_X = 4.56       # k riser, midway between this bias body and the next unit's
 BIAS_Y = 1.65        # bias rhigh body bottom
 GATE_Y = 10.07       # gate rhigh body bottom, so its top pad meets the gate contact row
 GATE_PAD_Y = 17.5
 DRAIN = (0.56, 0.90)
+DRAIN_M2_Y = 15.9    # drain Metal2 starts here, beside only the top of the gate body
 SPINE = (2.49, 2.79)
 STACK_Y = 18.4
 CAP_X = 1.2
@@ -26,7 +30,7 @@ END_MARGIN = 0.6     # beyond the end plates, as far as the inner units see
 
 # Substrate strap and control lines below the row
 STRAP = (-2.1, -1.12)
-LINE_TOP = -3.0
+LINE_TOP = -7.0      # far enough below the bias bodies that no foreign line couples to them
 LINE_PITCH = 0.9
 LINE_WIDTH = 0.4
 LINES = ["k0", "k1", "k2", "k3", "n0", "n1", "n2", "n3"]
@@ -65,39 +69,36 @@ def unit(drawing, x0, bit, name=None):
 
     # Devices
     drawing.device("nmos", x0, 0.0, w="17u", l="0.13u", ng=1)
-    drawing.device("rhigh", x0 + RES_X, BIAS_Y, w="0.5u", l="7.2u")
-    drawing.device("rhigh", x0 + RES_X, GATE_Y, w="0.5u", l="7.2u")
+    if not dummy:
+        drawing.device("rhigh", x0 + BIAS_X, BIAS_Y, w="0.5u", l="7.2u")
+        drawing.device("rhigh", x0 + GATE_X, GATE_Y, w="0.5u", l="7.2u")
     cap_left = x0 + CAP_X - SIDE / 2
     cap, cap_trans = drawing.device("cmim", cap_left, CAP_Y, w=f"{SIDE}u", l=f"{SIDE}u")
 
     # Source to the substrate strap
     drawing.box("Metal1", x0 - 0.2, STRAP[0], x0 + 0.23, 17.0)
 
-    # Drain strapped in Metal1 and Metal2, up to the bottom plate
+    # Drain strap, in Metal2 only near the top to keep it away from the gate body
     drawing.box("Metal1", x0 + DRAIN[0], 0.0, x0 + DRAIN[1], 17.0)
-    drawing.box("Metal2", x0 + DRAIN[0], 0.0, x0 + DRAIN[1], STACK_Y + 0.2)
+    drawing.box("Metal2", x0 + DRAIN[0], DRAIN_M2_Y, x0 + DRAIN[1], STACK_Y + 0.2)
     centre = x0 + sum(DRAIN) / 2
-    for row in range(28):
-        cut(drawing, VIA["Metal1"], centre, 0.3 + 0.6 * row, VIA_SIZE["Metal1"])
+    for row in range(2):
+        cut(drawing, VIA["Metal1"], centre, DRAIN_M2_Y + 0.3 + 0.6 * row, VIA_SIZE["Metal1"])
     via(drawing, centre, STACK_Y, "Metal2", "Metal5")
     plate = SIDE / 2 + 0.6
     drawing.box("Metal5", x0 + CAP_X - plate, STACK_Y - 0.31, x0 + CAP_X + plate, CAP_Y)
 
-    # Gate contact and gate resistor top pad
+    # Gate contact
     gate = x0 + 0.405
     drawing.box("GatPoly", x0 + 0.34, 17.0, x0 + 0.47, GATE_PAD_Y)
     drawing.device("via_stack", gate, GATE_PAD_Y, b_layer="GatPoly", t_layer="Metal1",
                    vn_columns=1, vn_rows=1)
-    drawing.box("Metal1", gate - 0.13, GATE_Y + 7.35, x0 + RES_X + 0.48, GATE_Y + 7.61)
-
-    # Drain to the bias resistor top pad
-    drawing.box("Metal1", x0 + DRAIN[0], BIAS_Y + 7.35, x0 + RES_X + 0.48, BIAS_Y + 7.61)
 
     if dummy:
-        # Every terminal and both plates on vss, so LVS drops the whole unit
+        # Gate, drain and both plates on vss, so LVS drops the whole unit
         drawing.box("Metal1", x0 + SPINE[0], STRAP[0], x0 + SPINE[1], GATE_Y + 7.61)
-        for pad_y in (BIAS_Y - 0.41, BIAS_Y + 7.35, GATE_Y - 0.41, GATE_Y + 7.35):
-            drawing.box("Metal1", x0 + RES_X + 0.3, pad_y, x0 + SPINE[1], pad_y + 0.26)
+        drawing.box("Metal1", gate - 0.13, GATE_Y + 7.35, x0 + SPINE[1], GATE_Y + 7.61)
+        drawing.box("Metal1", x0 + DRAIN[0], BIAS_Y + 7.35, x0 + SPINE[1], BIAS_Y + 7.61)
         via(drawing, x0 + CAP_X, STACK_Y + 0.1, "Metal5", "TopMetal1")
         square = max(1.64, SIDE - 0.53) / 2
         drawing.box("TopMetal1", x0 + CAP_X - square, STACK_Y + 0.1 - 0.82,
@@ -106,21 +107,32 @@ def unit(drawing, x0, bit, name=None):
         plate_box = cap.dbbox_per_layer(drawing.layout.layer(*LAYER["TopMetal1"])).transformed(cap_trans)
         return min(plate_box.left, x0 + CAP_X - square), max(plate_box.right, x0 + CAP_X + square)
 
+    # One implant block over both resistors, because their offset corners leave a notch
+    for layer in ("pSD", "nSD", "EXTBlock"):
+        drawing.box(layer, x0 + BIAS_X - 0.2, BIAS_Y - 0.61, x0 + GATE_X + 0.7, GATE_Y + 7.81)
+
+    # Gate to the gate resistor top pad, drain to the bias resistor top pad
+    drawing.box("Metal1", gate - 0.13, GATE_Y + 7.35, x0 + GATE_X + 0.48, GATE_Y + 7.61)
+    drawing.box("Metal1", x0 + DRAIN[0], BIAS_Y + 7.35, x0 + BIAS_X + 0.48, BIAS_Y + 7.61)
+
     # Inner nets named as in the schematic, for probes on the extracted bank
-    drawing.label("Metal2", f"{name}/u", centre, 12.0)
+    drawing.label("Metal2", f"{name}/u", centre, DRAIN_M2_Y + 1.0)
     drawing.label("Metal1", f"{name}/gi", x0 + 1.2, GATE_Y + 7.48)
 
-    # Gate resistor foot to its k line
+    # Gate resistor foot along Metal2 to a riser clear of the bias bodies
     k_line = line_y(f"k{bit}")
-    via(drawing, x0 + RES_MID, GATE_Y - 0.28, "Metal1", "Metal3")
-    drawing.box("Metal3", x0 + RES_MID - 0.15, k_line, x0 + RES_MID + 0.15, GATE_Y - 0.28)
-    via(drawing, x0 + RES_MID, k_line, "Metal3", "Metal4")
+    foot = GATE_Y - 0.28
+    via(drawing, x0 + GATE_MID, foot, "Metal1", "Metal2")
+    drawing.box("Metal2", x0 + GATE_MID, foot - 0.15, x0 + RISER_X, foot + 0.15)
+    via(drawing, x0 + RISER_X, foot, "Metal2", "Metal3")
+    drawing.box("Metal3", x0 + RISER_X - 0.15, k_line, x0 + RISER_X + 0.15, foot)
+    via(drawing, x0 + RISER_X, k_line, "Metal3", "Metal4")
 
-    # Bias resistor foot to its n line
+    # Bias resistor foot straight down to its n line
     n_line = line_y(f"n{bit}")
-    via(drawing, x0 + RES_MID, BIAS_Y - 0.28, "Metal1", "Metal2")
-    drawing.box("Metal2", x0 + RES_MID - 0.15, n_line, x0 + RES_MID + 0.15, BIAS_Y - 0.28)
-    via(drawing, x0 + RES_MID, n_line, "Metal2", "Metal4")
+    via(drawing, x0 + BIAS_MID, BIAS_Y - 0.28, "Metal1", "Metal2")
+    drawing.box("Metal2", x0 + BIAS_MID - 0.15, n_line, x0 + BIAS_MID + 0.15, BIAS_Y - 0.28)
+    via(drawing, x0 + BIAS_MID, n_line, "Metal2", "Metal4")
 
 
 def main(path):
