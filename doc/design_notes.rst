@@ -11,7 +11,7 @@ The first trim bank added its middle capacitance to a fixed ANT capacitor chosen
 Bank switch size against the ANT capacitance
 --------------------------------------------
 
-Wider bank switches lower the on-resistance of each unit but add off-state capacitance at ANT, which the Rx resonator must absorb. Larger switches pushed the smallest bank capacitance past the ANT capacitance that the match leaves for the bank. Each unit is now a 17 um nMOS with four fingers beside a 1.79 um square cap_cmim.
+Wider bank switches lower the on-resistance of each unit but add off-state capacitance at ANT, which the Rx resonator must absorb. Larger switches pushed the smallest bank capacitance past the ANT capacitance that the match leaves for the bank. Each unit then became a 17 um nMOS with four fingers beside a 1.79 um square cap_cmim (two and then one finger later, see Bank loss against the match and Device count of the extracted trim run).
 
 Measures on node differences
 ----------------------------
@@ -99,3 +99,29 @@ Control vectors lost between plots
 ----------------------------------
 
 The p1db and detector decks now run an AC point for every code before their transients, to find the worst choosable code. ngspice creates each `let` vector in the plot that is current at the time, and a later analysis only finds vectors of its own plot or of the constants plot. The p1db deck defined its period after the AC runs, so its transient steps could not read it, the deck wrote rows with a field missing, and the post script failed the bench at every corner (signoff run, 2026-12-23). Both decks now switch to the constants plot (`setplot const`) before defining their own vectors. p1db at typ then gave 12.37 dBm (signoff sim p1db, typ, 2026-12-23).
+
+Switch core capacitance after drawing
+-------------------------------------
+
+The first drawn swcore kept M3 and each M4 unit at 120 um. Its extraction gave 98 fF at txn with M3 off, against 56 fF in the schematic (swcore_coff at typ). The Metal1 combs of the PCell add 12.7 fF from txn to s3, and the TopMetal2 trunk, the CTX feed and the drain stack add 14.9 fF to vss. That capacitance pulled the Tx pi section away from 60 GHz, and Tx loss rose from 1.75 to 2.58 dB at typ with every RF row still met (signoff sim sparam, every corner, 2026-12-23). M3 and each M4 unit are now 90 um wide, which gives 80 to 83 fF at txn over the corners, and L5 moved from 125 to 100 pH to restore the Rx match on the larger drawn rxn capacitance. A 70 um device cut Tx loss further but left only 1.3 dB of isolation margin at slow_hot (scratch copies of the drawn core, sparam).
+
+Best code on the drawn core
+---------------------------
+
+On the drawn core the lowest Tx loss lies at code 0 at every corner, so the project's row best_code_range is missed. Each on unit adds 0.02 to 0.04 dB of loss, which is more than the match that it restores. Three attempts were made, each with sparam on scratch copies of the drawn blocks at typ, slow_hot and fast_hot:
+
+- L4 from 84 to 126 pH, with L3 from 95 to 145 pH and L5 from 90 to 125 pH, on the 120 um core. The slow corners stayed at code 0 or 1 while fast_hot reached 15, a spread of more than 11 codes, and ANT return loss fell below 10 dB at the settings that moved the slow corners.
+- Bank units with a 2.05 um plate, with a 25 um switch and with two fingers. The larger plate put every corner at code 0, and the wider or two-finger switch moved typ and fast_hot to code 15 while slow_hot stayed at 4 to 11.
+- M3 and M4 at 70 and 90 um with L4 from 100 to 126 pH, and an ideal 20 fF added at or taken from ANT. The code of best ANT return loss moved with the change, and the lowest-loss code stayed at 0.
+
+The search still finds the code of largest delivered power, which is what the tester wants, and the bank still moves the match when L4 is off its value (trim_resolution). The row stays listed as out of reach with its best figure, code 0.
+
+Layout of the switch core
+-------------------------
+
+The kit's via_stack PCell stopped with a TypeError when vn_columns and vn_rows were given as strings, so the script draws centred via arrays from the rule sizes instead. The first extraction named the two M4 gates net_159_83_8_64 and net_188_53_7, because the two units are mirror images and the matcher cannot tell g4a from g4b. Labels on g3i, s3, s4, g4a and g4b in Metal2 in the top cell give the extracted nets their schematic names, which the p1db probes need.
+
+Layout of the trim bank
+-----------------------
+
+The first drawing had off-grid vias (V1.a to V4.a), because the drain centre fell at 0.7275 um and float sums placed cuts 1 nm off the 5 nm grid. The drain strap now sits on a 5 nm centre and the cuts are drawn in whole database units. At a 2.4 um plate the PCell's top plate grows past the MIM and the antn bus came within 1.34 um of the dummy's plate (TM1.b), so the bus ends are kept 1.7 um from the dummy's plate as read from the PCell. The eight bit-3 units are symmetric and their inner nets came out unnamed, so every unit's u and gi are labelled in the top cell (xu3a/u and so on). Shortening the drain's Metal2 once left a Via1 row above the end of the Metal1 drain strap and inside the gi strap, which shorted u to gi in every unit in LVS, and two via rows fixed it. Offsetting the two resistors of a unit left a notch under 0.31 um between their implant boxes (pSD.b, EXTB.b), and one pSD, nSD and EXTBlock rectangle over both resistors cleared it.
