@@ -54,9 +54,12 @@ signoff: build
 
 CORNERS = typ slow_cold slow_hot fast_hot
 
+# A missed row does not stop the loop, because the plot shows misses too; a run without its sweeps does
 plots: build
+	rm -rf build/plotruns
 	for corner in $(CORNERS); do \
-		signoff sim signoff/pohtrimswitch.toml sparam --corner $$corner -j 1 --out build/plotruns/$$corner || exit 1; \
+		signoff sim signoff/pohtrimswitch.toml sparam --corner $$corner -j 1 --out build/plotruns/$$corner; \
+		ls build/plotruns/$$corner/spec/sparam/$$corner/swcore_tx_code15.s3p > /dev/null || exit 1; \
 	done
 	$(PYTHON) benches/plot_sparam.py doc/plots/sparam_codes.png "signoff sim sparam, every corner, $$(date -u +%F)" \
 		$(foreach corner,$(CORNERS),$(corner)=build/plotruns/$(corner)/spec/sparam/$(corner))

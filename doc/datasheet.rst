@@ -3,7 +3,7 @@ pohtrimswitch datasheet
 
 pohtrimswitch is a 57 to 66 GHz SPDT transmit/receive switch for IHP SG13G2. It connects ANT to TX in Tx mode and to RX in Rx mode, with 50 ohm ports that are DC-blocked inside the macro. Its ANT resonator carries a 4-bit capacitor bank that is trimmed once at production test. You start the trim with a 0 dBm 60 GHz tone at TX, read the found code and blow it into fuses, and from then on the macro applies the fused code with no clock.
 
-Every figure in this document is a schematic figure with estimated wire loads. Nothing is drawn or extracted yet.
+The switch core (swcore) and the trim bank (trimbank) are drawn, and every figure of a bench that holds them is simulated on their extracted netlists, with capacitance only. The gate drivers, detector, track-and-hold, comparator, inductors and the kit's buffer cells are schematic netlists in the same decks, with estimated wire loads on the detector and track-and-hold.
 
 Pins
 ----
@@ -78,14 +78,68 @@ Hold reset high through power-up and release it before the trim. Select Tx mode,
 
 The track-and-hold adds a designed positive step of about 6 mV (5.4 to 6.6 mV over the corners and a hold edge moved by 300 ps either way) to every held level, so the held level never falls and small errors cannot walk the search away from the best code. A code is therefore taken only when its level beats the best so far by about 0.1 dB, and the search stops at a code within about that of the best. After code 15 the logic applies the best code to the bank, raises trim_done, drives code[3:0], disables the detector, preamplifier and comparator, and stops its own clock. The whole search takes 34 clock cycles from the first clock edge after trim_start.
 
+Layout
+------
+
+Both drawn blocks are written by short klayout.db scripts with the kit's PCells (layout/swcore.py and layout/trimbank.py, `make layout`). Each passes the kit's KLayout DRC with no error, matches its schematic in LVS and is extracted with capacitance only (signoff run of signoff/swcore.toml and signoff/trimbank.toml, 2026-12-23).
+
+.. figure:: plots/swcore_layout.png
+
+   swcore, 298.4 um by 83.9 um (drawn by layout/plot_layout.py with `make layout-plots`).
+
+The RF path runs on TopMetal2, 4 um wide, which carries 64 mA at the kit's current density against 25 mA peak at 12 dBm. The plate feeds and the antn bridge are on TopMetal1. The ANT column holds CANT above CBR, the TX column CTX above the txn trunk with M3 to its right, and the RX column CRX above the rxn trunk with the two M4 units mirrored about it. Each source bypass sits beside its device and has its own Metal1 to Metal5 strap to vss. The pins tx, ant and rx leave at the top edge, and txn, brn, rxn, l5n, g3, b3, g4, b4 and vss at the bottom edge, where the lumped inductors join. antn leaves at the left edge on TopMetal1, where the trim bank joins.
+
+.. figure:: plots/trimbank_layout.png
+
+   trimbank, 84.3 um by 38.4 um (drawn by layout/plot_layout.py with `make layout-plots`).
+
+The bank is one row of 15 units with a capacitor-and-switch dummy at each end. The binary groups are placed in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, centred on the antn feed, so that a linear gradient cancels in every bit. The antn bus runs on the top metals over the capacitor plates, and the control lines k0 to k3 and n0 to n3 run below the row on the lower metals.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Drawn block figure
+     - typ
+     - slow_cold
+     - fast_hot
+     - Schematic, typ
+   * - M3 off capacitance at txn, 60 GHz (fF)
+     - 83.5
+     - 84.8
+     - 82.0
+     - 47.4
+   * - Bank capacitance at code 0 (fF)
+     - 66.2
+     - 70.2
+     - 62.0
+     - 52.6
+   * - Bank capacitance at code 15 (fF)
+     - 88.8
+     - 95.3
+     - 81.8
+     - 75.2
+   * - Bank step per LSB (fF)
+     - 1.51
+     - 1.68
+     - 1.32
+     - 1.51
+   * - Worst bit weight against 1, 2, 4, 8 (%)
+     - 3.8
+     - 3.5
+     - 4.2
+     -
+
+The drawn figures come from signoff run of the two analog configurations on 2026-12-23, and the schematic figures from `signoff sim` of the same benches with --schematic at typ. The drawn wiring adds 209 fF to swcore and 214 fF to trimbank over all their nets.
+
 Measured figures
 ----------------
 
-The table gives the figures of each bench at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. Unless the row says otherwise, each comes from a whole `signoff run` on 2026-12-23 of the netlists described here. The p1db figures come from the CI run on a clean clone on the same day, because that whole run's p1db deck had a fault in its control script, and the compression point from `signoff sim p1db` at typ. The hold-step range at each corner comes from `signoff sim thold_edge`, 2026-12-23. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss, which at every corner is all 16. Blank cells were not run. The comparator offset and the hold step under mismatch are sampled at typ only, and the trim-mode current and the detuned search are set at typ only.
+The table gives the figures of each bench at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. Unless the row says otherwise, a figure simulates the extracted swcore and trimbank and comes from `signoff sim` of its bench on 2026-12-23 (sparam, p1db, detector, standby and trimcur at the four corners, trim at typ). The rows marked schematic core come from the same sparam runs with --schematic, or, for det_settle, from the whole `signoff run` of 2026-12-23 on the first-cut core with 120 um switches, which was not repeated on the drawn core. The hold-step and comparator rows simulate the track-and-hold and the comparator alone and come from that whole run and from `signoff sim thold_edge`, 2026-12-23. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss. Blank cells were not run. The comparator offset and the hold step under mismatch are sampled at typ only, and the trim search is run at typ only.
 
 .. figure:: plots/sparam_codes.png
 
-   Tx loss at 60 GHz and least ANT return loss over 58 to 64 GHz in Tx mode against the bank code, with the detector off, at the four corners (drawn by benches/plot_sparam.py with `make plots`; the run is named in the picture).
+   Tx loss at 60 GHz and least ANT return loss over 58 to 64 GHz in Tx mode against the bank code, with the detector off, at the four corners on the drawn core (drawn by benches/plot_sparam.py with `make plots`; the run is named in the picture).
 
 .. list-table::
    :header-rows: 1
@@ -100,82 +154,117 @@ The table gives the figures of each bench at the four corners of the specificati
      - Bench
    * - Tx insertion loss at 60 GHz (dB)
      - at most 4.0
-     - 1.75
-     - 1.91
-     - 2.05
-     - 1.79
+     - 2.18
+     - 2.21
+     - 2.30
+     - 2.23
+     - sparam
+   * - Tx insertion loss, schematic core (dB)
+     -
+     - 1.65
+     - 1.76
+     - 1.83
+     - 1.63
      - sparam
    * - Rx insertion loss at 60 GHz (dB)
      - at most 3.5
-     - 2.08
-     - 2.26
-     - 2.42
-     - 2.04
+     - 2.45
+     - 2.50
+     - 2.58
+     - 2.53
+     - sparam
+   * - Rx insertion loss, schematic core (dB)
+     -
+     - 2.41
+     - 2.52
+     - 2.55
+     - 2.39
      - sparam
    * - Tx-mode isolation, 57 to 66 GHz (dB)
      - at least 18
-     - 26.2
-     - 25.2
-     - 24.0
-     - 26.0
+     - 24.9
+     - 24.3
+     - 22.8
+     - 24.5
+     - sparam
+   * - Tx-mode isolation, schematic core (dB)
+     -
+     - 24.6
+     - 23.9
+     - 22.4
+     - 24.1
      - sparam
    * - ANT return loss in Tx mode, 58 to 64 GHz (dB)
      - at least 10
-     - 10.7
-     - 11.1
-     - 11.0
-     - 10.2
+     - 13.2
+     - 12.7
+     - 13.5
+     - 14.1
+     - sparam
+   * - ANT return loss in Tx mode, schematic core (dB)
+     -
+     - 13.1
+     - 13.9
+     - 13.8
+     - 12.2
      - sparam
    * - ANT return loss in Rx mode, 58 to 64 GHz (dB)
      - at least 10
-     - 13.3
-     - 13.5
-     - 13.2
-     - 12.8
+     - 14.1
+     - 14.0
+     - 15.1
+     - 14.2
+     - sparam
+   * - ANT return loss in Rx mode, schematic core (dB)
+     -
+     - 14.2
+     - 12.9
+     - 14.6
+     - 17.1
      - sparam
    * - Code of lowest Tx loss, detector off
      - 2 to 13
-     - 7
-     - 4
-     - 2
-     - 11
+     - 0
+     - 0
+     - 0
+     - 0
      - sparam
    * - Input power at which a switch device first reaches 1.5 V (dBm)
      - at least 6
+     - 12.6
+     - 12.5
+     - 12.5
      - 12.4
-     - 12.3
-     - 12.1
-     - 12.0
      - p1db
    * - Input 1 dB compression, Tx mode (dBm)
      -
-     - 22.8
-     -
-     -
-     -
+     - 22.5
+     - 21.8
+     - 22.1
+     - 23.4
      - p1db
    * - Detector slope at 0 dBm into TX (mV/dB)
      - at least 15
-     - 77.2
-     - 84.1
-     - 68.2
-     - 62.5
+     - 73.8
+     - 79.9
+     - 65.3
+     - 62.3
      - detector
    * - Detector level at 0 dBm (mV)
      -
-     - 425
-     - 217
-     - 267
-     - 631
+     - 388
+     - 188
+     - 248
+     - 599
      - detector
-   * - Detector error at the first strobe (mV)
+   * - Detector error at the first strobe, schematic core (mV)
      - within 0.3
      - 0.014
      - 0.020
      - 0.063
      - 0.012
      - det_settle
-   * - Follower ringing after a code step (mV)
+   * - Follower ringing after a code step, schematic core (mV)
      - at most 0.3
      - 0.084
      - 0.148
@@ -206,63 +295,61 @@ The table gives the figures of each bench at the four corners of the specificati
    * - Trim circuitry current outside trim at 85 C, 12 dBm at TX, clock running (uA)
      - at most 10
      - 2.68
-     - 2.26
-     - 2.26
-     - 3.84
+     - 2.80
+     - 2.80
+     - 3.82
      - standby
    * - Trim-mode supply current (mA)
      - at most 1.0
-     - 0.403
-     -
-     -
-     -
+     - 0.394
+     - 0.262
+     - 0.285
+     - 0.563
      - trimcur
    * - Searched code above the best code, no offset (dB)
      - at most 0.3
-     - 0.046
+     - 0
      -
      -
      -
      - trim
    * - Searched code above the best code, offset of -3 and +3 mV (dB)
      - at most 0.3
-     - 0.046
-     - 0.007
-     - 0.000
-     - 0.001 to 0.074
+     - 0 and 0
+     -
+     -
+     -
      - trim
    * - Searched code above the best code, L4 at 0.76 of its value (dB)
      - at most 0.15
-     - 0.041
+     - 0
      -
      -
      -
      - trim
    * - Code 0 above the best code, L4 at 0.76 of its value (dB)
      - at least 0.2
-     - 0.232
+     - 0 (missed)
      -
      -
      -
      - trim
    * - Tx loss at the mid code 8 before trim (dB)
      -
-     - 1.680
-     - 1.752
-     - 1.869
-     - 1.710
+     - 2.17
+     -
+     -
+     -
      - trim
    * - Searched code (best code with the detector on)
      -
-     - 0 (7)
-     - 0 (2)
      - 0 (0)
-     - 9 or 0 (10)
+     -
+     -
+     -
      - trim
 
-At the nominal inductors the whole Tx loss curve is flat. Over the 16 codes it moves by less than 0.1 dB at typ, and code 0 lies at most 0.074 dB above the best code. The search therefore keeps code 0 in most runs, and that still meets the trim rows. It took code 9 at fast_hot with -3 mV at the comparator, where the offset lowers the threshold. The detuned case shows that the search moves when it must. With L4 at 0.76 of its value (l4tol), code 0 lies 0.23 dB above the best code 15, and the search stops at code 9, 0.041 dB above the best. The loss after trim_done, with the detector off, is printed apart (il_trimmed_db) and is not used for the gap.
-
-The bank's lowest-loss code lies 4 to 10 codes below the code of best ANT return loss at every corner. The switch's on-resistance and off capacitance set that (design notes, Bank loss against the match), and every choosable code keeps at least 10.2 dB of return loss.
+On the drawn core the Tx loss rises with the bank code at every corner, by 0.5 dB from code 0 to code 15 at typ, so code 0 is the lowest-loss code and the search keeps it. Each on unit adds more loss than the match that it restores (design notes, Best code on the drawn core). With L4 at 0.76 of its value the lowest loss still lies at code 0, 2.44 dB at typ, so the detuned case no longer makes the search move, and the row that holds it open (code 0 above the best by at least 0.2 dB) is missed and listed in signoff/pending. The loss after trim_done, with the detector off, is printed apart (il_trimmed_db, 1.94 dB at typ) and is not used for the gap.
 
 Limits of use
 -------------
@@ -282,14 +369,16 @@ The run at typ took 1533.7 CPU seconds before and 866.6 after (the deck's `rusag
 
 What did not help: a smaller charge tolerance or looser voltage tolerances left the rejected points or stopped the run at the first logic event; the KLU solver saved about 2 percent; looser Newton tolerances left about three iterations a point, which is also what the circuit takes with no XSPICE device at all; starting the search sooner saves at most 3 percent, because the synchroniser cycles and the settled mid code before trim_start are fixed. A step limit of 1.5 ps cut the run to 553 s but moved code 15 by 0.036 dB and the best code from 6 to 5, so it was rejected. Ten CPU minutes, the aim, would need fewer Newton iterations a point (a build of ngspice with its predictor), fewer or cheaper transistor evaluations, or a shorter search, and none of these was done.
 
+On the drawn blocks one run takes 1215 to 1230 CPU seconds at typ with eight runs sharing eight cores (the deck's `rusage`, `signoff sim trim` at typ, four runs beside four other benches, 2026-12-23), against an aim of 18 CPU minutes. Extraction writes a device a finger, so the switch devices have five fingers and the bank switches one. Magic also ties the capacitance of every resistor body to ground through 1e15 ohm only, and those weakly tied nodes cost more than the extra transistors. The deck therefore sets rshunt=1e12, which took a 40 ns copy of the typ deck from 179 to 134 CPU seconds against 122 on the schematic (design notes, Device count of the extracted trim run).
+
 What is not measured yet
 ------------------------
 
-The following have not been run. signoff/pending lists the first three with every other open item:
+The following have not been run. signoff/pending lists the first two with every other open item:
 
-- extraction of the switch core and trim bank, which are not drawn yet, so no RF figure includes layout parasitics beyond the estimated wire capacitances;
 - the real-number model of the macro and its agreement with the transistors;
 - the trim logic through the OpenROAD flow, with its routing, setup and hold;
+- the detector error and follower ringing (det_settle) on the drawn core, which CI runs but this document quotes from the first-cut core;
 - the switching time after a mode change, which the island recharge through rhigh sets and which no row of the specification bounds.
 
 The crossings of the ranges were run once outside CI (`make crossings`). doc/crossings.rst holds every figure against its limit, and the failures are listed in signoff/pending.

@@ -103,7 +103,7 @@ The p1db and detector decks now run an AC point for every code before their tran
 Switch core capacitance after drawing
 -------------------------------------
 
-The first drawn swcore kept M3 and each M4 unit at 120 um. Its extraction gave 98 fF at txn with M3 off, against 56 fF in the schematic (swcore_coff at typ). The Metal1 combs of the PCell add 12.7 fF from txn to s3, and the TopMetal2 trunk, the CTX feed and the drain stack add 14.9 fF to vss. That capacitance pulled the Tx pi section away from 60 GHz, and Tx loss rose from 1.75 to 2.58 dB at typ with every RF row still met (signoff sim sparam, every corner, 2026-12-23). M3 and each M4 unit are now 90 um wide, which gives 80 to 83 fF at txn over the corners, and L5 moved from 125 to 100 pH to restore the Rx match on the larger drawn rxn capacitance. A 70 um device cut Tx loss further but left only 1.3 dB of isolation margin at slow_hot (scratch copies of the drawn core, sparam).
+The first drawn swcore kept M3 and each M4 unit at 120 um. Its extraction gave 98 fF at txn with M3 off, against 56 fF in the schematic (swcore_coff at typ). The Metal1 combs of the PCell add 12.7 fF from txn to s3, and the TopMetal2 trunk, the CTX feed and the drain stack add 14.9 fF to vss. That capacitance pulled the Tx pi section away from 60 GHz, and Tx loss rose from 1.75 to 2.58 dB at typ with every RF row still met (signoff sim sparam, every corner, 2026-12-23). M3 and each M4 unit are now 90 um wide, which gives 82 to 85 fF at txn over the corners with five fingers, and L5 moved from 125 to 100 pH to restore the Rx match on the larger drawn rxn capacitance. A 70 um device cut Tx loss further but left only 1.3 dB of isolation margin at slow_hot (scratch copies of the drawn core, sparam).
 
 Best code on the drawn core
 ---------------------------
@@ -125,3 +125,8 @@ Layout of the trim bank
 -----------------------
 
 The first drawing had off-grid vias (V1.a to V4.a), because the drain centre fell at 0.7275 um and float sums placed cuts 1 nm off the 5 nm grid. The drain strap now sits on a 5 nm centre and the cuts are drawn in whole database units. At a 2.4 um plate the PCell's top plate grows past the MIM and the antn bus came within 1.34 um of the dummy's plate (TM1.b), so the bus ends are kept 1.7 um from the dummy's plate as read from the PCell. The eight bit-3 units are symmetric and their inner nets came out unnamed, so every unit's u and gi are labelled in the top cell (xu3a/u and so on). Shortening the drain's Metal2 once left a Via1 row above the end of the Metal1 drain strap and inside the gi strap, which shorted u to gi in every unit in LVS, and two via rows fixed it. Offsetting the two resistors of a unit left a notch under 0.31 um between their implant boxes (pSD.b, EXTB.b), and one pSD, nSD and EXTBlock rectangle over both resistors cleared it.
+
+Device count of the extracted trim run
+--------------------------------------
+
+The first extracted trim run, with M3 and the M4 units at 120 um and ten fingers each and the bank at one finger a unit, took 1617.7 CPU seconds at typ, against 890 to 950 on the schematic (signoff sim trim, typ, 2026-12-23). Copies of the typ deck on the 90 um core with ten fingers, cut to 40 ns, showed where the time went: 179 s drawn, 122 s schematic, 127 s with the resistor-body nets removed, and 150 s with half the switch fingers (plain ngspice on copies of the typ run deck). Magic ties the capacitance of each rhigh body to ground through 1e15 ohm only, and the small couplings from those nets to the wires around them cost more than the extra transistors. Every resistor body touches its own terminals, so rerouting the bank's control lines removed only part of the couplings. The trim deck now sets rshunt=1e12, which took the 40 ns copy from 179 to 134 s, and the switch devices have five fingers of 18 um instead of ten. Gate resistance is not extracted, and each finger's poly stays far below the 7.2u rhigh in series with the gate. The extracted run still takes 1215 to 1230 CPU seconds with eight runs on eight cores (signoff sim trim, typ, 2026-12-23), above the 18 minutes aimed at, and signoff/pending keeps that row.

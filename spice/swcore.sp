@@ -13,7 +13,7 @@ XCRX rxn rx vss cap_rfcmim w=22u l=22u wfeed=20u
 XCBR brn antn vss cap_rfcmim w=22u l=22u wfeed=20u
 
 * Tx shunt M3
-XM3 txn g3i s3 vss sg13_lv_nmos w=90u l=0.13u ng={fingers}    ; 90 um, since its off capacitance with the drawn wiring (81 fF) is the Tx-side pi capacitor
+XM3 txn g3i s3 vss sg13_lv_nmos w=90u l=0.13u ng={fingers}    ; 90 um, since its off capacitance with the drawn wiring (83 fF at typ) is the Tx-side pi capacitor
 XRG3 g3i g3 vss rhigh w=0.5u l=7.2u
 XRD3 txn b3 vss rhigh w=0.5u l=7.2u
 XRS3 s3 b3 vss rhigh w=0.5u l=7.2u
