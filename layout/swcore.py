@@ -202,6 +202,20 @@ def block(frame, x, y):
     return frame.sub(x + PLATE / 2, y, rotation=1)
 
 
+def port_column(top, x, band, inner, outer):
+    # DC block on the upper deck, its trunk down to the inner pin and its feed up to the port
+    half = RF_WIDTH / 2
+    bottom = -21.0
+    ceiling = DECK + PLATE + RING + 1.0
+    plate = block(top, x, DECK)
+    plus_feed_up(plate, band)
+    minus_feed_up(plate, band)
+    top.box("TopMetal2", x - half, bottom, x + half, DECK - 1.55)
+    top.box("TopMetal2", x - half, DECK + 27.6, x + half, ceiling)
+    top.label("TopMetal2", inner, x, bottom + 0.5)
+    top.label("TopMetal2", outer, x, ceiling - 0.5)
+
+
 def main(path):
     drawing = Drawing("swcore")
     top = Frame(drawing)
@@ -228,13 +242,7 @@ def main(path):
 
     # TX column: CTX over the txn trunk, M3 to its right
     tx_x = ant_x + PLATE + 2 * RING + 1.0
-    transmit = block(top, tx_x, upper)
-    plus_feed_up(transmit, band)
-    minus_feed_up(transmit, band)
-    top.box("TopMetal2", tx_x - half, bottom, tx_x + half, upper - 1.55)
-    top.box("TopMetal2", tx_x - half, upper + 27.6, tx_x + half, ceiling)
-    top.label("TopMetal2", "txn", tx_x, bottom + 0.5)
-    top.label("TopMetal2", "tx", tx_x, ceiling - 0.5)
+    port_column(top, tx_x, band, "txn", "tx")
     m3 = switch_unit(top.sub(tx_x, 0), ("drain", "source"), True, False)
     top.label("Metal2", "g3i", tx_x + m3["gate_x"], -5.0)
     top.label("Metal2", "s3", tx_x + m3["source_x"], -5.0)
@@ -245,13 +253,7 @@ def main(path):
 
     # RX column: M4 as two units mirrored about the rxn trunk
     rx_x = tx_x + 2 * (m3["strap"]) + STRAP
-    receive = block(top, rx_x, upper)
-    plus_feed_up(receive, band)
-    minus_feed_up(receive, band)
-    top.box("TopMetal2", rx_x - half, bottom, rx_x + half, upper - 1.55)
-    top.box("TopMetal2", rx_x - half, upper + 27.6, rx_x + half, ceiling)
-    top.label("TopMetal2", "rxn", rx_x, bottom + 0.5)
-    top.label("TopMetal2", "rx", rx_x, ceiling - 0.5)
+    port_column(top, rx_x, band, "rxn", "rx")
     right = top.sub(rx_x, 0)
     left = top.sub(rx_x, 0, rotation=2, mirror=True)
     m4b = switch_unit(right, ("source",), True, True)
