@@ -76,7 +76,7 @@ Runs:
 3. The whole `signoff run` on 2026-12-23 before the blocks were drawn, on the first-cut core with 120 um switches. The comparator, hold-step and logic benches hold no drawn block; det_settle does and was not repeated on the drawn core, which CI runs.
 4. `signoff sim signoff/pohtrimswitch.toml trim --corner typ` on the drawn blocks, 2026-12-23.
 
-On the drawn core the lowest Tx loss lies at code 0 at every corner, even with L4 at 0.76 of its value, because each on unit of the bank adds more loss than the match that it restores (doc/design_notes.rst, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range and the guard row of the detuned case are missed and listed in signoff/pending with the three recorded attempts. One extracted trim run takes 1215 to 1230 CPU seconds with eight runs sharing eight cores. The planted circuit fault (the M4 gate driver fed from mode) still fails isolation on the drawn core (5.6 dB at typ), and the planted layout fault (the CBR feed without its via to the brn trunk) fails LVS of swcore. The model and the three flow rows have no bench yet, and signoff/pending lists them with every other open item.
+On the drawn core the lowest Tx loss lies at code 0 at every corner, even with L4 at 0.76 of its value, because each on unit of the bank adds more loss than the match that it restores (doc/design_notes.rst, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range and the guard row of the detuned case are missed and listed in signoff/pending with the three recorded attempts. One extracted trim run takes 1215 to 1230 CPU seconds with eight runs sharing eight cores. A copy whose search has its comparison inverted ends at code 15, 0.244 dB above the best code in the detuned case, and fails trim_resolution (make inverted-sense, typ, 2026-12-23). The planted circuit fault (the M4 gate driver fed from mode) still fails isolation on the drawn core (5.6 dB at typ), and the planted layout fault (the CBR feed without its via to the brn trunk) fails LVS of swcore. The model and the three flow rows have no bench yet, and signoff/pending lists them with every other open item.
 
 ## Commands
 
