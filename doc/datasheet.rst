@@ -135,7 +135,7 @@ The drawn figures come from signoff run of the two analog configurations on 2026
 Measured figures
 ----------------
 
-The table gives the figures of each bench at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. Unless the row says otherwise, a figure simulates the extracted swcore and trimbank and comes from `signoff sim` of its bench on 2026-12-23 (sparam, p1db, detector, standby and trimcur at the four corners, trim at typ). The rows marked schematic core come from the same sparam runs with --schematic, or, for det_settle, from the whole `signoff run` of 2026-12-23 on the first-cut core with 120 um switches, which was not repeated on the drawn core. The hold-step and comparator rows simulate the track-and-hold and the comparator alone and come from that whole run and from `signoff sim thold_edge`, 2026-12-23. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss. Blank cells were not run. The comparator offset and the hold step under mismatch are sampled at typ only, and the trim search is run at typ only.
+The table gives the figures of each bench at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. Unless the row says otherwise, a figure simulates the extracted swcore and trimbank and comes from `signoff sim` of its bench on 2026-12-23 (sparam, p1db, detector, standby and trimcur at the four corners, trim at typ). The rows marked schematic core come from the same sparam runs with --schematic. The det_settle rows come from the CI run on a clean clone on 2026-12-23, on the drawn blocks. The hold-step and comparator rows simulate the track-and-hold and the comparator alone and come from that whole run and from `signoff sim thold_edge`, 2026-12-23. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss. Blank cells were not run. The comparator offset and the hold step under mismatch are sampled at typ only, and the trim search is run at typ only.
 
 .. figure:: plots/sparam_codes.png
 
@@ -257,19 +257,19 @@ The table gives the figures of each bench at the four corners of the specificati
      - 248
      - 599
      - detector
-   * - Detector error at the first strobe, schematic core (mV)
+   * - Detector error at the first strobe (mV)
      - within 0.3
-     - 0.014
-     - 0.020
-     - 0.063
-     - 0.012
+     - 0.013
+     - 0.023
+     - 0.064
+     - 0.005
      - det_settle
-   * - Follower ringing after a code step, schematic core (mV)
+   * - Follower ringing after a code step (mV)
      - at most 0.3
-     - 0.084
-     - 0.148
-     - 0.017
-     - 0.018
+     - 0.009
+     - 0.010
+     - 0.005
+     - 0.008
      - det_settle
    * - Hold step, hold edge moved by plus and minus 300 ps (mV)
      -
@@ -369,7 +369,7 @@ The run at typ took 1533.7 CPU seconds before and 866.6 after (the deck's `rusag
 
 What did not help: a smaller charge tolerance or looser voltage tolerances left the rejected points or stopped the run at the first logic event; the KLU solver saved about 2 percent; looser Newton tolerances left about three iterations a point, which is also what the circuit takes with no XSPICE device at all; starting the search sooner saves at most 3 percent, because the synchroniser cycles and the settled mid code before trim_start are fixed. A step limit of 1.5 ps cut the run to 553 s but moved code 15 by 0.036 dB and the best code from 6 to 5, so it was rejected. Ten CPU minutes, the aim, would need fewer Newton iterations a point (a build of ngspice with its predictor), fewer or cheaper transistor evaluations, or a shorter search, and none of these was done.
 
-On the drawn blocks one run takes 1215 to 1230 CPU seconds at typ with eight runs sharing eight cores (the deck's `rusage`, `signoff sim trim` at typ, four runs beside four other benches, 2026-12-23), against an aim of 18 CPU minutes. Extraction writes a device a finger, so the switch devices have five fingers and the bank switches one. Magic also ties the capacitance of every resistor body to ground through 1e15 ohm only, and those weakly tied nodes cost more than the extra transistors. The deck therefore sets rshunt=1e12, which took a 40 ns copy of the typ deck from 179 to 134 CPU seconds against 122 on the schematic (design notes, Device count of the extracted trim run).
+On the drawn blocks one run takes 1073 to 1163 CPU seconds over the ten trim runs of the CI run on a clean clone (the deck's `rusage`, 2026-12-23), against an aim of 18 CPU minutes, and the whole CI took 47 minutes. Extraction writes a device a finger, so the switch devices have five fingers and the bank switches one. Magic also ties the capacitance of every resistor body to ground through 1e15 ohm only, and those weakly tied nodes cost more than the extra transistors. The deck therefore sets rshunt=1e12, which took a 40 ns copy of the typ deck from 179 to 134 CPU seconds against 122 on the schematic (design notes, Device count of the extracted trim run).
 
 What is not measured yet
 ------------------------
@@ -378,7 +378,6 @@ The following have not been run. signoff/pending lists the first two with every 
 
 - the real-number model of the macro and its agreement with the transistors;
 - the trim logic through the OpenROAD flow, with its routing, setup and hold;
-- the detector error and follower ringing (det_settle) on the drawn core, which CI runs but this document quotes from the first-cut core;
 - the switching time after a mode change, which the island recharge through rhigh sets and which no row of the specification bounds.
 
 The crossings of the ranges were run once outside CI (`make crossings`). doc/crossings.rst holds every figure against its limit, and the failures are listed in signoff/pending.

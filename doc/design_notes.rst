@@ -129,4 +129,4 @@ The first drawing had off-grid vias (V1.a to V4.a), because the drain centre fel
 Device count of the extracted trim run
 --------------------------------------
 
-The first extracted trim run, with M3 and the M4 units at 120 um and ten fingers each and the bank at one finger a unit, took 1617.7 CPU seconds at typ, against 890 to 950 on the schematic (signoff sim trim, typ, 2026-12-23). Copies of the typ deck on the 90 um core with ten fingers, cut to 40 ns, showed where the time went: 179 s drawn, 122 s schematic, 127 s with the resistor-body nets removed, and 150 s with half the switch fingers (plain ngspice on copies of the typ run deck). Magic ties the capacitance of each rhigh body to ground through 1e15 ohm only, and the small couplings from those nets to the wires around them cost more than the extra transistors. Every resistor body touches its own terminals, so rerouting the bank's control lines removed only part of the couplings. The trim deck now sets rshunt=1e12, which took the 40 ns copy from 179 to 134 s, and the switch devices have five fingers of 18 um instead of ten. Gate resistance is not extracted, and each finger's poly stays far below the 7.2u rhigh in series with the gate. The extracted run still takes 1215 to 1230 CPU seconds with eight runs on eight cores (signoff sim trim, typ, 2026-12-23), above the 18 minutes aimed at, and signoff/pending keeps that row.
+The first extracted trim run, with M3 and the M4 units at 120 um and ten fingers each and the bank at one finger a unit, took 1617.7 CPU seconds at typ, against 890 to 950 on the schematic (signoff sim trim, typ, 2026-12-23). Copies of the typ deck on the 90 um core with ten fingers, cut to 40 ns, showed where the time went: 179 s drawn, 122 s schematic, 127 s with the resistor-body nets removed, and 150 s with half the switch fingers (plain ngspice on copies of the typ run deck). Magic ties the capacitance of each rhigh body to ground through 1e15 ohm only, and the small couplings from those nets to the wires around them cost more than the extra transistors. Every resistor body touches its own terminals, so rerouting the bank's control lines removed only part of the couplings. The trim deck now sets rshunt=1e12, which took the 40 ns copy from 179 to 134 s, and the switch devices have five fingers of 18 um instead of ten. Gate resistance is not extracted, and each finger's poly stays far below the 7.2u rhigh in series with the gate. The extracted run still takes 1073 to 1163 CPU seconds over the ten trim runs of the CI run on a clean clone (2026-12-23), mostly above the 18 minutes aimed at, and signoff/pending keeps that row.
