@@ -5,9 +5,11 @@
 # make layout-plots  draw doc/plots/swcore_layout.png and doc/plots/trimbank_layout.png from the GDS
 # make trim    trim the macro at the typical corner and print the found code and losses
 # make signoff run every check of the three sign-off configurations
-# make plots   run the sparam bench at every corner and draw doc/plots/sparam_codes.png
+# make plots   run the sparam, p1db, detector_transfer and model benches at every corner and the trim at typ, and draw their plots
 # make crossings run the shortest bench of each block at the crossings and write doc/crossings.rst
 # make inverted-sense run the detuned trim case on a copy whose search has its comparison inverted
+# make model-typ  rerun the model bench at typ and write its values into model/pohtrimswitch_typ.sv
+# make flow    take trim_fsm through the OpenROAD flow into build/flow and print its figures
 
 PYTHON ?= python3
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -15,7 +17,7 @@ LOGIC = build/logic
 PYTHON_EXE ?= python3
 LAYOUTS = build/gds/swcore.gds build/gds/trimbank.gds
 
-.PHONY: build test trim signoff plots crossings inverted-sense layout layout-plots clean
+.PHONY: build test trim signoff plots crossings inverted-sense layout layout-plots model-typ flow clean
 
 build: $(LOGIC)/trim_logic.sp $(LOGIC)/trim_fsm_cosim.vvp $(LAYOUTS)
 
@@ -53,6 +55,8 @@ signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 CORNERS = typ slow_cold slow_hot fast_hot
+comma = ,
+space = $(empty) $(empty)
 
 # A missed row does not stop the loop, because the plot shows misses too; a run without its sweeps does
 plots: build
@@ -60,9 +64,21 @@ plots: build
 	for corner in $(CORNERS); do \
 		signoff sim signoff/pohtrimswitch.toml sparam --corner $$corner -j 1 --out build/plotruns/$$corner; \
 		ls build/plotruns/$$corner/spec/sparam/$$corner/swcore_tx_code15.s3p > /dev/null || exit 1; \
+		signoff sim signoff/pohtrimswitch.toml p1db --corner $$corner -j 1 --out build/plotruns/p1db_$$corner; \
+		signoff sim signoff/pohtrimswitch.toml detector_transfer --corner $$corner -j 1 --out build/plotruns/detector_$$corner; \
 	done
+	signoff sim signoff/pohtrimswitch.toml model --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/plotruns/model
+	signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0 --at l4tol=1 -j 1 --out build/plotruns/trim
 	$(PYTHON) benches/plot_sparam.py doc/plots/sparam_codes.png "signoff sim sparam, every corner, $$(date -u +%F)" \
 		$(foreach corner,$(CORNERS),$(corner)=build/plotruns/$(corner)/spec/sparam/$(corner))
+	$(PYTHON) benches/plot_p1db.py doc/plots/p1db.png "signoff sim p1db, every corner, $$(date -u +%F)" \
+		$(foreach corner,$(CORNERS),$(corner)=build/plotruns/p1db_$(corner)/spec/p1db/$(corner))
+	$(PYTHON) benches/plot_detector.py doc/plots/detector_transfer.png "signoff sim detector_transfer, every corner, $$(date -u +%F)" \
+		$(foreach corner,$(CORNERS),$(corner)=build/plotruns/detector_$(corner)/spec/detector_transfer/$(corner))
+	$(PYTHON) benches/plot_model.py doc/plots/model_agreement.png "signoff sim model, every corner, $$(date -u +%F)" \
+		$(foreach corner,$(CORNERS),$(corner)=build/plotruns/model/spec/model/$(corner))
+	$(PYTHON) benches/plot_trim.py doc/plots/trim_run.png "signoff sim trim, typ, no offset, $$(date -u +%F)" \
+		build/plotruns/trim/spec/trim/typ_l4tol_1.0_vos_0.0
 
 PROCESS_CROSSINGS = fast_hot_lowv,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs
 INDUCTOR_CROSSINGS = typ_ind_low,typ_ind_high,slow_hot_ind_low,slow_hot_ind_high,fast_hot_ind_low,fast_hot_ind_high
@@ -91,6 +107,17 @@ inverted-sense:
 	git ls-files | tar -c -T - | tar -x -C build/inverted
 	cd build/inverted && patch -p1 < tests/faults/inverted_sense.patch && $(MAKE) build && \
 		signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0 --at l4tol=0.76 -j 1 --out out
+
+# The logic bench runs the model with these typical values
+model-typ: build
+	rm -rf build/model_typ
+	signoff sim signoff/pohtrimswitch.toml model --corner typ -j 1 --out build/model_typ
+	cp build/model_typ/spec/model/typ/pohtrimswitch_corner.sv model/pohtrimswitch_typ.sv
+
+flow:
+	rm -rf build/flow
+	mkdir -p build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) flow/run_flow.py
 
 clean:
 	rm -rf build

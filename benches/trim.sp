@@ -104,9 +104,9 @@ set xtrtol=7
 * can land within rounding of an output event, and the run stops with a time step too small.
 tran 1p 361.5n 0 0.99873p
 
-* Write one line a clock cycle: ANT level and the codes
+* Write one line a clock cycle: ANT level, codes, detector and held levels
 shell rm -f windows.txt
-echo "# time_ns ant_rms_v bank trim_done code started" > windows.txt
+echo "# time_ns ant_rms_v bank trim_done code started det_v hold_v" > windows.txt
 let half = 0.5 * v(vdd)[0]
 let n = 0
 dowhile n < 36
@@ -123,12 +123,22 @@ dowhile n < 36
   meas tran c3 find v(code3) at=$&t_stop
   meas tran done_level find v(trim_done) at=$&t_stop
   meas tran start_level find v(trim_start) at=$&t_stop
+
+  * Detector and held levels just before the next rising clock edge, where the comparator strobes
+  * The last edge falls after the end of the run, so its levels are taken at the last time point.
+  let t_compare = t_stop + 1.5e-9
+  if t_compare > 361.4e-9
+    let t_compare = 361.4e-9
+  end
+  meas tran det_level find v(xtop.det) at=$&t_compare
+  meas tran hold_level find v(xtop.hold) at=$&t_compare
+
   let bank = (k0 gt half) + 2*(k1 gt half) + 4*(k2 gt half) + 8*(k3 gt half)
   let code = (c0 gt half) + 2*(c1 gt half) + 4*(c2 gt half) + 8*(c3 gt half)
   let done = done_level gt half
   let started = start_level gt half
   let time_ns = t_stop*1e9
-  echo "$&time_ns $&ant_rms $&bank $&done $&code $&started" >> windows.txt
+  echo "$&time_ns $&ant_rms $&bank $&done $&code $&started $&det_level $&hold_level" >> windows.txt
   let n = n + 1
 end
 

@@ -30,8 +30,9 @@ def read_windows(path):
             fields = line.split()
             if not fields or fields[0].startswith("#"):
                 continue
-            if len(fields) != len(COLUMNS):
-                raise TrimError(f"{path}:{number}: expected {len(COLUMNS)} fields, got {len(fields)}")
+            # Columns past the sixth are for the plots and are not read here
+            if len(fields) < len(COLUMNS):
+                raise TrimError(f"{path}:{number}: expected at least {len(COLUMNS)} fields, got {len(fields)}")
             try:
                 values = [float(field) for field in fields]
             except ValueError:
