@@ -106,7 +106,7 @@ inverted-sense:
 	mkdir -p build/inverted
 	git ls-files | tar -c -T - | tar -x -C build/inverted
 	cd build/inverted && patch -p1 < tests/faults/inverted_sense.patch && $(MAKE) build && \
-		signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0 --at l4tol=0.76 -j 1 --out out
+		signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0 --at l4tol=0.47 -j 1 --out out
 
 # The logic bench runs the model with these typical values
 model-typ: build

@@ -130,3 +130,28 @@ Device count of the extracted trim run
 --------------------------------------
 
 The first extracted trim run, with M3 and the M4 units at 120 um and ten fingers each and the bank at one finger a unit, took 1617.7 CPU seconds at typ, against 890 to 950 on the schematic (signoff sim trim, typ, 2026-12-23). Copies of the typ deck on the 90 um core with ten fingers, cut to 40 ns, showed where the time went: 179 s drawn, 122 s schematic, 127 s with the resistor-body nets removed, and 150 s with half the switch fingers (plain ngspice on copies of the typ run deck). Magic ties the capacitance of each rhigh body to ground through 1e15 ohm only, and the small couplings from those nets to the wires around them cost more than the extra transistors. Every resistor body touches its own terminals, so rerouting the bank's control lines removed only part of the couplings. The trim deck now sets rshunt=1e12, which took the 40 ns copy from 179 to 134 s, and the switch devices have five fingers of 18 um instead of ten. Gate resistance is not extracted, and each finger's poly stays far below the 7.2u rhigh in series with the gate. The extracted run still takes 1073 to 1163 CPU seconds over the ten trim runs of the CI run on a clean clone (2026-12-23), mostly above the 18 minutes aimed at, and signoff/pending keeps that row.
+
+Model block run that never started
+----------------------------------
+
+The first block run of the model held the switch core, the bank, the detector input and an inductor as one S-parameter analysis of twelve ports. ngspice never reached the analysis, and nine ports already took 4 s against 0.8 s for eight (plain ngspice on a copy of the typ run deck). The core keeps its eight ports, and the bank, the detector input, one DC block and the inductor are now driven by plain AC sources and read from their currents, which takes the block run to about 1 CPU second.
+
+DC blocks folded into the node shunts
+-------------------------------------
+
+The first fit took each node's shunt branch as the row sum of the core's admittance matrix. Each cap_rfcmim carries a substrate network at the node between its plate and its feed, and near its series resonance that network reappears as large shunt parts at both plates with opposite signs. M3 came out with -6 ohm in series, and the pin nodes with -120 to +118 ohm. The model now takes each DC block as the T of one block alone (its plate arm of 0.45 ohm, 7.8 pH and 746 fF, its substrate network and its 2.2 pH feed at typ) and subtracts that block's plate shunts from the row sums. What remains is the wiring capacitance at each pin (5 to 12 fF) and the physical branches of M3 (65 fF off), M4 (3.4 ohm on) and the L5 return. The DC blocks inside the core agree with the block alone within 0.18 percent, and the couplings that the model leaves out are below 0.001 percent of any node's own admittance (signoff sim model, every corner, 2026-12-24).
+
+Detector fit beyond the follower's range
+----------------------------------------
+
+The first detector fit, a square law with one compression term over 0.18 to 0.36 V at antn, missed by 6.4 mV, because the follower flattens above 0.3 V. The fit now uses five amplitudes from 0.20 to 0.30 V, the range that 0 dBm at TX gives across the codes, and a series up to the cube of the tone's power, which fits within 0.03 to 0.16 mV over the corners (signoff sim model, every corner, 2026-12-24).
+
+Model language limits in Icarus
+-------------------------------
+
+Icarus Verilog 13 rejects unpacked structs, so the model packs each complex number, element and ABCD matrix into a logic vector of reals through $realtobits. Its $isunknown gave true for a known concatenation of mode, code and trim_en, which kept the switch model from ever evaluating, so the model tests for an unknown by the reduction XOR instead. Icarus also does not search the including file's folder for an `include, so the corner's values are a package that is compiled ahead of the model.
+
+Detuned trim case on the drawn core
+-----------------------------------
+
+The detuned trim rows ran with L4 at 0.76 of its value, chosen on the first-cut schematic. On the drawn core that detuning left code 0 the best code (0 dB excess against the 0.2 dB that the guard row holds), so the rows no longer proved that the search moves. The model gave the best code and code 0's excess against the detuning at typ: code 1 and 0.001 dB at 0.76, code 12 and 0.099 dB at 0.6, and code 15 and 0.259 dB at 0.5 (model/pohtrimswitch_typ.sv in Icarus, 2026-12-24). On the transistors, L4 at 0.5 gave code 0 only 0.202 dB above the best, and 0.47 gave 0.2506 dB with the search ending at code 13, 0.0236 dB above the best code 15 (signoff sim trim, typ, no offset, 2026-12-24). The rows now run with L4 at 0.47 of its value, where Tx loss is 4.1 to 4.4 dB. Their limits are unchanged.

@@ -205,6 +205,6 @@ Review of the revised plan
    * - R21
      - The inductor tolerance alone moves code 0's excess by only about 0.1 dB, and nothing held the detuned case once the bank is re-centred.
      - the row cannot fail
-     - L4 alone is detuned to 0.76 of its value (l4tol), with a guard row on code 0's excess in the same run. A copy whose search has its comparison inverted is run once outside CI (make inverted-sense).
+     - L4 alone is detuned (l4tol), to 0.76 of its value on the first-cut schematic and to 0.47 on the drawn core, with a guard row on code 0's excess in the same run. A copy whose search has its comparison inverted is run once outside CI (make inverted-sense).
      - trim_resolution, trim_resolution_guard
      - trim_resolution 0.041 dB and its guard 0.232 dB (signoff run, 2026-12-23). The inverted-sense copy was not caught: it takes every code and ends at code 15, which is the best code in this case, so its gap is 0 dB (make inverted-sense, 2026-12-23). A case that catches it needs both ends of the bank more than 0.15 dB above the best, which a span set by ANT return loss does not give. It stays listed in signoff/pending.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Trim logic bench and reset test in Icarus
+# Trim logic bench around the model, and reset test
 
 import argparse
 import os
@@ -11,6 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "logic")
 RTL = [os.path.join(ROOT, "rtl", "trim_fsm.sv")]
 GATE = [os.path.join(BUILD, "trim_fsm_syn.v")]
+MODEL = [os.path.join(ROOT, "model", name) for name in
+         ("pohtrimswitch_model_pkg.sv", "pohtrimswitch_typ.sv", "pohtrimswitch_model.sv")]
 BENCH = os.path.join(ROOT, "tests", "logic", "trim_fsm_tb.sv")
 RESET = os.path.join(ROOT, "tests", "logic", "trim_fsm_reset_tb.sv")
 
@@ -37,11 +39,17 @@ def run_icarus(name, top, sources, defines=(), parameters=None):
     command = ["iverilog", "-g2012", "-s", top, "-o", image]
     command += [f"-D{d}" for d in defines]
     command += [f"-P{top}.{k}={v}" for k, v in (parameters or {}).items()]
-    compiled = subprocess.run(command + list(sources), capture_output=True, text=True)
+    try:
+        compiled = subprocess.run(command + list(sources), capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SimulationError(f"{name}: {error}") from error
     if compiled.returncode != 0:
         errors = [l for l in compiled.stderr.splitlines() if "sorry: ifnone" not in l]
         raise SimulationError(f"{name}: iverilog failed:\n" + "\n".join(errors[-20:]))
-    ran = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
+    try:
+        ran = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SimulationError(f"{name}: {error}") from error
     if ran.returncode != 0:
         raise SimulationError(f"{name}: vvp failed:\n{ran.stderr[-2000:]}")
     return ran.stdout
@@ -55,14 +63,27 @@ def figure(text, name):
     return int(found[0])
 
 
-def run_verilator():
+def run_verilator(parameters=None):
     """Build the bench with Verilator on the RTL and return what it printed."""
-    sources = RTL + [BENCH] + cell_models()
+    sources = RTL + MODEL + [BENCH] + cell_models()
+    for path in sources:
+        if not os.path.isfile(path):
+            raise SimulationError(f"verilator: missing source {path}")
     folder = os.path.join(BUILD, "verilator")
+    os.makedirs(folder, exist_ok=True)
+
+    # Inline the model's functions only where needed and compile without optimisation
+    # Eager inlining of the model's nested complex arithmetic writes over 100 MB of C++, which takes
+    # gcc most of an hour. The bench runs a few microseconds, so the unoptimised build costs nothing.
     command = ["verilator", "--binary", "--timing", "-j", "1", "--Mdir", folder,
+               "-fno-inline-funcs-eager", "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
                "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-SPECIFYIGN",
-               "--top-module", "trim_fsm_tb"] + sources
-    built = subprocess.run(command, capture_output=True, text=True)
+               "--top-module", "trim_fsm_tb"]
+    command += [f"-G{k}={v}" for k, v in (parameters or {}).items()]
+    try:
+        built = subprocess.run(command + sources, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SimulationError(f"verilator: {error}") from error
     if built.returncode != 0:
         raise SimulationError("verilator failed:\n" + built.stderr[-2000:])
     ran = subprocess.run([os.path.join(folder, "Vtrim_fsm_tb")], capture_output=True, text=True)
@@ -74,7 +95,7 @@ def run_verilator():
 def run_bench(gate_level=False, parameters=None):
     design = GATE if gate_level else RTL
     name = "bench_gate" if gate_level else "bench_rtl"
-    return run_icarus(name, "trim_fsm_tb", design + [BENCH] + cell_models(), parameters=parameters)
+    return run_icarus(name, "trim_fsm_tb", design + MODEL + [BENCH] + cell_models(), parameters=parameters)
 
 
 def run_reset(gate_level=False):

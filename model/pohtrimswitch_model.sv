@@ -256,6 +256,10 @@ module pohtrimswitch_trim
     // Detector transfer, a power series in the tone's power at antn
     real det_k [4];
 
+    // Amplitudes at antn over which the transfer was fitted
+    real det_amplitude_min, det_amplitude_max;
+    bit  warned = 1'b0;
+
     // Designed hold step and the comparator offset referred to the live input
     real hold_step;
     real vos = 0.0;
@@ -265,6 +269,8 @@ module pohtrimswitch_trim
         det_k[1]  = pohtrimswitch_corner::DET_K1;
         det_k[2]  = pohtrimswitch_corner::DET_K2;
         det_k[3]  = pohtrimswitch_corner::DET_K3;
+        det_amplitude_min = pohtrimswitch_corner::DET_AMPLITUDE_MIN;
+        det_amplitude_max = pohtrimswitch_corner::DET_AMPLITUDE_MAX;
         hold_step = pohtrimswitch_corner::HOLD_STEP;
         det_v     = 0.0;
         hold_v    = 0.0;
@@ -285,8 +291,16 @@ module pohtrimswitch_trim
     endtask
 
     // Detector
-    always @(antn_v, trim_en)
+    // The series holds only over the fitted amplitudes and turns over above them, so a level
+    // outside them is reported once.
+    always @(antn_v, trim_en) begin
+        if (trim_en === 1'b1 && !warned && (antn_v < det_amplitude_min || antn_v > det_amplitude_max)) begin
+            $display("pohtrimswitch_trim: warning: antn amplitude %0.3f V outside the detector fit, %0.3f to %0.3f V",
+                     antn_v, det_amplitude_min, det_amplitude_max);
+            warned = 1'b1;
+        end
         det_v <= #(SETTLE_NS) (trim_en === 1'b1) ? level_of(antn_v) : 0.0;
+    end
 
     // Track-and-hold, preset while trim is off
     always @(trim_en, take, clk, det_v)

@@ -37,6 +37,7 @@ package pohtrimswitch_corner;
 
     // Detector, V against antn amplitude in V, and the designed hold step
     localparam real DET_K0 = 0.0486557, DET_K1 = 5.07182, DET_K2 = 22.2329, DET_K3 = -221.364;
+    localparam real DET_AMPLITUDE_MIN = 0.195522, DET_AMPLITUDE_MAX = 0.293275;
     localparam real HOLD_STEP = 0.006;
 
 endpackage

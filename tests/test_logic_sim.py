@@ -1,6 +1,7 @@
 # Trim logic bench and reset test
 
 import os
+import re
 import subprocess
 import sys
 
@@ -19,9 +20,14 @@ def gate_netlist():
                    check=True, env=dict(os.environ, TMPDIR="/tmp"))
 
 
-def test_bench_rtl():
+@pytest.fixture(scope="module")
+def rtl_text():
     print("running the bench on the RTL")
-    assert logic_sim.figure(logic_sim.run_bench(), "failures") == 0
+    return logic_sim.run_bench()
+
+
+def test_bench_rtl(rtl_text):
+    assert logic_sim.figure(rtl_text, "failures") == 0
 
 
 def test_bench_gate_level(gate_netlist):
@@ -30,10 +36,21 @@ def test_bench_gate_level(gate_netlist):
 
 
 def test_bench_catches_ratchet():
-    print("running the bench with no hold step, which must fail")
-    text = logic_sim.run_bench(parameters={"HOLD_STEP_MV": "0.0"})
-    assert "FAIL falling 0.5 mV a code, offset favouring live: code: got 15, want 0" in text
+    print("running the bench with the model's hold step zeroed, which must fail")
+    text = logic_sim.run_bench(parameters={"ZERO_HOLD_STEP": "1"})
+    assert "FAIL falling staircase, offset +3 mV: found 15, best 0, gap 7.500 mV" in text
+    assert "FAIL falling staircase, no offset" not in text
     assert logic_sim.figure(text, "failures") > 0
+
+
+def test_bench_reports_cases(rtl_text):
+    print("checking the found and best codes of the synthetic curves")
+    cases = re.findall(r"^case (.+)\n  found (\d+), best (\d+), gap (-?[\d.]+) mV", rtl_text, re.MULTILINE)
+    found = {name: (int(got), int(best), float(gap)) for name, got, best, gap in cases}
+    assert found["peak at 15, no offset"] == (15, 15, 0.0)
+    assert found["peak at 0, offset +3 mV"] == (0, 0, 0.0)
+    assert found["two peaks 2 mV apart, no offset"] == (4, 11, 2.0)
+    assert sum(name.startswith("network") for name in found) == 9
 
 
 @pytest.mark.parametrize("gate_level", [False, True])
@@ -57,6 +74,22 @@ def test_missing_source_fails():
     print("checking a missing source")
     with pytest.raises(logic_sim.SimulationError, match="missing source"):
         logic_sim.run_icarus("absent", "trim_fsm_tb", ["/nonexistent/trim_fsm.sv"])
+
+
+def test_missing_model_fails(monkeypatch):
+    print("checking a missing model source")
+    monkeypatch.setattr(logic_sim, "MODEL", logic_sim.MODEL[:1] + ["/nonexistent/pohtrimswitch_typ.sv"])
+    with pytest.raises(logic_sim.SimulationError, match="missing source"):
+        logic_sim.run_bench()
+    with pytest.raises(logic_sim.SimulationError, match="missing source"):
+        logic_sim.run_verilator()
+
+
+def test_missing_tool_fails(monkeypatch):
+    print("checking a missing simulator")
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(logic_sim.SimulationError, match="iverilog"):
+        logic_sim.run_bench()
 
 
 def test_rtl_lints_clean():

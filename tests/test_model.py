@@ -105,7 +105,8 @@ def test_fit_detector_known_series(tmp_path):
     level = 0.01 + 5 * amplitude ** 2 - 2 * amplitude ** 4 + 10 * amplitude ** 6
     path = tmp_path / "levels.txt"
     np.savetxt(path, np.column_stack([amplitude, level]))
-    coefficients, error = model.fit_detector(path)
+    coefficients, error, fitted = model.fit_detector(path)
+    assert fitted == (pytest.approx(0.2), pytest.approx(0.3))
     assert coefficients[1] == pytest.approx(5.0, rel=1e-4)
     assert error < 1e-9
 
@@ -161,9 +162,10 @@ def test_worst_difference_both_orders():
 
 def test_corner_package_names():
     text = model.corner_package({"TX_M3": (1.0, 2e-12, 3e-14)}, {"q": 15.0, "cpar": 4e-15},
-                                {"L3": 1e-10, "L4": 1e-10, "L5": 1e-10}, (0.0, 1.0, 2.0, 3.0), 0.006, "test")
+                                {"L3": 1e-10, "L4": 1e-10, "L5": 1e-10}, (0.0, 1.0, 2.0, 3.0), (0.2, 0.3), 0.006, "test")
     assert "localparam real TX_M3_R = 1, TX_M3_L = 2e-12, TX_M3_C = 3e-14;" in text
     assert "DET_K3 = 3" in text and "package pohtrimswitch_corner;" in text
+    assert "DET_AMPLITUDE_MIN = 0.2, DET_AMPLITUDE_MAX = 0.3;" in text
 
 
 def test_plot_model_worst_and_inputs(tmp_path):

@@ -2,7 +2,7 @@
 
 pohtrimswitch is a 57 to 66 GHz single-pole double-throw transmit/receive switch hard macro for IHP SG13G2, with a one-time production trim of its antenna-node resonator. Two shunt nMOS devices (M3 on the Tx side, M4 twice its size on the Rx side) and three lumped inductors form two C-L-C pi networks that share ANT. A 4-bit cap_cmim bank at ANT sets the resonator. At test, a 0 dBm 60 GHz tone drives TX, a square-law detector at ANT reads the delivered power for each of the 16 codes, and a SystemVerilog state machine keeps the code with the largest level, using one track-and-hold and one StrongARM comparator behind a preamplifier. The tester reads the found code and blows it into fuses.
 
-The circuits are hand-written SPICE on the kit's sg13_lv devices (one block a file in spice/), and the trim logic is synthesisable SystemVerilog (rtl/). swcore and trimbank are drawn by klayout.db scripts (layout/) and simulated as extracted.
+The circuits are hand-written SPICE on the kit's sg13_lv devices (one block a file in spice/), and the trim logic is synthesisable SystemVerilog (rtl/) that goes through the kit's stock OpenROAD flow (flow/). swcore and trimbank are drawn by klayout.db scripts (layout/) and simulated as extracted. A real-number SystemVerilog model of the macro (model/) takes its values from block runs at each corner and agrees with the transistors on Tx loss.
 
 ## Block diagram
 
@@ -33,55 +33,68 @@ The circuits are hand-written SPICE on the kit's sg13_lv devices (one block a fi
 | sacomp | spice/sacomp.sp | two-stage preamplifier and StrongARM latch with SR latch, enable |
 | afe | spice/afe.sp | the front end: swcore, trimbank, inductors, gatedrv, envdet, trackhold and kit buffers |
 | pohtrimswitch | spice/pohtrimswitch.sp | afe beside sacomp and its strobe gate |
-| trim_fsm | rtl/trim_fsm.sv | search logic with gated clock, start synchroniser, fuse multiplexer |
+| trim_fsm | rtl/trim_fsm.sv, flow/trim_fsm | search logic with gated clock, start synchroniser, fuse multiplexer; OpenROAD configuration |
+| model | model/ | real-number model: switch network, detector, track-and-hold and comparator, with typical values |
 
 ## Results
 
-swcore and trimbank are drawn, and the RF, trim, detector and current rows simulate their extracted netlists (capacitance only). The decks of those rows also hold gatedrv, envdet, trackhold, sacomp, the lumped inductors and the kit's buffer cells as schematic netlists, so signoff reports every row as met or missed on the schematic, and signoff/pending says so. The comparator and hold-step rows simulate sacomp and trackhold alone and are schematic figures. typ is tt, 1.2 V, 27 C; slow_cold ss, 1.08 V, -40 C; slow_hot ss, 1.08 V, 85 C; fast_hot ff, 1.32 V, 85 C. The RF rows are the worst over every code within 0.3 dB of the best Tx loss.
+The table is the datasheet's (doc/datasheet.rst, Results), where the plots and the notes on each row are. typ is tt, 1.2 V, 27 C; slow_cold ss, 1.08 V, -40 C; slow_hot ss, 1.08 V, 85 C; fast_hot ff, 1.32 V, 85 C. Extracted core means the drawn swcore and trimbank as extracted with capacitance only, beside schematic netlists of the other blocks, so signoff itself reports those rows on the schematic. The RF rows are the worst over every code within 0.3 dB of the best Tx loss.
 
-| Row | Limit | Netlist | typ | slow_cold | slow_hot | fast_hot | Run |
+| Figure | Limit | Source | typ | slow_cold | slow_hot | fast_hot | Bench (run) |
 |---|---|---|---|---|---|---|---|
-| Tx insertion loss at 60 GHz | at most 4.0 dB | extracted core | 2.18 | 2.21 | 2.30 | 2.23 | 1 |
-| | | schematic | 1.65 | 1.76 | 1.83 | 1.63 | 2 |
-| Rx insertion loss at 60 GHz | at most 3.5 dB | extracted core | 2.45 | 2.50 | 2.58 | 2.53 | 1 |
-| | | schematic | 2.41 | 2.52 | 2.55 | 2.39 | 2 |
-| Isolation, 57 to 66 GHz | at least 18 dB | extracted core | 24.9 | 24.3 | 22.8 | 24.5 | 1 |
-| | | schematic | 24.6 | 23.9 | 22.4 | 24.1 | 2 |
-| ANT return loss, Tx, 58 to 64 GHz | at least 10 dB | extracted core | 13.2 | 12.7 | 13.5 | 14.1 | 1 |
-| | | schematic | 13.1 | 13.9 | 13.8 | 12.2 | 2 |
-| ANT return loss, Rx, 58 to 64 GHz | at least 10 dB | extracted core | 14.1 | 14.0 | 15.1 | 14.2 | 1 |
-| | | schematic | 14.2 | 12.9 | 14.6 | 17.1 | 2 |
-| Best code, detector off | 2 to 13 | extracted core | 0 | 0 | 0 | 0 | 1 |
-| | | schematic | 0 | 0 | 0 | 3 | 2 |
-| Input P1dB, Tx mode (rated at the 1.5 V device limit) | at least 6 dBm | extracted core | 12.6 | 12.5 | 12.5 | 12.4 | 1 |
-| Detector slope at 0 dBm | at least 15 mV/dB | extracted core | 73.8 | 79.9 | 65.3 | 62.3 | 1 |
-| Detector error at the first strobe | within 0.3 mV | extracted core | 0.013 | 0.023 | 0.064 | 0.005 | 5 |
-| Follower ringing after a code step | at most 0.3 mV | extracted core | 0.009 | 0.010 | 0.005 | 0.008 | 5 |
-| Comparator offset, 3 sigma of 30 samples | within 3 mV | schematic | -1.95 to 2.06 | | | | 3 |
-| Hold step, 30 mismatch samples | at least 3 mV | schematic | 4.03 to 6.53 | | | | 3 |
-| Trim circuitry current outside trim, 85 C, 12 dBm at TX | at most 10 uA | extracted core | 2.68 | 2.80 | 2.80 | 3.82 | 1 |
-| Trimmed code above best, no offset | at most 0.3 dB | extracted core | 0 | | | | 4 |
-| Trimmed code above best, offset of -3 and +3 mV | at most 0.3 dB | extracted core | 0 | | | | 4 |
-| Trimmed code above best, L4 at 0.76 | at most 0.15 dB | extracted core | 0 | | | | 4 |
-| Code 0 above best, L4 at 0.76 | at least 0.2 dB | extracted core | 0 (missed) | | | | 4 |
-| Tx loss at the mid code, before trim | reported | extracted core | 2.17 | | | | 4 |
-| Searched code (best code with the detector on) | | extracted core | 0 (0) | | | | 4 |
-| Trim-mode supply current | at most 1.0 mA | extracted core | 0.394 | 0.262 | 0.285 | 0.563 | 1 |
-| Logic bench failures, reset unknowns, power-up failures | 0 | RTL and netlist | 0, 0, 0 | | | | 3 |
+| Tx insertion loss at 60 GHz (dB) | at most 4.0 | extracted core | 2.18 | 2.21 | 2.30 | 2.23 | sparam (1) |
+| Tx insertion loss, schematic core (dB) |  | schematic | 1.65 | 1.76 | 1.83 | 1.63 | sparam (2) |
+| Rx insertion loss at 60 GHz (dB) | at most 3.5 | extracted core | 2.45 | 2.50 | 2.58 | 2.53 | sparam (1) |
+| Rx insertion loss, schematic core (dB) |  | schematic | 2.41 | 2.52 | 2.55 | 2.39 | sparam (2) |
+| Tx-mode isolation, 57 to 66 GHz (dB) | at least 18 | extracted core | 24.9 | 24.3 | 22.8 | 24.5 | sparam (1) |
+| Tx-mode isolation, schematic core (dB) |  | schematic | 24.6 | 23.9 | 22.4 | 24.1 | sparam (2) |
+| ANT return loss in Tx mode, 58 to 64 GHz (dB) | at least 10 | extracted core | 13.2 | 12.7 | 13.5 | 14.1 | sparam (1) |
+| ANT return loss in Tx mode, schematic core (dB) |  | schematic | 13.1 | 13.9 | 13.8 | 12.2 | sparam (2) |
+| ANT return loss in Rx mode, 58 to 64 GHz (dB) | at least 10 | extracted core | 14.1 | 14.0 | 15.1 | 14.2 | sparam (1) |
+| ANT return loss in Rx mode, schematic core (dB) |  | schematic | 14.2 | 12.9 | 14.6 | 17.1 | sparam (2) |
+| Code of lowest Tx loss, detector off | 2 to 13 | extracted core | 0 | 0 | 0 | 0 | sparam (1) |
+| Input power at which a switch device first reaches 1.5 V (dBm) | at least 6 | extracted core | 12.6 | 12.5 | 12.5 | 12.4 | p1db (1) |
+| Input 1 dB compression, Tx mode (dBm) |  | extracted core | 22.5 | 21.8 | 22.1 | 23.4 | p1db (1) |
+| Detector slope at 0 dBm into TX (mV/dB) | at least 15 | extracted core | 73.8 | 79.9 | 65.3 | 62.3 | detector (1) |
+| Detector level at 0 dBm (mV) |  | extracted core | 388 | 188 | 248 | 599 | detector (1) |
+| Detector error at the first strobe (mV) | within 0.3 | extracted core | 0.013 | 0.023 | 0.064 | 0.005 | det_settle (5) |
+| Follower ringing after a code step (mV) | at most 0.3 | extracted core | 0.009 | 0.010 | 0.005 | 0.008 | det_settle (5) |
+| Hold step, hold edge moved by plus and minus 300 ps (mV) |  | schematic | 6.08 to 6.56 | 6.14 to 6.53 |  | 5.37 to 5.85 | thold_edge (6) |
+| Hold step under mismatch, 30 samples (mV) | at least 3 | schematic | 4.03 to 6.53 |  |  |  | thold_mismatch (3) |
+| Comparator offset, 3-sigma bounds of 30 samples (mV) | within plus and minus 3 | schematic | -1.95 to 2.06 |  |  |  | comparator (3) |
+| Trim circuitry current outside trim at 85 C, 12 dBm at TX, clock running (uA) | at most 10 | extracted core | 2.68 | 2.80 | 2.80 | 3.82 | standby (1) |
+| Trim-mode supply current (mA) | at most 1.0 | extracted core | 0.394 | 0.262 | 0.285 | 0.563 | trimcur (1) |
+| Searched code above the best code, no offset (dB) | at most 0.3 | extracted core | 0 |  |  |  | trim (4) |
+| Searched code above the best code, offset of -3 and +3 mV (dB) | at most 0.3 | extracted core | 0 and 0 |  |  |  | trim (4) |
+| Searched code above the best code, L4 at 0.47 of its value (dB) | at most 0.15 | extracted core | 0.024 |  |  |  | trim (7) |
+| Code 0 above the best code, L4 at 0.47 of its value (dB) | at least 0.2 | extracted core | 0.251 |  |  |  | trim (7) |
+| Tx loss at the mid code 8 before trim (dB) |  | extracted core | 2.17 |  |  |  | trim (4) |
+| Searched code (best code with the detector on) |  | extracted core | 0 (0) |  |  |  | trim (4) |
+| Model Tx loss against the transistors, worst of 16 codes (dB) | at most 0.4 | model and extracted core | 0.0063 | 0.0084 | 0.0092 | 0.0093 | model (8) |
+| Failed checks of the logic bench around the model | 0 | RTL and synthesised netlist | 0 |  |  |  | logic (9) |
+| Unknown outputs after reset, power-up failures | 0 and 0 | RTL and synthesised netlist | 0 and 0 |  |  |  | logic (9) |
+| Routing violations of trim_fsm | 0 | routed netlist | 0 |  |  |  | flow (10) |
+| Worst setup slack of trim_fsm, 5% derate (ns) | at least 0 | routed netlist | 1.781 (slow Liberty), 2.378 (fast) |  |  |  | flow (10) |
+| Worst hold slack of trim_fsm, 5% derate (ns) | at least 0 | routed netlist | 0.412 (slow Liberty), 0.143 (fast) |  |  |  | flow (10) |
 
 Runs:
 
-1. `signoff sim signoff/pohtrimswitch.toml BENCH` at the four corners for sparam, p1db, detector and standby and trimcur on the drawn blocks, 2026-12-23.
+1. `signoff sim signoff/pohtrimswitch.toml BENCH` at the four corners for sparam, p1db, detector, standby and trimcur, on the drawn blocks, 2026-12-23. The p1db bench was run again on 2026-12-24 for the datasheet's plots and gave the same figures within 0.01 dB, and the detector_transfer bench of that day gives slopes within 0.2 mV/dB of the detector bench.
 2. The same sparam runs with --schematic, 2026-12-23.
-3. The whole `signoff run` on 2026-12-23 before the blocks were drawn, on the first-cut core with 120 um switches. The comparator, hold-step and logic benches hold no drawn block.
+3. The whole `signoff run` of 2026-12-23 before the blocks were drawn. The comparator and hold-step benches hold no drawn block.
 4. `signoff sim signoff/pohtrimswitch.toml trim --corner typ` on the drawn blocks, 2026-12-23.
-5. The CI run on a clean clone on 2026-12-23 (whole `signoff run` of the three configurations on the drawn blocks, before the attempt records of best_code_range were added).
+5. The CI run on a clean clone on 2026-12-23, on the drawn blocks.
+6. `signoff sim signoff/pohtrimswitch.toml thold_edge`, 2026-12-23.
+7. `signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0 --at l4tol=0.47`, 2026-12-24.
+8. `signoff sim signoff/pohtrimswitch.toml model` at the four corners, 2026-12-24.
+9. `signoff sim signoff/pohtrimswitch.toml logic`, 2026-12-24.
+10. `signoff sim signoff/pohtrimswitch.toml flow` (`make flow` gives the same figures), 2026-12-24.
 
-On the drawn core the lowest Tx loss lies at code 0 at every corner, even with L4 at 0.76 of its value, because each on unit of the bank adds more loss than the match that it restores (doc/design_notes.rst, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range and the guard row of the detuned case are missed and listed in signoff/pending with the three recorded attempts. One extracted trim run takes 1073 to 1163 CPU seconds in CI (run 5), and the whole CI took 47 minutes. A copy whose search has its comparison inverted ends at code 15, 0.244 dB above the best code in the detuned case, and fails trim_resolution (make inverted-sense, typ, 2026-12-23). The planted circuit fault (the M4 gate driver fed from mode) still fails isolation on the drawn core (5.6 dB at typ), and the planted layout fault (the CBR feed without its via to the brn trunk) fails LVS of swcore. The model and the three flow rows have no bench yet, and signoff/pending lists them with every other open item.
+On the drawn core the lowest Tx loss lies at code 0 at every corner, because each on unit of the bank adds more loss than the match that it restores (doc/design_notes.rst, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range is missed and listed in signoff/pending with its three recorded attempts. The detuned case now runs with L4 at 0.47 of its value, where the lowest loss moves to code 15 and the search must move. The planted faults are caught: the M4 gate driver fed from mode fails isolation, L5 joined to antn instead of rxn fails model_agreement (2.19 dB at typ), the CBR feed without its via fails LVS of swcore, and a search that skips code 15 fails the logic bench. signoff/pending lists every open item.
 
 ## Commands
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, a Python with KLayout's module as `PYTHON_EXE`, ngspice with OSDI, Icarus Verilog, Verilator, Yosys with its built-in read_slang, Python 3 with scikit-rf and pytest, and `signoff`, the project's sign-off tool.
+You need the IHP SG13G2 kit under `PDK_ROOT`, a Python with KLayout's module as `PYTHON_EXE`, ngspice with OSDI, Icarus Verilog, Verilator, Yosys with its built-in read_slang, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with scikit-rf, matplotlib and pytest, and `signoff`, the project's sign-off tool.
 
 Trim the macro at the typical corner and print the found code and the loss of every code:
 
@@ -91,16 +104,17 @@ Run the tests of the measurement scripts and the logic:
 
     make test
 
-`make build` synthesises the trim logic to sg13g2 cells, writes its transistor netlist and compiles its co-simulation image, and both targets above call it. flow/logic_spice.py writes that netlist, because Yosys's own write_spice gives the kit's cells no supply pins, while their SPICE subcircuits end with VDD and VSS. `make plots` runs the sparam bench at the four corners and redraws doc/plots/sparam_codes.png from them. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (fast and hot at 1.08 V, slow transistors with bcs passives, fast with wcs, the inductors 5% low and high, and the detector 3 dB low at slow_cold) and writes doc/crossings.rst. `make inverted-sense` runs the detuned trim case on a copy whose search has its comparison inverted. These two take about 20 and 15 minutes and are not part of CI. `make layout` draws swcore and trimbank into build/gds with the kit's PCells, and `make build` calls it. The layout scripts need a Python with KLayout's module, given as PYTHON_EXE. `make layout-plots` redraws doc/plots/swcore_layout.png and doc/plots/trimbank_layout.png from the GDS. `make signoff` runs `signoff run` on signoff/swcore.toml and signoff/trimbank.toml (DRC, LVS, extraction and one row on each drawn block) and on signoff/pohtrimswitch.toml (the macro). Only a last line of `SIGNOFF PASS` from each of those commands means the design is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. CI (.ci/run) installs what it needs, builds, runs the tests and the three sign-off runs, and prints signoff/pending.
+`make build` synthesises the trim logic to sg13g2 cells, writes its transistor netlist and compiles its co-simulation image, and both targets above call it. flow/logic_spice.py writes that netlist, because Yosys's own write_spice gives the kit's cells no supply pins, while their SPICE subcircuits end with VDD and VSS. `make plots` runs the sparam, p1db, detector_transfer and model benches at the four corners and one trim at typ, and redraws the datasheet's plots from them (about 40 CPU minutes). `make flow` takes trim_fsm through the OpenROAD flow into build/flow and prints its routing violations and slacks, as the flow bench does. `make model-typ` reruns the model bench at typ and rewrites model/pohtrimswitch_typ.sv, the typical values that the logic bench compiles with the model. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (fast and hot at 1.08 V, slow transistors with bcs passives, fast with wcs, the inductors 5% low and high, and the detector 3 dB low at slow_cold) and writes doc/crossings.rst. `make inverted-sense` runs the detuned trim case on a copy whose search has its comparison inverted. These two take about 20 and 15 minutes and are not part of CI. `make layout` draws swcore and trimbank into build/gds with the kit's PCells, and `make build` calls it. The layout scripts need a Python with KLayout's module, given as PYTHON_EXE. `make layout-plots` redraws doc/plots/swcore_layout.png and doc/plots/trimbank_layout.png from the GDS. `make signoff` runs `signoff run` on signoff/swcore.toml and signoff/trimbank.toml (DRC, LVS, extraction and one row on each drawn block) and on signoff/pohtrimswitch.toml (the macro). Only a last line of `SIGNOFF PASS` from each of those commands means the design is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. CI (.ci/run) installs what it needs, builds, runs the tests and the three sign-off runs, and prints signoff/pending.
 
 Bench parameters that a row or a corner can set (the comparator offset vos, the inductor tolerances ltol and l4tol, the detector's tone power detector_dbm) take their defaults from benches/defaults.sp, which the configuration includes. A deck never sets them itself, because its own `.param` line would override the row's value.
 
 ## Documents
 
-- doc/datasheet.rst: pins, operation, the trim sequence and the measured figures
+- doc/datasheet.rst: pins, operation, the trim sequence, the trim logic, the model, the results and the limits of use
 - doc/design_review.rst: the failing cases found by review, their fixes and the runs that cover them
 - doc/design_notes.rst: design failures met so far, with cause and fix
 - doc/attempts/: the three recorded attempts on best_code_range
 - doc/crossings.rst: every figure of the crossing runs against its limit, generated by benches/crossings_table.py (`make crossings`)
 - doc/plots/sparam_codes.png: Tx loss and ANT return loss of every bank code at the four corners, drawn by benches/plot_sparam.py (`make plots`)
+- doc/plots/p1db.png, detector_transfer.png, model_agreement.png and trim_run.png: compression and device voltages, the detector's transfer, the model against the transistors, and one whole-circuit trim, drawn by benches/plot_p1db.py, plot_detector.py, plot_model.py and plot_trim.py (`make plots`)
 - doc/plots/swcore_layout.png and doc/plots/trimbank_layout.png: the drawn blocks, drawn from the GDS by layout/plot_layout.py (`make layout-plots`)
