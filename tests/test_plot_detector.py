@@ -9,6 +9,7 @@ CASES = ROOT / "tests" / "cases" / "plots"
 SCRIPT = ROOT / "benches" / "plot_detector.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import plot_detector  # noqa: E402
+import plot_common  # noqa: E402
 
 
 def run(*arguments):
@@ -82,4 +83,4 @@ def test_unordered_powers_fail(tmp_path):
 
 
 def test_limit_comes_from_the_locked_table():
-    assert plot_detector.limit("detector_slope", "min") == 15
+    assert plot_common.limit("detector_slope", "min", KeyError) == 15

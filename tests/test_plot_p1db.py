@@ -9,6 +9,7 @@ CASES = ROOT / "tests" / "cases" / "plots"
 SCRIPT = ROOT / "benches" / "plot_p1db.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import plot_p1db  # noqa: E402
+import plot_common  # noqa: E402
 
 
 def run(*arguments):
@@ -81,5 +82,5 @@ def test_garbled_pair_fails(tmp_path):
 
 
 def test_limits_come_from_the_tables():
-    assert plot_p1db.limit("p1db", "min") == 6
-    assert plot_p1db.limit("offstate_stress", "min") == 6
+    assert plot_common.limit("p1db", "min", KeyError) == 6
+    assert plot_common.limit("offstate_stress", "min", KeyError) == 6

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "benches"))
 import plot_sparam  # noqa: E402
+import plot_common  # noqa: E402
 from test_sparam_post import matrix, write_set  # noqa: E402
 
 SCRIPT = ROOT / "benches" / "plot_sparam.py"
@@ -51,5 +52,5 @@ def test_garbled_pair_fails(tmp_path):
 
 
 def test_limits_come_from_the_locked_table():
-    assert plot_sparam.limit("tx_il", "max") == 4.0
-    assert plot_sparam.limit("ant_rl_tx", "min") == 10
+    assert plot_common.limit("tx_il", "max", KeyError) == 4.0
+    assert plot_common.limit("ant_rl_tx", "min", KeyError) == 10

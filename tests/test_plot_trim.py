@@ -9,6 +9,7 @@ CASES = ROOT / "tests" / "cases" / "plots"
 SCRIPT = ROOT / "benches" / "plot_trim.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import plot_trim  # noqa: E402
+import plot_common  # noqa: E402
 import trim_post  # noqa: E402
 
 
@@ -101,4 +102,4 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_limit_comes_from_the_locked_table():
-    assert plot_trim.limit("trim_typ", "max") == 0.3
+    assert plot_common.limit("trim_typ", "max", KeyError) == 0.3
