@@ -70,15 +70,20 @@ def branch_impedance(branch, frequency):
     return r + 1j * (w * l - (0.0 if c == 0 else 1 / (w * c)))
 
 
-def load_table(path, columns):
-    """A wrdata file of complex columns over FREQUENCIES_HZ, as an array of frequency by column."""
+def read_numbers(path):
+    """A file of rows of numbers as a 2-D array."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: missing")
     try:
-        table = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ModelError(f"{path}: not a numeric table ({error})") from None
+
+
+def load_table(path, columns):
+    """A wrdata file of complex columns over FREQUENCIES_HZ, as an array of frequency by column."""
+    table = read_numbers(path)
     if table.shape != (len(FREQUENCIES_HZ), 1 + 2 * columns):
         raise ModelError(f"{path}: expected {len(FREQUENCIES_HZ)} rows of {1 + 2 * columns} columns, "
                          f"found {table.shape[0]} x {table.shape[1]}")
@@ -163,13 +168,7 @@ def characterise(core_y, parts, mode):
 
 def fit_detector(path):
     """Detector output against antn amplitude as a power series in a^2 to a^6, by least squares over the levels."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ModelError(f"{path}: not a numeric table ({error})") from None
+    table = read_numbers(path)
     if table.shape[1] != 2 or table.shape[0] < DETECTOR_TERMS + 1 or not np.all(np.isfinite(table)):
         raise ModelError(f"{path}: expected at least {DETECTOR_TERMS + 1} rows of amplitude and level")
     amplitude, level = table[:, 0], table[:, 1]
