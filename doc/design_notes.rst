@@ -154,4 +154,4 @@ Icarus Verilog 13 rejects unpacked structs, so the model packs each complex numb
 Detuned trim case on the drawn core
 -----------------------------------
 
-The detuned trim rows ran with L4 at 0.76 of its value, chosen on the first-cut schematic. On the drawn core that detuning left code 0 the best code (0 dB excess against the 0.2 dB that the guard row holds), so the rows no longer proved that the search moves. The model gave the best code and code 0's excess against the detuning at typ: code 1 and 0.001 dB at 0.76, code 12 and 0.099 dB at 0.6, and code 15 and 0.259 dB at 0.5 (model/pohtrimswitch_typ.sv in Icarus, 2026-12-24). On the transistors, L4 at 0.5 gave code 0 only 0.202 dB above the best, and 0.47 gave 0.2506 dB with the search ending at code 13, 0.0236 dB above the best code 15 (signoff sim trim, typ, no offset, 2026-12-24). The rows now run with L4 at 0.47 of its value, where Tx loss is 4.1 to 4.4 dB. Their limits are unchanged.
+The detuned trim rows ran with L4 at 0.76 of its value, chosen on the first-cut schematic. On the drawn core that detuning left code 0 the best code (0 dB excess against the 0.2 dB that the guard row holds), so the rows no longer proved that the search moves. The model gave the best code and code 0's excess against the detuning at typ: code 1 and 0.001 dB at 0.76, code 12 and 0.099 dB at 0.6, and code 15 and 0.259 dB at 0.5 (model/pohtrimswitch_typ.sv in Icarus, 2026-12-24). On the transistors, L4 at 0.5 gave code 0 only 0.202 dB above the best, and 0.47 gave 0.2506 dB with the search ending at code 13, 0.0236 dB above the best code 15 (signoff sim trim, typ, no offset, 2026-12-24). The rows now run with L4 at 0.47 of its value, where Tx loss is 4.1 to 4.4 dB. Their limits are unchanged. At 0.47 the copy whose search has its comparison inverted ends at code 15, the best code, and passes trim_resolution (make inverted-sense, typ, 2026-12-24), whereas at 0.76 it had failed with 0.244 dB. The logic bench around the model catches that copy with 183 failed checks, and signoff/pending lists the miss of the trim row.

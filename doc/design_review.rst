@@ -207,4 +207,4 @@ Review of the revised plan
      - the row cannot fail
      - L4 alone is detuned (l4tol), to 0.76 of its value on the first-cut schematic and to 0.47 on the drawn core, with a guard row on code 0's excess in the same run. A copy whose search has its comparison inverted is run once outside CI (make inverted-sense).
      - trim_resolution, trim_resolution_guard
-     - trim_resolution 0.041 dB and its guard 0.232 dB (signoff run, 2026-12-23). The inverted-sense copy was not caught: it takes every code and ends at code 15, which is the best code in this case, so its gap is 0 dB (make inverted-sense, 2026-12-23). A case that catches it needs both ends of the bank more than 0.15 dB above the best, which a span set by ANT return loss does not give. It stays listed in signoff/pending.
+     - trim_resolution 0.041 dB and its guard 0.232 dB (signoff run, 2026-12-23). The inverted-sense copy was not caught: it takes every code and ends at code 15, which is the best code in this case, so its gap is 0 dB (make inverted-sense, 2026-12-23). A case that catches it needs both ends of the bank more than 0.15 dB above the best, which a span set by ANT return loss does not give. It stays listed in signoff/pending. On the drawn core with L4 at 0.47, trim_resolution is 0.0236 dB and its guard 0.2506 dB (signoff sim trim, typ, 2026-12-24), and the inverted-sense copy again ends at the best code 15 and passes; the logic bench around the model catches it (183 failed checks).
