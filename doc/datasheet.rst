@@ -76,13 +76,15 @@ Hold reset high through power-up and release it before the trim. Select Tx mode,
    * - 20 ns, rising edge
      - The clock edge opens the track-and-hold, before the next code reaches the detector.
 
-The track-and-hold adds a designed positive step of about 6 mV (5.4 to 6.6 mV over the corners and a hold edge moved by 300 ps either way) to every held level, so the held level never falls and small errors cannot walk the search away from the best code. A code is therefore taken only when its level beats the best so far by about 0.1 dB, and the search stops at a code within about that of the best. After code 15 the logic applies the best code to the bank, raises trim_done, drives code[3:0], disables the detector, preamplifier and comparator, and stops its own clock. The whole search takes 34 clock cycles from the first clock edge after trim_start.
+The track-and-hold adds a designed positive step of about 6 mV (5.4 to 6.6 mV over the corners and a hold edge moved by 300 ps either way) to every held level, so the held level never falls below the level that it holds and small errors cannot walk the search away from the best code. A code is therefore taken only when its level beats the best so far by about 0.1 dB, and the search stops at a code within about that of the best. After code 15 the logic applies the best code to the bank, raises trim_done, drives code[3:0], disables the detector, preamplifier and comparator, and stops its own clock. The whole search takes 34 clock cycles from the first clock edge after trim_start.
 
 .. figure:: plots/trim_run.png
 
    One whole-circuit trim at typ with the logic in co-simulation: ANT power, the live and held detector levels at each clock edge, the live level minus the held level at each strobe, and the bank code (drawn by benches/plot_trim.py from `signoff sim trim`, typ, no offset, 2026-12-24).
 
-At typ the ANT power falls from code 0 to code 15, so every strobe after code 0 finds the live level below the held level and the search keeps code 0. In this run the detector is still 4 mV below its settled level at code 0's strobe, because its start-up and the step from the fuse code 8 to code 0 overlap, so the held level starts only 2.2 mV above code 0's settled level. The held level then sags by 0.3 to 0.5 mV at each code change, 5.9 mV over the search. Both shrink the designed 6 mV step, and signoff/pending lists them until their cause is found.
+At typ the ANT power falls from code 0 to code 15, so every strobe after code 0 finds the live level below the held level and the search keeps code 0. Code 0's live level settles at 413.5 mV before its track window. Tracking from the preset hold capacitor pulls the live level down to 303 mV, and the follower then overshoots, so at the hold edge both levels are still 3.8 mV above the settled level. The live level is still falling by about 2 mV/ns as the switch opens, and the held level rises only 3.0 mV above its tracked value. Once code 1 is applied, the held level sits 6.0 mV above code 0's settled level, which is the designed step, but only because the overshoot and the smaller step nearly cancel. This was read at typ only (run 11). The overshoot comes from the 340 mV that the first acquisition charges from the preset; a later code is acquired from a held level some millivolts away, where the overshoot should shrink in proportion, but no whole-circuit run has taken a code after code 0 with its levels read this finely.
+
+The held level follows the live level by a fraction of its change, 0.15 at typ, and gives the change back when the live level returns (run 12). The tail of the comparator's first stage follows the common level of its two inputs, and the gate capacitance of the held-side input device couples the hold node to that tail. In the plot the held level therefore falls by 5.9 mV while the live level falls by 38.7 mV from code 1 to code 15. The held level keeps the designed step above every level below the one that it holds, so a lower code is never taken. A higher code is taken only when it beats the held code by (step + offset) / (1 - 0.15), which is 1.18 times the step and offset alone. With the largest step and offset of the plan (10.5 mV) that gives 12.4 mV, or 0.21 dB at 60 mV/dB, inside the 0.3 dB that the trim rows with the comparator offset allow. The droop at a steady live level is 0.019 mV over the fifteen slots of a search (run 12).
 
 Trim logic
 ----------
@@ -349,6 +351,22 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 5.37 to 5.85
      - schematic
      - thold_edge (6)
+   * - Held level droop over the fifteen slots of a search (mV)
+     -
+     - 0.019
+     -
+     -
+     -
+     - schematic
+     - thold_droop (12)
+   * - Held level change for each volt of live level change
+     -
+     - 0.15
+     -
+     -
+     -
+     - schematic
+     - thold_droop (12)
    * - Hold step under mismatch, 30 samples (mV)
      - at least 3
      - 4.03 to 6.53
@@ -490,6 +508,8 @@ Runs:
 8. `signoff sim signoff/pohtrimswitch.toml model` at the four corners, 2026-12-24.
 9. `signoff sim signoff/pohtrimswitch.toml logic`, 2026-12-24.
 10. `signoff sim signoff/pohtrimswitch.toml flow` (`make flow` gives the same figures), 2026-12-24.
+11. `signoff sim signoff/pohtrimswitch.toml trim --corner typ` on the drawn blocks, 2026-12-24, with the live and held levels read every 0.5 ns from 40 to 72 ns on a copy of its typ run deck that stops at 72 ns (plain ngspice).
+12. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24.
 
 .. figure:: plots/p1db.png
 

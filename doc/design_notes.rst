@@ -155,3 +155,9 @@ Detuned trim case on the drawn core
 -----------------------------------
 
 The detuned trim rows ran with L4 at 0.76 of its value, chosen on the first-cut schematic. On the drawn core that detuning left code 0 the best code (0 dB excess against the 0.2 dB that the guard row holds), so the rows no longer proved that the search moves. The model gave the best code and code 0's excess against the detuning at typ: code 1 and 0.001 dB at 0.76, code 12 and 0.099 dB at 0.6, and code 15 and 0.259 dB at 0.5 (model/pohtrimswitch_typ.sv in Icarus, 2026-12-24). On the transistors, L4 at 0.5 gave code 0 only 0.202 dB above the best, and 0.47 gave 0.2506 dB with the search ending at code 13, 0.0236 dB above the best code 15 (signoff sim trim, typ, no offset, 2026-12-24). The rows now run with L4 at 0.47 of its value, where Tx loss is 4.1 to 4.4 dB. Their limits are unchanged. At 0.47 the copy whose search has its comparison inverted ends at code 15, the best code, and passes trim_resolution (make inverted-sense, typ, 2026-12-24), whereas at 0.76 it had failed with 0.244 dB. The logic bench around the model catches that copy with 183 failed checks, and signoff/pending lists the miss of the trim row.
+
+Held level in the whole trim run
+--------------------------------
+
+The whole trim run at typ seemed to show two faults of the track-and-hold, read from the levels at one clock edge a cycle: the held level started only 2.2 mV above code 0's level, and it then sagged by 0.3 to 0.5 mV at each code change, 5.9 mV over the search, against the 0.5 mV that the plan allows for droop and kickback (signoff sim trim, typ, no offset, 2026-12-24). Reading the live and held levels every 0.5 ns on a copy of the typ run deck that stops at 72 ns showed the first to be a misreading. The level taken as code 0's settled level was read inside the track window, where tracking from the preset hold capacitor had pulled the live level down to 303 mV and the follower was overshooting; code 0 had settled at 413.5 mV before the window, and once code 1 is applied the held level sits 6.0 mV above that (plain ngspice, 2026-12-24). A bench of the track-and-hold and comparator driven by a stepped live level, thold_droop, found the cause of the second: the held level follows the live level by 0.15 of its change and gives it back when the live level returns, while at a steady live level it moves by 0.019 mV over a search (signoff sim thold_droop, typ, 2026-12-24). The tail of the comparator's first stage follows the common level of its inputs, and the held-side input device, 80 um by 0.5 um for its offset, couples the hold node to that tail through its gate capacitance. No device was changed. The pull keeps the designed step above every lower level, so it cannot make the search take a worse code, and it widens the threshold for a better code by 1/(1 - 0.15); the datasheet's trim sequence carries that into the resolution. A larger hold capacitor or a smaller input pair would shrink the pull at the cost of acquisition time or offset.
+

@@ -21,7 +21,7 @@ Plan review
      - blocking
      - The held level never falls. The track-and-hold adds a designed positive step of 4 to 6 mV to every held level, and the detector slope is designed for 40 mV/dB.
      - trim bench with the offset at both signs; logic bench staircase case
-     - Hold step 4.0 to 4.6 mV at slow_cold, 5.8 to 6.1 mV at typ and 6.8 to 6.9 mV at fast_hot over the hold-edge sweep (signoff sim thold_edge, 2026-12-22). The fast_hot step is above the 6 mV aim, which the detector slope of 68 mV/dB or more (signoff sim detector, typ and slow_hot, 2026-12-22) keeps at 0.15 dB. The first cut's offset runs applied no offset (design notes, Offset rows that ran without their offset). With -3 and +3 mV applied, the searched code is at most 0.074 dB above the best at every corner, and with L4 detuned the search walks from code 0 to code 9 and no further (signoff run, 2026-12-23). The step is now 5.4 to 6.6 mV over the corners and the hold-edge sweep (thold_edge, 2026-12-23).
+     - Hold step 4.0 to 4.6 mV at slow_cold, 5.8 to 6.1 mV at typ and 6.8 to 6.9 mV at fast_hot over the hold-edge sweep (signoff sim thold_edge, 2026-12-22). The fast_hot step is above the 6 mV aim, which the detector slope of 68 mV/dB or more (signoff sim detector, typ and slow_hot, 2026-12-22) keeps at 0.15 dB. The first cut's offset runs applied no offset (design notes, Offset rows that ran without their offset). With -3 and +3 mV applied, the searched code is at most 0.074 dB above the best at every corner, and with L4 detuned the search walks from code 0 to code 9 and no further (signoff run, 2026-12-23). The step is now 5.4 to 6.6 mV over the corners and the hold-edge sweep (thold_edge, 2026-12-23). In the whole trim run the held level follows the live level by 0.15 of its change and gives it back when the live level returns, through the comparator's input capacitance, so it stays the step above every lower level and a better code needs the step and offset times 1.18 (signoff sim thold_droop, typ, 2026-12-24; design notes, Held level in the whole trim run).
    * - R2
      - The comparator reset edge coupled about 13 mV onto the held level when it was also the hold edge.
      - blocking

@@ -60,6 +60,8 @@ The table is the datasheet's (doc/datasheet.rst, Results), where the plots and t
 | Detector error at the first strobe (mV) | within 0.3 | extracted core | 0.013 | 0.023 | 0.064 | 0.005 | det_settle (5) |
 | Follower ringing after a code step (mV) | at most 0.3 | extracted core | 0.009 | 0.010 | 0.005 | 0.008 | det_settle (5) |
 | Hold step, hold edge moved by plus and minus 300 ps (mV) |  | schematic | 6.08 to 6.56 | 6.14 to 6.53 |  | 5.37 to 5.85 | thold_edge (6) |
+| Held level droop over the fifteen slots of a search (mV) |  | schematic | 0.019 |  |  |  | thold_droop (12) |
+| Held level change for each volt of live level change |  | schematic | 0.15 |  |  |  | thold_droop (12) |
 | Hold step under mismatch, 30 samples (mV) | at least 3 | schematic | 4.03 to 6.53 |  |  |  | thold_mismatch (3) |
 | Comparator offset, 3-sigma bounds of 30 samples (mV) | within plus and minus 3 | schematic | -1.95 to 2.06 |  |  |  | comparator (3) |
 | Trim circuitry current outside trim at 85 C, 12 dBm at TX, clock running (uA) | at most 10 | extracted core | 2.68 | 2.80 | 2.80 | 3.82 | standby (1) |
@@ -89,6 +91,8 @@ Runs:
 8. `signoff sim signoff/pohtrimswitch.toml model` at the four corners, 2026-12-24.
 9. `signoff sim signoff/pohtrimswitch.toml logic`, 2026-12-24.
 10. `signoff sim signoff/pohtrimswitch.toml flow` (`make flow` gives the same figures), 2026-12-24.
+11. `signoff sim signoff/pohtrimswitch.toml trim --corner typ` on the drawn blocks, 2026-12-24, with the live and held levels read every 0.5 ns from 40 to 72 ns on a copy of its typ run deck that stops at 72 ns (plain ngspice).
+12. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24.
 
 On the drawn core the lowest Tx loss lies at code 0 at every corner, because each on unit of the bank adds more loss than the match that it restores (doc/design_notes.rst, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range is missed and listed in signoff/pending with its three recorded attempts. The detuned case now runs with L4 at 0.47 of its value, where the lowest loss moves to code 15 and the search must move. The planted faults are caught: the M4 gate driver fed from mode fails isolation, L5 joined to antn instead of rxn fails model_agreement (2.19 dB at typ), the CBR feed without its via fails LVS of swcore, and a search that skips code 15 fails the logic bench. signoff/pending lists every open item.
 
