@@ -541,7 +541,7 @@ The run at typ took 1533.7 CPU seconds before and 866.6 after (the deck's `rusag
 
 What did not help: a smaller charge tolerance or looser voltage tolerances left the rejected points or stopped the run at the first logic event; the KLU solver saved about 2 percent; looser Newton tolerances left about three iterations a point, which is also what the circuit takes with no XSPICE device at all; starting the search sooner saves at most 3 percent, because the synchroniser cycles and the settled mid code before trim_start are fixed. A step limit of 1.5 ps cut the run to 553 s but moved code 15 by 0.036 dB and the best code from 6 to 5, so it was rejected. Ten CPU minutes, the aim, would need fewer Newton iterations a point (a build of ngspice with its predictor), fewer or cheaper transistor evaluations, or a shorter search, and none of these was done.
 
-On the drawn blocks one run takes 1073 to 1163 CPU seconds over the ten trim runs of the CI run on a clean clone (the deck's `rusage`, 2026-12-23), against an aim of 18 CPU minutes, and the whole CI took 47 minutes. Extraction writes a device a finger, so the switch devices have five fingers and the bank switches one. Magic also ties the capacitance of every resistor body to ground through 1e15 ohm only, and those weakly tied nodes cost more than the extra transistors. The deck therefore sets rshunt=1e12, which took a 40 ns copy of the typ deck from 179 to 134 CPU seconds against 122 on the schematic (design notes, Device count of the extracted trim run).
+On the drawn blocks one run takes 1153 to 1228 CPU seconds over the ten trim runs of the CI run on a clean clone of commit 4634ff7 (the deck's `rusage`, 2026-12-24), against an aim of 18 CPU minutes, and the whole CI took 55 minutes. The CI run of 2026-12-23 gave 1073 to 1163 seconds and 47 minutes, with the same circuit and a deck that read two levels fewer at each clock edge; the detuned run then had L4 at 0.76 of its value instead of 0.47. Extraction writes a device a finger, so the switch devices have five fingers and the bank switches one. Magic also ties the capacitance of every resistor body to ground through 1e15 ohm only, and those weakly tied nodes cost more than the extra transistors. The deck therefore sets rshunt=1e12, which took a 40 ns copy of the typ deck from 179 to 134 CPU seconds against 122 on the schematic (design notes, Device count of the extracted trim run).
 
 What is not measured yet
 ------------------------
