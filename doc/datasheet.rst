@@ -550,6 +550,7 @@ The following have not been run:
 
 - the switching time after a mode change, which the island recharge through rhigh sets and which no row of the specification bounds;
 - the trim search at corners other than typ, which the specification does not ask for;
+- the held level's droop and pull (thold_droop) at corners other than typ; it is a bench with no row, which `signoff run` does not run;
 - the flow's timing with the slow and fast RC corners, because the flow extracts one RC corner and the script uses it at both Liberty corners.
 
 The crossings of the ranges were run once outside CI (`make crossings`). doc/crossings.rst holds every figure against its limit, and the failures are listed in signoff/pending with every other open item.
