@@ -38,7 +38,7 @@ The circuits are hand-written SPICE on the kit's sg13_lv devices (one block a fi
 
 ## Results
 
-The table is the datasheet's (doc/datasheet.rst, Results), where the plots and the notes on each row are. typ is tt, 1.2 V, 27 C; slow_cold ss, 1.08 V, -40 C; slow_hot ss, 1.08 V, 85 C; fast_hot ff, 1.32 V, 85 C. Extracted core means the drawn swcore and trimbank as extracted with capacitance only, beside schematic netlists of the other blocks, so signoff itself reports those rows on the schematic. The RF rows are the worst over every code within 0.3 dB of the best Tx loss.
+The table is the datasheet's (pohtrimswitch datasheet, Results), where the plots and the notes on each row are. typ is tt, 1.2 V, 27 C; slow_cold ss, 1.08 V, -40 C; slow_hot ss, 1.08 V, 85 C; fast_hot ff, 1.32 V, 85 C. Extracted core means the drawn swcore and trimbank as extracted with capacitance only, beside schematic netlists of the other blocks, so signoff itself reports those rows on the schematic. The RF rows are the worst over every code within 0.3 dB of the best Tx loss.
 
 | Figure | Limit | Source | typ | slow_cold | slow_hot | fast_hot | Bench (run) |
 |---|---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Runs:
 11. `signoff sim signoff/pohtrimswitch.toml trim --corner typ` on the drawn blocks, 2026-12-24, with the live and held levels read every 0.5 ns from 40 to 72 ns on a copy of its typ run deck that stops at 72 ns (plain ngspice).
 12. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24.
 
-On the drawn core the lowest Tx loss lies at code 0 at every corner, because each on unit of the bank adds more loss than the match that it restores (doc/design_notes.rst, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range is missed and listed in signoff/pending with its three recorded attempts. The detuned case now runs with L4 at 0.47 of its value, where the lowest loss moves to code 15 and the search must move. The planted faults are caught: the M4 gate driver fed from mode fails isolation, L5 joined to antn instead of rxn fails model_agreement (2.19 dB at typ), the CBR feed without its via fails LVS of swcore, and a search that skips code 15 fails the logic bench. signoff/pending lists every open item.
+On the drawn core the lowest Tx loss lies at code 0 at every corner, because each on unit of the bank adds more loss than the match that it restores (Design notes, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range is missed and listed in signoff/pending with its three recorded attempts. The detuned case now runs with L4 at 0.47 of its value, where the lowest loss moves to code 15 and the search must move. The planted faults are caught: the M4 gate driver fed from mode fails isolation, L5 joined to antn instead of rxn fails model_agreement (2.19 dB at typ), the CBR feed without its via fails LVS of swcore, and a search that skips code 15 fails the logic bench. signoff/pending lists every open item.
 
 ## Commands
 
