@@ -115,7 +115,7 @@ The logic goes through the kit's stock OpenROAD flow with one script (flow/run_f
 
 The logic is checked by a self-checking testbench around the real-number model (tests/logic/trim_fsm_tb.sv, run by flow/logic_sim.py) in Verilator on the RTL and in Icarus on the RTL and the synthesised netlist. The model gives the detector level of each code, the hold step and the comparator offset. For every case the bench checks that the found code is the one that the ratchet gives and that its level lies within the hold step less the offset of the best level. The cases are the network at nominal and with L4 detuned until the best code is in the middle or at code 15, and level tables with the peak at code 0, at code 15, flat, two peaks 2 mV apart and a falling staircase, each with no offset and with plus and minus 3 mV. The bench also checks the slot timing, the fuse path with no clock, a start at 20 phases of the clock, a second start and a start in Rx mode (both ignored), and reset in the middle of a search and after it. It makes 329 checks with no failure, and a separate reset test in Icarus finds no unknown output after reset and no wrong output after power-up from random flop states (run 9). A copy whose search ends before code 15 fails 21 checks, and a copy with the comparison inverted fails 183.
 
-The figures come from `make flow` and from `signoff sim flow`, 2026-12-24, which gave the same values. Setup is limited by cmp into the code register, which has half a period less a 2 ns input budget. mode must be settled before trim_start rises, because it is sampled at that edge with no timing check.
+The figures come from `make flow` and from `signoff sim flow`, 2026-12-24, which gave the same values. Setup is limited by cmp into the code register, which has half a period less a 2 ns input budget. mode must be settled before trim_start rises, because it is sampled at that edge with no timing check. At the clock edge that ends the search, count, active and done change together, so the bank code can pass through code 0 or fuse_code for about a gate delay before it carries the found code; this was read from the RTL and not simulated.
 
 Real-number model
 -----------------
