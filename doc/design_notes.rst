@@ -161,3 +161,8 @@ Held level in the whole trim run
 
 The whole trim run at typ seemed to show two faults of the track-and-hold, read from the levels at one clock edge a cycle: the held level started only 2.2 mV above code 0's level, and it then sagged by 0.3 to 0.5 mV at each code change, 5.9 mV over the search, against the 0.5 mV that the plan allows for droop and kickback (signoff sim trim, typ, no offset, 2026-12-24). Reading the live and held levels every 0.5 ns on a copy of the typ run deck that stops at 72 ns showed the first to be a misreading. The level taken as code 0's settled level was read inside the track window, where tracking from the preset hold capacitor had pulled the live level down to 303 mV and the follower was overshooting; code 0 had settled at 413.5 mV before the window, and once code 1 is applied the held level sits 6.0 mV above that (plain ngspice, 2026-12-24). A bench of the track-and-hold and comparator driven by a stepped live level, thold_droop, found the cause of the second: the held level follows the live level by 0.15 of its change and gives it back when the live level returns, while at a steady live level it moves by 0.019 mV over a search (signoff sim thold_droop, typ, 2026-12-24). The tail of the comparator's first stage follows the common level of its inputs, and the held-side input device, 80 um by 0.5 um for its offset, couples the hold node to that tail through its gate capacitance. No device was changed. The pull keeps the designed step above every lower level, so it cannot make the search take a worse code, and it widens the threshold for a better code by 1/(1 - 0.15); the datasheet's trim sequence carries that into the resolution. A larger hold capacitor or a smaller input pair would shrink the pull at the cost of acquisition time or offset.
 
+Detector settling bench over its time-out
+-----------------------------------------
+
+The det_settle bench had a time-out of 15 minutes a run. Beside the ten trim runs of a whole CI run its four runs took 713 to 819 s on 2026-12-24 (CI run on a clean clone of commit 4634ff7), and in the next CI run, of commit 298b3c6, three took 834 to 869 s and the one at slow_hot had not finished after 900 s, so detector_startup and detector_ringing gave no value there and the sign-off failed. The deck runs 65 ns of the whole front end with the 60 GHz tone at a 1 ps step, with Gear integration and the configuration's relative tolerance of 1e-4, which the ringing figure of 0.3 mV is read against. The bench now keeps the tool's default time-out of 30 minutes; its deck and figures are unchanged.
+
