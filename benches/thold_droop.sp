@@ -21,12 +21,11 @@ RRF rfa antn 25
 CANT antn 0 20f
 XDET antn det_rf en vdd 0 envdet
 
-* Live level as a source, through about the follower's output resistance
+* Live level as a source, through 500 ohm, an estimate of the follower's output resistance
 * Slots of 20 ns from 20 ns: code 0 is taken in the slot that ends at 40 ns, the live level then
-* stays for the fifteen slots of a search, falls by 10 mV at each of the next three, and returns
-* for two.
-VLIVE lives 0 pwl(0 {live0} 340n {live0} 340.2n {live0-0.01} 360n {live0-0.01} 360.2n {live0-0.02}
-+ 380n {live0-0.02} 380.2n {live0-0.03} 400n {live0-0.03} 400.2n {live0})
+* stays for sixteen slots, falls by 10 mV at each of the next three, and returns for two.
+VLIVE lives 0 pwl(0 {live0} 360n {live0} 360.2n {live0-0.01} 380n {live0-0.01} 380.2n {live0-0.02}
++ 400n {live0-0.02} 400.2n {live0-0.03} 420n {live0-0.03} 420.2n {live0})
 RLIVE lives det 500
 
 * Slot clock, ph, take and preset from the logic, 50 ps edges through 200 ohm
@@ -61,18 +60,19 @@ alterparam live0 = $&level
 alterparam rf = 0
 reset
 save v(det) v(hold)
-tran 10p 440n 0 10p
+tran 10p 460n 0 10p
 
 * Read both levels over the last 2 ns of a slot, with the comparator in reset
+* held0 is read one slot after the hold edge, and held15 fifteen slots after that.
 meas tran held0 avg v(hold) from=58n to=60n
-meas tran held15 avg v(hold) from=338n to=340n
-meas tran live15 avg v(det) from=338n to=340n
-meas tran held18 avg v(hold) from=398n to=400n
-meas tran live18 avg v(det) from=398n to=400n
-meas tran held20 avg v(hold) from=438n to=440n
+meas tran held15 avg v(hold) from=358n to=360n
+meas tran live15 avg v(det) from=358n to=360n
+meas tran held18 avg v(hold) from=418n to=420n
+meas tran live18 avg v(det) from=418n to=420n
+meas tran held20 avg v(hold) from=458n to=460n
 
 * Figures
-* droop_mv: change of the held level over the fifteen slots of a search at a steady live level
+* droop_mv: change of the held level over fifteen slots, the length of a search, at a steady live level
 * pull: change of the held level for each volt of change of the live level, as it falls
 * return_mv: held level after the live level returns, against before it fell
 let droop_mv = (held15 - held0)*1000
