@@ -1,7 +1,7 @@
 # pohtrimswitch
 # make build   synthesise the trim logic, prepare its transistor netlist and co-simulation, and draw the layouts
 # make test    run the tests of the scripts and the logic
-# make layout  draw swcore and trimbank into build/gds
+# make layout  draw swcore and trimbank into build/gds, with swcore's wiring estimates
 # make layout-plots  draw doc/plots/swcore_layout.png and doc/plots/trimbank_layout.png from the GDS
 # make trim    trim the macro at the typical corner and print the found code and losses
 # make signoff run every check of the three sign-off configurations
@@ -15,7 +15,7 @@ PYTHON ?= python3
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC = build/logic
 PYTHON_EXE ?= python3
-LAYOUTS = build/gds/swcore.gds build/gds/trimbank.gds
+LAYOUTS = build/gds/swcore.gds build/gds/trimbank.gds build/gds/swcore_wiring.sp
 
 .PHONY: build test trim signoff plots crossings inverted-sense layout layout-plots model-typ flow clean
 
@@ -31,6 +31,10 @@ $(LOGIC)/trim_fsm_cosim.vvp: rtl/trim_fsm.sv rtl/trim_fsm_cosim.sv flow/build_co
 	sh flow/build_cosim.sh
 
 layout: $(LAYOUTS)
+
+# swcore's script writes its wiring estimates beside the GDS
+build/gds/swcore.gds: layout/wiring.py
+build/gds/swcore_wiring.sp: build/gds/swcore.gds
 
 # Each script imports the kit's PCells, which write their temporary files into TMPDIR, so every run gets its own
 build/gds/%.gds: layout/%.py layout/kit.py

@@ -5,4 +5,5 @@
 .param vos=0
 .param ltol=1
 .param l4tol=1
+.param wtol=1
 .param detector_dbm=0

@@ -38,8 +38,8 @@ CORE_SHUNTS = {"M3": "txn", "M4": "rxn", "RET": "l5n", "NODE_TX": "tx", "NODE_AN
                "NODE_BRN": "brn", "NODE_ANTN": "antn"}
 PART_COLUMNS = ("bank", "detector", "inductor_a", "inductor_b", "dc_pp", "dc_pm", "dc_mp", "dc_mm")
 
-# Inductor instances of the front end
-INDUCTOR = re.compile(r"^XL([345])\s+\S+\s+\S+\s+\S+\s+ind_q15\s+l=([0-9.]+)p\b", re.MULTILINE)
+# Lumped inductor values of the front end, which its instances take by name
+INDUCTOR = re.compile(r"^\.param\s+l([345])_lumped\s*=\s*([0-9.]+)p\s*$", re.MULTILINE)
 
 
 class ModelError(Exception):

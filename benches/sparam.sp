@@ -11,6 +11,12 @@ RENOFF trim_en 0 1k
 RTAKEOFF take 0 1k
 RCLKOFF clk 0 50
 
+* Operating point start
+* From zero, Newton cannot cross the buffer and driver chains of a control pin that is high, and ngspice
+* fell back to gmin stepping. Each operating point is first solved with every control pin low and det at
+* its clamp level, and then released to the levels set below.
+.nodeset v(mode)=0 v(bank0)=0 v(bank1)=0 v(bank2)=0 v(bank3)=0 v(det)=0
+
 * Supply reference for the control levels
 VREF vref 0 dc {vdd}
 RREF vref 0 10k

@@ -6,6 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import LAYER, Drawing  # noqa: E402
+from wiring import ITF, parameter_file, read_stack  # noqa: E402
 
 # Finger count of M3 and of each M4 unit. Each finger's own gate resistance
 # is small against the 7.2u rhigh gate resistor, so fewer, longer fingers cost
@@ -202,18 +203,19 @@ def block(frame, x, y):
     return frame.sub(x + PLATE / 2, y, rotation=1)
 
 
-def port_column(top, x, band, inner, outer):
-    # DC block on the upper deck, its trunk down to the inner pin and its feed up to the port
+def port_column(top, x, band, inner, outer, tap):
+    # DC block on the upper deck, its trunk down to the drain tap and its feed up to the port
+    # The inner pin sits on the tap, so that no trunk runs between the pin and the shunt device.
     half = RF_WIDTH / 2
-    bottom = -21.0
     ceiling = DECK + PLATE + RING + 1.0
     plate = block(top, x, DECK)
     plus_feed_up(plate, band)
     minus_feed_up(plate, band)
-    top.box("TopMetal2", x - half, bottom, x + half, DECK - 1.55)
+    top.box("TopMetal2", x - half, tap[0], x + half, DECK - 1.55)
     top.box("TopMetal2", x - half, DECK + 27.6, x + half, ceiling)
-    top.label("TopMetal2", inner, x, bottom + 0.5)
+    top.label("TopMetal2", inner, x, (tap[0] + tap[1]) / 2)
     top.label("TopMetal2", outer, x, ceiling - 0.5)
+    return DECK - 3.575 - (tap[0] + tap[1]) / 2
 
 
 def main(path):
@@ -230,20 +232,19 @@ def main(path):
     branch = block(top, ant_x, 0)
     antenna = block(top, ant_x, DECK)
     plus_feed_up(branch, band)
-    top.box("TopMetal2", ant_x - half, bottom, ant_x + half, -1.55)
-    top.label("TopMetal2", "brn", ant_x, bottom + 0.5)
+    top.label("TopMetal2", "brn", ant_x, -3.575)
     minus_feed_up(branch, band, top="TopMetal1")
     top.box("TopMetal1", ant_x - 10.0, 23.4, ant_x + 10.0, DECK - 4.6)
-    top.box("TopMetal1", 0, 24.5, ant_x - 10.0, 28.5)
-    top.label("TopMetal1", "antn", 0.5, 26.5)
+    top.label("TopMetal1", "antn", ant_x - 8.0, 26.5)
     minus_feed_up(antenna, band)
     top.box("TopMetal2", ant_x - half, DECK + 27.6, ant_x + half, ceiling)
     top.label("TopMetal2", "ant", ant_x, ceiling - 0.5)
 
     # TX column: CTX over the txn trunk, M3 to its right
     tx_x = ant_x + PLATE + 2 * RING + 1.0
-    port_column(top, tx_x, band, "txn", "tx")
     m3 = switch_unit(top.sub(tx_x, 0), ("drain", "source"), True, False)
+    tap = (m3["y0"] - 1.5, m3["y0"] + ACTIV + 1.5)
+    tx_trunk = port_column(top, tx_x, band, "txn", "tx", tap)
     top.label("Metal2", "g3i", tx_x + m3["gate_x"], -5.0)
     top.label("Metal2", "s3", tx_x + m3["source_x"], -5.0)
     top.label("Metal4", "g3", tx_x + m3["gate_x"], bottom + 0.5)
@@ -253,7 +254,7 @@ def main(path):
 
     # RX column: M4 as two units mirrored about the rxn trunk
     rx_x = tx_x + 2 * (m3["strap"]) + STRAP
-    port_column(top, rx_x, band, "rxn", "rx")
+    rx_trunk = port_column(top, rx_x, band, "rxn", "rx", tap)
     right = top.sub(rx_x, 0)
     left = top.sub(rx_x, 0, rotation=2, mirror=True)
     m4b = switch_unit(right, ("source",), True, True)
@@ -279,8 +280,7 @@ def main(path):
     retframe = right.sub(ret_x, PLATE, rotation=2)
     retframe.box("TopMetal2", -5.6, 16.0, -1.55, 21.0)
     retframe.cut("TopVia2", -5.6, 16.0, -1.55, 21.0)
-    right.box("TopMetal2", ret_x + 1.55, bottom, ret_x + 5.6, 6.0)
-    top.label("TopMetal2", "l5n", rx_x + ret_x + 3.5, bottom + 0.5)
+    top.label("TopMetal2", "l5n", rx_x + ret_x + 3.575, 3.5)
 
     # Ground rail along the gap between the two rows, clear of the RF feeds
     rail = (PLATE + RING - 2.0, DECK - RING + 2.0)
@@ -291,6 +291,27 @@ def main(path):
     top.box("Metal1", tx_x + m3["strap"], bottom, tx_x + m3["strap"] + STRAP, -20.0)
 
     drawing.write(path)
+
+    # Write the wiring estimates beside the GDS
+    segments = [
+        ("tx", "TopMetal2", tx_trunk, RF_WIDTH, "txn trunk from the M3 drain tap to the CTX feed"),
+        ("rx", "TopMetal2", rx_trunk, RF_WIDTH, "rxn trunk from the M4 drain taps to the CRX feed"),
+    ]
+    short = [
+        ("txn", None, "pin on the M3 drain tap"),
+        ("rxn", None, "pin on the M4 drain taps"),
+        ("brn", None, "pin on the CBR plate feed"),
+        ("l5n", None, "pin on the CRET plate feed"),
+        ("antn", DECK - 3.575 - 25.5, "TopMetal1 join of CBR and CANT, 20 um wide, pin on it"),
+        ("tx", ceiling - DECK - 27.6, "CTX feed to the tx pin"),
+        ("ant", ceiling - DECK - 27.6, "CANT feed to the ant pin"),
+        ("rx", ceiling - DECK - 27.6, "CRX feed to the rx pin"),
+    ]
+    stack = read_stack(open(os.path.expandvars(ITF)).read())
+    wiring = path[:-len(".gds")] + "_wiring.sp"
+    with open(wiring, "w") as out:
+        out.write(parameter_file("Wiring estimates of swcore", stack, segments, short))
+    print(f"layout: wrote {wiring}")
 
 
 if __name__ == "__main__":

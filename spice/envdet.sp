@@ -41,4 +41,9 @@ CWF vf vss 2f                                   ; wire estimate
 * enable kicks the live input by about 5 mV shortly before the first strobe.
 XMFOL vdd vf det vss sg13_lv_nmos w=96u l=0.13u
 XMSNK det vbs vss vss sg13_lv_nmos w=20u l=0.13u    ; 5 times the reference
+
+* Output clamp
+* Outside trim only leakage would set det, which left the operating point to gmin stepping. The clamp
+* holds det at vss as the preset holds the hold node, and matches its drain load on the other comparator input.
+XMDOFF det enb vss vss sg13_lv_nmos w=1u l=0.13u
 .ends

@@ -138,7 +138,7 @@ def test_inductances_from_front_end():
     for name, value in found.items():
         assert float(re.search(rf"localparam real {name} = (\S+);", typ).group(1)) == pytest.approx(value)
     with pytest.raises(model.ModelError, match="expected L3"):
-        model.inductances("XL3 a b vss ind_q15 l=133p\n")
+        model.inductances(".param l3_lumped=133p\n.param l4_lumped=126p\nXL3 a b vss ind_q15 l=133p\n")
 
 
 def test_parse_sweep():
