@@ -6,7 +6,7 @@
 # make trim    trim the macro at the typical corner and print the found code and losses
 # make signoff run every check of the three sign-off configurations
 # make plots   run the sparam, p1db, detector_transfer and model benches at every corner and the trim at typ, and draw their plots
-# make crossings run the shortest bench of each block at the crossings and write doc/crossings.rst
+# make crossings run the shortest bench of each block at the crossings, and sparam with the wiring estimates scaled, and write doc/crossings.rst
 # make inverted-sense run the detuned trim case on a copy whose search has its comparison inverted
 # make model-typ  rerun the model bench at typ and write its values into model/pohtrimswitch_typ.sv
 # make flow    take trim_fsm through the OpenROAD flow into build/flow and print its figures
@@ -86,6 +86,7 @@ plots: build
 
 PROCESS_CROSSINGS = fast_hot_lowv,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs
 INDUCTOR_CROSSINGS = typ_ind_low,typ_ind_high,slow_hot_ind_low,slow_hot_ind_high,fast_hot_ind_low,fast_hot_ind_high
+WIRING_CROSSINGS = typ_wire_half,typ_wire_high,slow_hot_wire_half,slow_hot_wire_high,fast_hot_wire_half,fast_hot_wire_high
 
 # A missed row does not stop the loop, because the table records failures too
 crossings: build
@@ -94,6 +95,8 @@ crossings: build
 		signoff sim benches/crossings.toml $$bench --corner $(PROCESS_CROSSINGS),$(INDUCTOR_CROSSINGS) \
 			--samples 0 -j 5 --out build/crossings/$$bench; \
 	done
+	signoff sim benches/crossings.toml sparam --corner $(WIRING_CROSSINGS) --samples 0 -j 6 \
+		--out build/crossings/sparam_wiring
 	signoff sim benches/crossings.toml detector --corner slow_cold_tone_low --samples 0 -j 1 \
 		--out build/crossings/detector_tone_low
 	for bench in thold_step comparator; do \

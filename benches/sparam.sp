@@ -17,6 +17,13 @@ RCLKOFF clk 0 50
 * its clamp level, and then released to the levels set below.
 .nodeset v(mode)=0 v(bank0)=0 v(bank1)=0 v(bank2)=0 v(bank3)=0 v(det)=0
 
+* Inductor totals between the core's pins and the port trunks, read at the operating point
+VL3T l3_total 0 dc {1e12*l3_lumped*ltol}
+VL4T l4_total 0 dc {1e12*l4_lumped*ltol*l4tol}
+VL5T l5_total 0 dc {1e12*l5_lumped*ltol}
+VWTX wire_tx 0 dc {1e12*wire_tx_l*ltol*wtol}
+VWRX wire_rx 0 dc {1e12*wire_rx_l*ltol*wtol}
+
 * Supply reference for the control levels
 VREF vref 0 dc {vdd}
 RREF vref 0 10k
@@ -44,6 +51,10 @@ op
 let vsup = v(vref)
 set vsup = "$&vsup"
 echo "control level $vsup V"
+foreach total l3_total l4_total l5_total wire_tx wire_rx
+  let henry = v($total)
+  echo "{$total}_ph = $&henry"
+end
 
 foreach mode tx rx
   * Set the switch states
