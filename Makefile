@@ -8,6 +8,7 @@
 # make plots   run the sparam, p1db, detector_transfer and model benches at every corner and the trim at typ, and draw their plots
 # make crossings run the shortest bench of each block at the crossings, and sparam with the wiring estimates scaled, and write doc/crossings.rst
 # make inverted-sense run the detuned trim case on a copy whose search has its comparison inverted
+# make stuck-low run the detuned trim case with an offset on a copy whose comparator output is tied low
 # make model-typ  rerun the model bench at typ and write its values into model/pohtrimswitch_typ.sv
 # make flow    take trim_fsm through the OpenROAD flow into build/flow and print its figures
 
@@ -17,7 +18,7 @@ LOGIC = build/logic
 PYTHON_EXE ?= python3
 LAYOUTS = build/gds/swcore.gds build/gds/trimbank.gds build/gds/swcore_wiring.sp
 
-.PHONY: build test trim signoff plots crossings inverted-sense layout layout-plots model-typ flow clean
+.PHONY: build test trim signoff plots crossings inverted-sense stuck-low layout layout-plots model-typ flow clean
 
 build: $(LOGIC)/trim_logic.sp $(LOGIC)/trim_fsm_cosim.vvp $(LAYOUTS)
 
@@ -114,6 +115,14 @@ inverted-sense:
 	git ls-files | tar -c -T - | tar -x -C build/inverted
 	cd build/inverted && patch -p1 < tests/faults/inverted_sense.patch && $(MAKE) build && \
 		signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0 --at l4tol=0.47 -j 1 --out out
+
+# The copy must fail trim_offset_detuned, which shows that the row sees a comparator that never decides
+stuck-low:
+	rm -rf build/stuck_low
+	mkdir -p build/stuck_low
+	git ls-files | tar -c -T - | tar -x -C build/stuck_low
+	cd build/stuck_low && patch -p1 < tests/faults/cmp_stuck_low.patch && $(MAKE) build && \
+		signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0.003 --at l4tol=0.47 -j 1 --out out
 
 # The logic bench runs the model with these typical values
 model-typ: build

@@ -1,6 +1,7 @@
 * pohtrimswitch analog top
 
-* ltol scales all three lumped inductors and l4tol L4 alone, for the inductor tolerance cases
+* ltol scales the three lumped inductors and the wiring estimates, and l4tol L4 alone, for the inductor
+* tolerance cases
 .subckt pohtrimswitch tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim vss
 + ltol=1 l4tol=1
 XAFE tx ant rx mode bank0 bank1 bank2 bank3 trim_en take clk det hold vdd vdd_trim vss afe
