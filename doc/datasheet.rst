@@ -3,7 +3,7 @@ pohtrimswitch datasheet
 
 pohtrimswitch is a 57 to 66 GHz SPDT transmit/receive switch for IHP SG13G2. It connects ANT to TX in Tx mode and to RX in Rx mode, with 50 ohm ports that are DC-blocked inside the macro. Its ANT resonator carries a 4-bit capacitor bank that is trimmed once at production test. You start the trim with a 0 dBm 60 GHz tone at TX, read the found code and blow it into fuses, and from then on the macro applies the fused code with no clock.
 
-The switch core (swcore) and the trim bank (trimbank) are drawn, and every figure of a bench that holds them is simulated on their extracted netlists, with capacitance only. The gate drivers, detector, track-and-hold, comparator, inductors and the kit's buffer cells are schematic netlists in the same decks, with estimated wire loads on the detector and track-and-hold. The trim logic is delivered as SystemVerilog and goes through the kit's stock OpenROAD flow, and a real-number SystemVerilog model of the macro is delivered for your system simulations.
+The switch core (swcore) and the trim bank (trimbank) are drawn, and every figure of a bench that holds them is simulated on their extracted netlists, with capacitance only, and with the estimated series inductance and resistance of the drawn RF trunks beside them. The gate drivers, detector, track-and-hold, comparator, inductors and the kit's buffer cells are schematic netlists in the same decks, with estimated wire loads on the detector and track-and-hold. The trim logic is delivered as SystemVerilog and goes through the kit's stock OpenROAD flow, and a real-number SystemVerilog model of the macro is delivered for your system simulations.
 
 Pins
 ----
@@ -139,9 +139,9 @@ Both drawn blocks are written by short klayout.db scripts with the kit's PCells 
 
 .. figure:: plots/swcore_layout.png
 
-   swcore, 298.4 um by 83.9 um (drawn by layout/plot_layout.py with `make layout-plots`).
+   swcore, 297.4 um by 83.9 um (drawn by layout/plot_layout.py with `make layout-plots`).
 
-The RF path runs on TopMetal2, 4 um wide, which carries 64 mA at the kit's current density against 25 mA peak at 12 dBm. The plate feeds and the antn bridge are on TopMetal1. The ANT column holds CANT above CBR, the TX column CTX above the txn trunk with M3 to its right, and the RX column CRX above the rxn trunk with the two M4 units mirrored about it. Each source bypass sits beside its device and has its own Metal1 to Metal5 strap to vss. The pins tx, ant and rx leave at the top edge, and txn, brn, rxn, l5n, g3, b3, g4, b4 and vss at the bottom edge, where the lumped inductors join. antn leaves at the left edge on TopMetal1, where the trim bank joins.
+The RF path runs on TopMetal2, 4 um wide, which carries 64 mA at the kit's current density against 25 mA peak at 12 dBm. The plate feeds and the join of CBR and CANT are on TopMetal1. The ANT column holds CANT above CBR, the TX column CTX above the txn trunk with M3 to its right, and the RX column CRX above the rxn trunk with the two M4 units mirrored about it. Each source bypass sits beside its device and has its own Metal1 to Metal5 strap to vss. The pins tx, ant and rx leave at the top edge, and g3, b3, g4, b4 and vss at the bottom edge. The pins where the lumped inductors, the trim bank and the detector join sit at their devices, inside the core on the top metals, so that no trunk runs between a pin and the first device: txn on M3's drain tap, rxn on the drain taps of M4, brn on CBR's plate feed, l5n on CRET's plate feed, and antn on the TopMetal1 join of CBR and CANT.
 
 .. figure:: plots/trimbank_layout.png
 
@@ -185,6 +185,49 @@ The bank is one row of 15 units with a capacitor-and-switch dummy at each end. T
      -
 
 The drawn figures come from signoff run of the two analog configurations on 2026-12-23, and the schematic figures from `signoff sim` of the same benches with --schematic at typ. The drawn wiring adds 209 fF to swcore and 214 fF to trimbank over all their nets.
+
+Inductors and wiring
+--------------------
+
+Each lumped inductor is specified as the value between two of the core's pins, and its leads count in that value. Draw them so that the inductance from pin to pin, leads included, is the value below, with a Q of 15 at 60 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Inductor
+     - Between pins
+     - Value
+   * - L3
+     - txn and brn
+     - 133 pH
+   * - L4
+     - antn and rxn
+     - 126 pH
+   * - L5
+     - rxn and l5n
+     - 100 pH
+
+Two drawn RF segments inside the core are longer than about 5 um: the trunks from the drain taps of M3 and M4 up to the feeds of CTX and CRX. Magic extracts their capacitance but not their inductance or resistance, so layout/swcore.py writes an estimate of each into build/gds/swcore_wiring.sp beside the GDS, and the front end (afe) places it at the tx or rx pin, where a series element commutes with the DC block. Every deck that holds the drawn core takes them through afe. The inductance is the partial self-inductance of a rectangular bar (Grover), and the resistance carries the current in one skin depth at 60 GHz, with the thickness and sheet resistance of the kit's layer stack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Estimate, at pin
+     - Segment
+     - L (pH)
+     - R (ohm)
+   * - tx
+     - txn trunk, M3 drain tap to CTX feed, TopMetal2, 19.7 um by 4 um
+     - 9.08
+     - 0.139
+   * - rx
+     - rxn trunk, M4 drain taps to CRX feed, TopMetal2, 19.7 um by 4 um
+     - 9.08
+     - 0.139
+
+The other segments are short and carry no estimate: the feeds from CTX, CANT and CRX up to the tx, ant and rx pins (1.0 um each) and the TopMetal1 join of CBR and CANT (5.2 um long and 20 um wide). The finger combs of the switch devices and the ground straps from the bypasses to vss are not estimated, and the straps are taken as ideal ground at the vss pin. The estimates scale with the inductor tolerance (ltol), and the crossings run them at half and one and a half times their value.
 
 Results
 -------

@@ -166,3 +166,15 @@ Detector settling bench over its time-out
 
 The det_settle bench had a time-out of 15 minutes a run. Beside the ten trim runs of a whole CI run its four runs took 713 to 819 s on 2026-12-24 (CI run on a clean clone of commit 4634ff7), and in the next CI run, of commit 298b3c6, three took 834 to 869 s and the one at slow_hot had not finished after 900 s, so detector_startup and detector_ringing gave no value there and the sign-off failed. The deck runs 65 ns of the whole front end with the 60 GHz tone at a 1 ps step, with Gear integration and the configuration's relative tolerance of 1e-4, which the ringing figure of 0.3 mV is read against. The bench now keeps the tool's default time-out of 30 minutes; its deck and figures are unchanged.
 
+
+Wiring inductance of the drawn core
+-----------------------------------
+
+Magic extracts capacitance only, so no deck held the inductance of the drawn RF path. swcore's txn and rxn trunks ran 54 um on 4 um TopMetal2 from the core's bottom edge to the DC blocks, with the shunt device part way along, and by Grover's formula for a rectangular bar the part from the pin to the shunt device alone carried about 17 pH, 13 to 17% of L3, L4 and L5. With all three inductors 15% high the ANT return loss fell to 8.1 dB at typ and 7.6 dB at slow_hot (sparam on the extracted core, 2026-12-24), and the bank cannot correct that, because more inductance asks for less capacitance and code 0 is already its least.
+
+The pins now sit at the devices instead of the core's edge: txn and rxn on the drain taps of M3 and M4, brn and l5n on the plate feeds of CBR and CRET, and antn on the TopMetal1 join of CBR and CANT. The trunk below each shunt device and the antn bridge to the left edge are gone, so no segment remains between a pin and the first device, and each lumped inductor is the value between two pins, leads included. What remains are the two trunks from the drain taps to the CTX and CRX feeds, 19.7 um each, 9.08 pH and 0.139 ohm at 60 GHz. The layout script writes them into build/gds/swcore_wiring.sp beside the GDS, and afe places each at its port pin, where it commutes with the DC block. With the estimates counted, Tx loss is 2.06 dB at typ and 2.16 dB at slow_hot, and every choosable code keeps at least 13.6 dB of ANT return loss in both modes (signoff sim sparam, every corner, 2026-12-24). Because the network between the pins did not change, L3, L4 and L5 keep 133, 126 and 100 pH.
+
+Operating point of the RF benches
+---------------------------------
+
+sparam and p1db reached their operating points only through ngspice's dynamic gmin stepping, 33 rounds in the sparam log at typ, with warnings that bank resistors exceeded the rhigh model's vmax on the way (CI run, 2026-12-24). The schematic showed the same, so the extraction was not the cause. Two things stopped Newton from converging from zero. The detector's output det had no DC path outside trim: the follower and its sink are off, the track-and-hold's switch is open, and only leakage set its level. Removing either the detector or the track-and-hold from a copy of the sparam deck let the operating point converge, and so did a nodeset on det alone. The detector now has a clamp, a 1 um nMOS driven by its disable, that holds det at vss outside trim in the way that the preset holds the hold node, so both comparator inputs carry the same drain load. Newton still failed from zero whenever a bank bit was high, because it cannot cross the chain of buffer, inverters and rhigh-fed gates in one step, and a nodeset on that bit's pin alone let it converge. The RF benches therefore start every operating point with the control pins low and det at the clamp level, and release them to the levels that the deck sets. All 32 mode and code states of the sparam deck then converge without gmin stepping, and no vmax warning remains, on the schematic and on the extracted core (plain ngspice on copies of the typ run deck, and signoff sim sparam, typ, 2026-12-24). The extracted resistor bodies tied through 1e15 ohm were not the cause: with the same start, the extracted deck converges as directly as the schematic one.
