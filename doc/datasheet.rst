@@ -564,6 +564,98 @@ Runs:
 
 On the drawn core the Tx loss rises with the bank code at every corner, by 0.5 dB from code 0 to code 15 at typ, so code 0 is the lowest-loss code and the search keeps it. Each on unit adds more loss than the match that it restores (design notes, Best code on the drawn core). With L4 at 0.47 of its value the lowest loss moves to code 15, code 0 lies 0.251 dB above it, and the search ends at code 13, 0.024 dB above the best (run 7). The loss after trim_done, with the detector off, is printed apart (il_trimmed_db, 1.94 dB at typ with nominal inductors) and is not used for the gap.
 
+What the trim can correct
+-------------------------
+
+The bank removes the reactive part of a mismatch at the ANT node and nothing else. Each of its on units is a 17 um switch whose on-resistance and off capacitance give a time constant of about 0.25 ps, so every unit that is switched on adds some loss of its own. For a unit sized for the least loss per femtofarad, the capacitance of lowest Tx loss lies about 8 Ron Coff / Z0, some 40 fF, below the capacitance of best match, whatever the step. The bank's span of about 22 fF is set by ANT return loss over the codes that the trim can choose, so with nominal passives the lowest Tx loss lies at code 0 at every corner, and the trim keeps code 0 unless the node comes out more than about 40 fF low in capacitance, or its inductance comes out well short. The loss of the ANT resonator itself, the current V / (omega L4) through the series resistance of L4 and the on-resistance of M4, does not depend on the bank, so a detuned L4 raises the Tx loss of every code, and the bank recovers only the match.
+
+The table gives the spread over all 16 codes with the detector off, at nominal passives and with L4 at 0.65 and 0.47 of its value. Return loss is the least over 58 to 64 GHz. With L4 at 0.65 the lowest-loss code moves into the bank at typ and fast_hot, but at typ all 16 codes lie within 0.05 dB of each other while the Tx loss has grown by 0.5 to 1 dB. With L4 at 0.47 code 15 is the best at three corners and code 11 at slow_hot, code 0 lies 0.08 to 0.29 dB above the best, and no code restores the ANT match. You should therefore treat the trim as a safeguard against an ANT node that comes out far too low in capacitance or inductance, not as a way to recover loss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 20 12 20 20
+
+   * - L4
+     - Corner
+     - Tx loss over the 16 codes (dB)
+     - Lowest-loss code
+     - ANT return loss, Tx mode (dB)
+     - ANT return loss, Rx mode (dB)
+   * - nominal
+     - typ
+     - 1.79 to 2.25
+     - 0
+     - 11.8 to 18.6
+     - 11.8 to 18.1
+   * - nominal
+     - slow_cold
+     - 1.81 to 2.48
+     - 0
+     - 10.2 to 17.1
+     - 10.4 to 18.0
+   * - nominal
+     - slow_hot
+     - 1.90 to 2.64
+     - 0
+     - 10.7 to 17.3
+     - 11.0 to 17.5
+   * - nominal
+     - fast_hot
+     - 1.83 to 2.14
+     - 0
+     - 14.4 to 18.7
+     - 13.3 to 17.7
+   * - L4 at 0.65
+     - typ
+     - 2.74 to 2.78
+     - 6
+     - 9.0 to 12.8
+     - 7.0 to 8.3
+   * - L4 at 0.65
+     - slow_cold
+     - 2.76 to 2.92
+     - 1
+     - 9.6 to 14.0
+     - 6.7 to 8.1
+   * - L4 at 0.65
+     - slow_hot
+     - 2.92 to 3.17
+     - 0
+     - 9.6 to 13.3
+     - 6.7 to 7.9
+   * - L4 at 0.65
+     - fast_hot
+     - 2.81 to 2.88
+     - 11
+     - 8.4 to 11.4
+     - 7.4 to 8.4
+   * - L4 at 0.47
+     - typ
+     - 3.93 to 4.21
+     - 15
+     - 5.7 to 7.7
+     - 4.7 to 5.4
+   * - L4 at 0.47
+     - slow_cold
+     - 4.00 to 4.19
+     - 15
+     - 6.1 to 8.3
+     - 4.5 to 5.2
+   * - L4 at 0.47
+     - slow_hot
+     - 4.31 to 4.39
+     - 11
+     - 6.2 to 8.2
+     - 4.5 to 5.2
+   * - L4 at 0.47
+     - fast_hot
+     - 4.06 to 4.35
+     - 15
+     - 5.5 to 7.0
+     - 4.9 to 5.5
+
+The figures come from signoff sim sparam at every corner, with nominal passives and with --at l4tol=0.65 and 0.47, 2026-12-24.
+
 Limits of use
 -------------
 
