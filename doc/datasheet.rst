@@ -232,7 +232,7 @@ The other segments are short and carry no estimate: the feeds from CTX, CANT and
 Results
 -------
 
-The table gives every figure at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. The Source column says what was simulated. Extracted core means the drawn swcore and trimbank as extracted with capacitance only, beside schematic netlists of the gate drivers, detector, track-and-hold, comparator, inductors and the kit's buffer cells. Schematic means that no drawn block is in the run. The model row compares the real-number model with the extracted core. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss. Blank cells were not run. The comparator offset and the hold step under mismatch are sampled at typ only, the trim search runs at typ only, and the logic and flow rows hold at no process corner. The runs are numbered after the table.
+The table gives every figure at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. The Source column says what was simulated. Extracted core means the drawn swcore and trimbank as extracted with capacitance only, beside schematic netlists of the gate drivers, detector, track-and-hold, comparator, inductors and the kit's buffer cells. Schematic means that no drawn block is in the run. The model row compares the real-number model with the extracted core. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss. Blank cells were not run. The comparator offset and the hold step under mismatch are sampled at typ only. The trim search runs with the comparator offset at both signs at every corner, and with no offset and in the detuned cases at typ. The logic and flow rows hold at no process corner. The runs are numbered after the table.
 
 .. figure:: plots/sparam_codes.png
 
@@ -684,7 +684,6 @@ What is not measured yet
 The following have not been run:
 
 - the switching time after a mode change, which the island recharge through rhigh sets and which no row of the specification bounds;
-- the trim search at corners other than typ, which the specification does not ask for;
 - the held level's droop and pull (thold_droop) at corners other than typ; it is a bench with no row, which `signoff run` does not run;
 - the flow's timing with the slow and fast RC corners, because the flow extracts one RC corner and the script uses it at both Liberty corners.
 
