@@ -35,6 +35,9 @@ module pohtrimswitch_switch
     real ltol = 1.0;
     real l4tol = 1.0;
 
+    // Wiring of the tx and rx trunks, a series R and L between each port pin and Z0
+    branch_t wire_tx, wire_rx;
+
     // Take the corner's values
     initial begin
         dc_plus_arm   = `CORNER_BRANCH(DC_PLUS_ARM);
@@ -70,6 +73,9 @@ module pohtrimswitch_switch
         q    = pohtrimswitch_corner::IND_Q;
         cpar = pohtrimswitch_corner::IND_CPAR;
 
+        wire_tx = branch(pohtrimswitch_corner::WIRE_TX_R, pohtrimswitch_corner::WIRE_TX_L, 0.0);
+        wire_rx = branch(pohtrimswitch_corner::WIRE_RX_R, pohtrimswitch_corner::WIRE_RX_L, 0.0);
+
         // Evaluate inputs that were set before time zero, once every process waits
         #0 if ((^{mode, code, trim_en}) !== 1'bx)
             evaluate();
@@ -98,6 +104,11 @@ module pohtrimswitch_switch
         return y_cap(cpar / 2.0, f);
     endfunction
 
+    // Wiring, its inductance scaled by ltol as in the front end
+    function automatic complex_t z_wire(input branch_t trunk, input real f);
+        return cx(branch_r(trunk), omega(f) * branch_l(trunk) * ltol);
+    endfunction
+
     // DC block from its plus plate to its minus plate, and the other way
     function automatic abcd_t dc_plus_to_minus(input real f);
         return cascade(cascade(series(z_branch(dc_plus_arm, f)), shunt(y_branch(dc_substrate, f))),
@@ -114,9 +125,9 @@ module pohtrimswitch_switch
         return cdiv(cadd(abcd_c(m), cmul(abcd_d(m), y)), cadd(abcd_a(m), cmul(abcd_b(m), y)));
     endfunction
 
-    // Port seen from its island: the DC block from island to pin, the pin's wiring and Z0
-    function automatic complex_t y_port(input branch_t pin, input real f);
-        return y_into(dc_plus_to_minus(f), cadd(y_branch(pin, f), cx(1.0 / Z0, 0.0)));
+    // Port seen from its island: the DC block from island to pin, the pin's capacitance, and Z0 behind the wiring
+    function automatic complex_t y_port(input branch_t pin, input branch_t trunk, input real f);
+        return y_into(dc_plus_to_minus(f), cadd(y_branch(pin, f), cinv(cadd(z_wire(trunk, f), cx(Z0, 0.0)))));
     endfunction
 
     // Shunt at rxn: M4, the ends of L4 and L5, L5 to its return, and the RX port unless it is the output
@@ -125,7 +136,7 @@ module pohtrimswitch_switch
         y_return = cinv(cadd(z_l5(f), cinv(cadd(y_branch(ret[m], f), y_end(f)))));
         y = cadd(cadd(y_branch(m4[m], f), cscale(y_end(f), 2.0)), y_return);
         if (with_port)
-            y = cadd(y, y_port(node_rx[m], f));
+            y = cadd(y, y_port(node_rx[m], wire_rx, f));
         return y;
     endfunction
 
@@ -134,7 +145,7 @@ module pohtrimswitch_switch
         complex_t y;
         y = cadd(y_branch(m3[m], f), y_end(f));
         if (with_port)
-            y = cadd(y, y_port(node_tx[m], f));
+            y = cadd(y, y_port(node_tx[m], wire_tx, f));
         return y;
     endfunction
 
@@ -147,13 +158,15 @@ module pohtrimswitch_switch
     // Tx path, TX to ANT, RX terminated
     // M3 is off, so its capacitance closes the Tx pi of L3 and C_br on the TX side. M4 grounds rxn,
     // so L4 is a shunt inductor at antn, resonated by the bank and the node's capacitance. Each DC
-    // block has its plus plate on the island side, and C_br on brn.
+    // block has its plus plate on the island side, and C_br on brn. The txn trunk's wiring is placed
+    // at the tx pin, outside CTX, as in the front end.
     function automatic abcd_t tx_path(input int units_on, input bit det_enabled, input real f);
         complex_t y_rx_arm;
         abcd_t path;
         y_rx_arm = cinv(cadd(z_l4(f), cinv(y_rxn(TX, 1'b1, f))));
 
-        path = shunt(y_branch(node_tx[TX], f));
+        path = series(z_wire(wire_tx, f));
+        path = cascade(path, shunt(y_branch(node_tx[TX], f)));
         path = cascade(path, dc_minus_to_plus(f));
         path = cascade(path, shunt(y_txn(TX, 1'b0, f)));
         path = cascade(path, series(z_l3(f)));
@@ -167,7 +180,7 @@ module pohtrimswitch_switch
 
     // Rx path, ANT to RX, TX terminated
     // M4 is off and closes the Rx pi of L4 on the RX side. M3 grounds txn, so L3 and C_br hang off
-    // antn as the Tx arm.
+    // antn as the Tx arm. The rxn trunk's wiring is placed at the rx pin, outside CRX.
     function automatic abcd_t rx_path(input int units_on, input real f);
         complex_t y_brn, y_tx_arm;
         abcd_t path;
@@ -181,6 +194,7 @@ module pohtrimswitch_switch
         path = cascade(path, shunt(y_rxn(RX, 1'b0, f)));
         path = cascade(path, dc_plus_to_minus(f));
         path = cascade(path, shunt(y_branch(node_rx[RX], f)));
+        path = cascade(path, series(z_wire(wire_rx, f)));
         return path;
     endfunction
 

@@ -8,26 +8,26 @@ package pohtrimswitch_corner;
     localparam real DC_PLUS_ARM_R = 0.452317, DC_PLUS_ARM_L = 7.76729e-12, DC_PLUS_ARM_C = 7.45923e-13;
     localparam real DC_SUBSTRATE_R = 3.19608, DC_SUBSTRATE_L = -5.28186e-13, DC_SUBSTRATE_C = 8.17593e-15;
     localparam real DC_MINUS_ARM_R = 5.71052e-05, DC_MINUS_ARM_L = 2.21307e-12, DC_MINUS_ARM_C = 6.09801e-09;
-    localparam real TX_M3_R = 0.17354, TX_M3_L = 1.88747e-12, TX_M3_C = 6.50314e-14;
-    localparam real TX_M4_R = 3.35738, TX_M4_L = 3.40284e-12, TX_M4_C = 1.50386e-12;
-    localparam real TX_RET_R = 0.453034, TX_RET_L = 1.00319e-11, TX_RET_C = 7.42112e-13;
-    localparam real TX_NODE_TX_R = -4.94956e-06, TX_NODE_TX_L = 2.77093e-18, TX_NODE_TX_C = 9.16245e-15;
-    localparam real TX_NODE_ANT_R = -5.03087e-06, TX_NODE_ANT_L = -1.08062e-17, TX_NODE_ANT_C = 8.86186e-15;
-    localparam real TX_NODE_RX_R = -1.09936e-05, TX_NODE_RX_L = -2.65295e-17, TX_NODE_RX_C = 9.16058e-15;
-    localparam real TX_NODE_BRN_R = -8.07157e-06, TX_NODE_BRN_L = -1.60616e-17, TX_NODE_BRN_C = 5.08838e-15;
-    localparam real TX_NODE_ANTN_R = -3.63049e-06, TX_NODE_ANTN_L = -9.42654e-18, TX_NODE_ANTN_C = 1.16554e-14;
+    localparam real TX_M3_R = 0.185578, TX_M3_L = 2.01796e-12, TX_M3_C = 6.28465e-14;
+    localparam real TX_M4_R = 3.36013, TX_M4_L = 3.43549e-12, TX_M4_C = 1.50142e-12;
+    localparam real TX_RET_R = 0.452915, TX_RET_L = 1.00246e-11, TX_RET_C = 7.42705e-13;
+    localparam real TX_NODE_TX_R = -4.32866e-06, TX_NODE_TX_L = -1.68259e-17, TX_NODE_TX_C = 9.16245e-15;
+    localparam real TX_NODE_ANT_R = -5.01356e-06, TX_NODE_ANT_L = 3.67301e-18, TX_NODE_ANT_C = 8.86186e-15;
+    localparam real TX_NODE_RX_R = -1.28008e-05, TX_NODE_RX_L = -2.19478e-17, TX_NODE_RX_C = 9.16058e-15;
+    localparam real TX_NODE_BRN_R = -7.36899e-06, TX_NODE_BRN_L = -1.12165e-17, TX_NODE_BRN_C = 3.94283e-15;
+    localparam real TX_NODE_ANTN_R = -4.93822e-06, TX_NODE_ANTN_L = -2.23984e-17, TX_NODE_ANTN_C = 1.09193e-14;
     localparam real UNIT_OFF_R = 1.69222, UNIT_OFF_L = -4.27874e-14, UNIT_OFF_C = 4.41136e-15;
-    localparam real DET_OFF_R = 141.636, DET_OFF_L = -2.84931e-11, DET_OFF_C = 1.85088e-15;
-    localparam real RX_M3_R = 6.68873, RX_M3_L = 6.50536e-12, RX_M3_C = 7.58773e-13;
-    localparam real RX_M4_R = 0.0803084, RX_M4_L = 1.11302e-12, RX_M4_C = 1.20173e-13;
-    localparam real RX_RET_R = 0.453034, RX_RET_L = 1.00319e-11, RX_RET_C = 7.42112e-13;
-    localparam real RX_NODE_TX_R = -2.68741e-06, RX_NODE_TX_L = 3.1469e-18, RX_NODE_TX_C = 9.16245e-15;
-    localparam real RX_NODE_ANT_R = -5.03087e-06, RX_NODE_ANT_L = -1.08062e-17, RX_NODE_ANT_C = 8.86186e-15;
-    localparam real RX_NODE_RX_R = -5.04113e-06, RX_NODE_RX_L = -1.07981e-17, RX_NODE_RX_C = 9.16058e-15;
-    localparam real RX_NODE_BRN_R = -8.07157e-06, RX_NODE_BRN_L = -1.60616e-17, RX_NODE_BRN_C = 5.08838e-15;
-    localparam real RX_NODE_ANTN_R = -3.63049e-06, RX_NODE_ANTN_L = -9.42654e-18, RX_NODE_ANTN_C = 1.16554e-14;
+    localparam real DET_OFF_R = 141.636, DET_OFF_L = -2.8493e-11, DET_OFF_C = 1.85088e-15;
+    localparam real RX_M3_R = 6.70004, RX_M3_L = 6.63414e-12, RX_M3_C = 7.56071e-13;
+    localparam real RX_M4_R = 0.0832257, RX_M4_L = 1.15205e-12, RX_M4_C = 1.17903e-13;
+    localparam real RX_RET_R = 0.452915, RX_RET_L = 1.00246e-11, RX_RET_C = 7.42705e-13;
+    localparam real RX_NODE_TX_R = -2.19537e-06, RX_NODE_TX_L = -1.47127e-17, RX_NODE_TX_C = 9.16245e-15;
+    localparam real RX_NODE_ANT_R = -5.01356e-06, RX_NODE_ANT_L = 3.67301e-18, RX_NODE_ANT_C = 8.86186e-15;
+    localparam real RX_NODE_RX_R = -4.64849e-06, RX_NODE_RX_L = 1.24684e-17, RX_NODE_RX_C = 9.16058e-15;
+    localparam real RX_NODE_BRN_R = -7.36899e-06, RX_NODE_BRN_L = -1.12165e-17, RX_NODE_BRN_C = 3.94283e-15;
+    localparam real RX_NODE_ANTN_R = -4.93822e-06, RX_NODE_ANTN_L = -2.23984e-17, RX_NODE_ANTN_C = 1.09193e-14;
     localparam real UNIT_ON_R = 27.9912, UNIT_ON_L = -1.48071e-11, UNIT_ON_C = 6.02145e-15;
-    localparam real DET_ON_R = 131.707, DET_ON_L = -2.46725e-11, DET_ON_C = 1.94092e-15;
+    localparam real DET_ON_R = 131.704, DET_ON_L = -2.4667e-11, DET_ON_C = 1.94092e-15;
 
     // Inductors
     localparam real L3 = 1.33e-10;
@@ -35,8 +35,12 @@ package pohtrimswitch_corner;
     localparam real L5 = 1e-10;
     localparam real IND_Q = 15, IND_CPAR = 4e-15;
 
+    // Wiring of the tx and rx trunks, series L (H) and R (ohm) at each port pin
+    localparam real WIRE_TX_L = 9.081e-12, WIRE_TX_R = 0.13915;
+    localparam real WIRE_RX_L = 9.081e-12, WIRE_RX_R = 0.13915;
+
     // Detector, V against antn amplitude in V, and the designed hold step
-    localparam real DET_K0 = 0.0486557, DET_K1 = 5.07182, DET_K2 = 22.2329, DET_K3 = -221.364;
+    localparam real DET_K0 = 0.0488802, DET_K1 = 5.05833, DET_K2 = 22.4881, DET_K3 = -222.917;
     localparam real DET_AMPLITUDE_MIN = 0.195522, DET_AMPLITUDE_MAX = 0.293275;
     localparam real HOLD_STEP = 0.006;
 

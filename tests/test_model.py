@@ -141,6 +141,63 @@ def test_inductances_from_front_end():
         model.inductances(".param l3_lumped=133p\n.param l4_lumped=126p\nXL3 a b vss ind_q15 l=133p\n")
 
 
+def test_inductances_from_named_values():
+    print("reading L3, L4 and L5 from their .param lines, which the instances take by name")
+    text = (CASES / "afe_lumped.sp").read_text()
+    found = model.inductances(text)
+    assert found == {"L3": pytest.approx(133e-12), "L4": pytest.approx(126e-12), "L5": pytest.approx(100e-12)}
+    with pytest.raises(model.ModelError, match="expected L3"):
+        model.inductances(text.replace(".param l4_lumped=126p\n", ""))
+    with pytest.raises(model.ModelError, match="once each"):
+        model.inductances(text + ".param l4_lumped=140p\n")
+    with pytest.raises(model.ModelError, match="XL4 does not take"):
+        model.inductances(text.replace("l={l4_lumped}", "l=126p"))
+    with pytest.raises(model.ModelError, match="expected L3"):
+        model.inductances("XL3 txn brn vss ind_q15 l=133p\nXL4 antn rxn vss ind_q15 l=126p\n"
+                          "XL5 rxn l5n vss ind_q15 l=100p\n")
+
+
+def test_wiring_known_file():
+    print("reading the tx and rx wiring estimates of a known file")
+    found = model.wiring(CASES / "wiring_known.sp")
+    assert found["wire_tx_l"] == pytest.approx(9.081e-12, rel=1e-9)
+    assert found["wire_tx_r"] == pytest.approx(0.13915, rel=1e-9)
+    assert found["wire_rx_l"] == pytest.approx(15e-12, rel=1e-9)
+    assert found["wire_rx_r"] == pytest.approx(0.212, rel=1e-9)
+
+
+def test_wiring_bad_files(tmp_path):
+    print("refusing a missing wiring file, a garbled value, a missing pin and a stray line")
+    with pytest.raises(model.ModelError, match="missing"):
+        model.wiring(tmp_path / "none.sp")
+    with pytest.raises(model.ModelError, match="wire_rx_r is not a number"):
+        model.wiring(CASES / "wiring_garbled.sp")
+    known = (CASES / "wiring_known.sp").read_text()
+    cases = {
+        "no_rx.sp": (known.replace(".param wire_rx_l=1.5000e-11 wire_rx_r=2.1200e-01\n", ""), "no value for wire_rx_l, wire_rx_r"),
+        "stray.sp": (known + "wire_ant_l=1e-12\n", "unparsed line"),
+        "twice.sp": (known + ".param wire_tx_l=1e-12\n", "wire_tx_l is set twice"),
+        "unknown.sp": (known + ".param wire_ant_l=1e-12\n", "no element for wire_ant_l"),
+        "negative.sp": (known.replace("wire_tx_r=1.3915e-01", "wire_tx_r=-1.3915e-01"), "zero or more"),
+    }
+    for name, (text, message) in cases.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(model.ModelError, match=message):
+            model.wiring(tmp_path / name)
+
+
+def test_wiring_of_the_layout_in_the_typical_package():
+    print("the typical package holds the wiring estimates that the layout wrote")
+    if not model.WIRING.is_file():
+        pytest.fail(f"{model.WIRING} is missing, run make layout")
+    found = model.wiring()
+    typ = (ROOT / "model" / "pohtrimswitch_typ.sv").read_text()
+    for name, value in found.items():
+        match = re.search(rf"\b{name.upper()} = (\S+?)[,;]", typ)
+        assert match, f"{name.upper()} is not in the typical package"
+        assert float(match.group(1)) == pytest.approx(value, rel=1e-5)
+
+
 def test_parse_sweep():
     text = "\n".join(f"code {k} tx_il_db {1 + k / 10} det_v 0.4" for k in range(16))
     table = model.parse_sweep("start\n" + text + "\n")
@@ -161,11 +218,15 @@ def test_worst_difference_both_orders():
 
 
 def test_corner_package_names():
+    wires = {"wire_tx_l": 9e-12, "wire_tx_r": 0.14, "wire_rx_l": 15e-12, "wire_rx_r": 0.2}
     text = model.corner_package({"TX_M3": (1.0, 2e-12, 3e-14)}, {"q": 15.0, "cpar": 4e-15},
-                                {"L3": 1e-10, "L4": 1e-10, "L5": 1e-10}, (0.0, 1.0, 2.0, 3.0), (0.2, 0.3), 0.006, "test")
+                                {"L3": 1e-10, "L4": 1e-10, "L5": 1e-10}, wires, (0.0, 1.0, 2.0, 3.0), (0.2, 0.3), 0.006,
+                                "test")
     assert "localparam real TX_M3_R = 1, TX_M3_L = 2e-12, TX_M3_C = 3e-14;" in text
     assert "DET_K3 = 3" in text and "package pohtrimswitch_corner;" in text
     assert "DET_AMPLITUDE_MIN = 0.2, DET_AMPLITUDE_MAX = 0.3;" in text
+    assert "localparam real WIRE_TX_L = 9e-12, WIRE_TX_R = 0.14;" in text
+    assert "localparam real WIRE_RX_L = 1.5e-11, WIRE_RX_R = 0.2;" in text
 
 
 def test_plot_model_worst_and_inputs(tmp_path):

@@ -120,6 +120,34 @@ module model_math_tb;
         #1 clk = 1'b1;
         #1 expect_near("comparator with 5 mV offset against a 6 mV step", cmp, 0.0, 0.0);
 
+        // Wiring of 10 ohm and 100 pH at tx and 5 ohm and 200 pH at rx, S21 = 2 / (2 + Z / Z0), bank open
+        switch_network.unit_on = branch(1e15, 0.0, 0.0);
+        switch_network.unit_off = branch(1e15, 0.0, 0.0);
+        switch_network.wire_tx = branch(10.0, 100e-12, 0.0);
+        switch_network.wire_rx = branch(5.0, 200e-12, 0.0);
+        m = switch_network.tx_path(0, 1'b0, F0);
+        expect_near("tx wiring, Tx loss dB", -db(s21(m)), 1.3101598, 1e-6);
+        expect_near("tx wiring, S21 real part", re(s21(m)), 0.8135359, 1e-6);
+        expect_near("tx wiring, S21 imaginary part", im(s21(m)), -0.2788144, 1e-6);
+        expect_near("tx wiring, ANT return loss dB", -db(s22(m)), 9.4882308, 1e-6);
+
+        // Rx path with L4 shorted, and L3 of 1 H to keep the TX arm off antn
+        switch_network.l4 = 0.0;
+        switch_network.l3 = 1.0;
+        m = switch_network.rx_path(0, F0);
+        expect_near("rx wiring, Rx loss dB", -db(s21(m)), 2.2297365, 1e-6);
+        expect_near("rx wiring, S21 imaginary part", im(s21(m)), -0.4512191, 1e-6);
+        switch_network.detune(1.1, 1.0);
+        m = switch_network.rx_path(0, F0);
+        expect_near("rx wiring at ltol 1.1, Rx loss dB", -db(s21(m)), 2.5294326, 1e-6);
+        switch_network.detune(1.0, 1.0);
+
+        // Tx path with L4 shorted: the RX port loads antn through its wiring, 1 / (Z0 + Z_rx)
+        switch_network.l3 = 0.0;
+        m = switch_network.tx_path(0, 1'b0, F0);
+        expect_near("tx wiring with the RX port on antn, Tx loss dB", -db(s21(m)), 3.3564497, 1e-6);
+        expect_near("tx wiring with the RX port on antn, S21 imaginary part", im(s21(m)), -0.1091082, 1e-6);
+
         $display("model_math_tb: %0d checks", checks);
         $display("failures = %0d", failures);
         $finish;

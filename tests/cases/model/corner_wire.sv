@@ -27,6 +27,7 @@ package pohtrimswitch_corner;
     localparam real DET_ON_R = 1e15, DET_ON_L = 0.0, DET_ON_C = 0.0;
     localparam real DET_OFF_R = 1e15, DET_OFF_L = 0.0, DET_OFF_C = 0.0;
     localparam real L3 = 0.0, L4 = 1.0, L5 = 0.0, IND_Q = 15.0, IND_CPAR = 0.0;
+    localparam real WIRE_TX_L = 0.0, WIRE_TX_R = 0.0, WIRE_RX_L = 0.0, WIRE_RX_R = 0.0;
     localparam real DET_K0 = 0.1, DET_K1 = 2.0, DET_K2 = -0.5, DET_K3 = 4.0, HOLD_STEP = 0.006;
     localparam real DET_AMPLITUDE_MIN = 0.0, DET_AMPLITUDE_MAX = 1.0;
 
