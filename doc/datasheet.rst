@@ -120,17 +120,17 @@ The figures come from `make flow` and from `signoff sim flow`, 2026-12-24, which
 Real-number model
 -----------------
 
-model/pohtrimswitch_model.sv models the macro without its logic in real-number SystemVerilog, with its equations in model/pohtrimswitch_model_pkg.sv. pohtrimswitch_switch computes the network at 60 GHz for the present mode and code: Tx and Rx insertion loss, ANT return loss and the tone amplitude at the ANT node. Every element is a series R, L and C near 60 GHz, chained as ABCD matrices in the order of the circuit. Each DC block is a T of its plate arm, its substrate network and its feed. M3, M4 and the L5 return are shunt branches at their islands, each with its bypass. The bank is code units on and the rest off, and the inductors have their Q and substrate capacitance and the tolerances ltol and l4tol. pohtrimswitch_trim holds the detector's transfer from the ANT amplitude to its output, the track-and-hold with its designed step and the comparator with its offset vos (set_offset). pohtrimswitch_model wraps both with the pins of afe beside sacomp.
+model/pohtrimswitch_model.sv models the macro without its logic in real-number SystemVerilog, with its equations in model/pohtrimswitch_model_pkg.sv. pohtrimswitch_switch computes the network at 60 GHz for the present mode and code: Tx and Rx insertion loss, ANT return loss and the tone amplitude at the ANT node. Every element is a series R, L and C near 60 GHz, chained as ABCD matrices in the order of the circuit. Each DC block is a T of its plate arm, its substrate network and its feed. M3, M4 and the L5 return are shunt branches at their islands, each with its bypass. The txn and rxn trunks of the drawn core are each a series R and L, placed between the TX or RX pin and its port outside the DC block, as the front end places them, in both modes. The bank is code units on and the rest off, and the inductors have their Q and substrate capacitance and the tolerances ltol and l4tol. ltol also scales the trunk inductance, as in the front end, while wtol, which scales the wiring for the crossings, is not modelled. pohtrimswitch_trim holds the detector's transfer from the ANT amplitude to its output, the track-and-hold with its designed step and the comparator with its offset vos (set_offset). pohtrimswitch_model wraps both with the pins of afe beside sacomp.
 
-The values come from block runs. The model bench (benches/model.py) simulates swcore and trimbank as extracted, a DC block, envdet and ind_q15 at the corner it runs at, fits each element, writes a corner package, runs the model in Icarus and compares it with the transistor S-parameter sweep of all 16 codes. model/pohtrimswitch_typ.sv holds the typical values (`make model-typ`), which you compile ahead of the model:
+The values come from block runs. The model bench (benches/model.py) simulates swcore and trimbank as extracted, a DC block, envdet and ind_q15 at the corner it runs at, fits each element, and takes the lumped inductors from the front end's `.param` lines and the trunk estimates from the file that swcore's layout writes beside its GDS (build/gds/swcore_wiring.sp), which the netlists include too. It then writes a corner package, runs the model in Icarus and compares it with the transistor S-parameter sweep of all 16 codes. model/pohtrimswitch_typ.sv holds the typical values (`make model-typ`), which you compile ahead of the model:
 
     iverilog -g2012 model/pohtrimswitch_model_pkg.sv model/pohtrimswitch_typ.sv model/pohtrimswitch_model.sv your_bench.sv
 
 .. figure:: plots/model_agreement.png
 
-   Tx loss at 60 GHz of every code from the model and the transistors, at the four corners (drawn by benches/plot_model.py from `signoff sim model`, every corner, 2026-12-24).
+   Tx loss at 60 GHz of every code from the model and the transistors, at the four corners (drawn by benches/plot_model.py from `signoff sim model`, every corner, 2026-12-24, before the trunk wiring was placed in the front end and the model).
 
-The model agrees with the extracted core within 0.0093 dB at every code and corner, against the specification's 0.4 dB. The detector fit is within 0.03 to 0.16 mV over the corners, over 0.20 to 0.30 V at antn, which 0 dBm at TX gives across the codes. The model does not cover isolation, compression, noise, settling beyond a fixed 8 ns delay of the detector, or frequencies far from 60 GHz.
+With the trunk wiring in both, the model agrees with the extracted core within 0.0063 to 0.0090 dB over the corners, against the specification's 0.4 dB. The detector fit is within 0.04 to 0.18 mV over the corners (signoff sim model, every corner, 2026-12-24), over 0.20 to 0.30 V at antn, which 0 dBm at TX gives across the codes. The model does not cover isolation, compression, noise, settling beyond a fixed 8 ns delay of the detector, or frequencies far from 60 GHz.
 
 Layout
 ------

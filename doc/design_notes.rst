@@ -151,6 +151,11 @@ Model language limits in Icarus
 
 Icarus Verilog 13 rejects unpacked structs, so the model packs each complex number, element and ABCD matrix into a logic vector of reals through $realtobits. Its $isunknown gave true for a known concatenation of mode, code and trim_en, which kept the switch model from ever evaluating, so the model tests for an unknown by the reduction XOR instead. Icarus also does not search the including file's folder for an `include, so the corner's values are a package that is compiled ahead of the model.
 
+Trunk wiring outside the model's block runs
+-------------------------------------------
+
+The front end places the estimates of the txn and rxn trunks (9.08 pH and 0.139 ohm each) at its tx and rx pins, while the model's block runs see swcore alone. With those two elements set to zero in the corner packages of the same runs, the model lies 0.074 to 0.079 dB from the transistors, against 0.0063 to 0.0090 dB with them (signoff sim model, every corner, 2026-12-24, and the model recompiled in Icarus on copies of its corner packages). The bench therefore reads the estimates from the file that the layout writes and the netlists include, and the model holds each trunk as a series R and L at its port pin, in both modes. A missing file or an unparsed line in it stops the bench.
+
 Detuned trim case on the drawn core
 -----------------------------------
 

@@ -94,7 +94,7 @@ Runs:
 11. `signoff sim signoff/pohtrimswitch.toml trim --corner typ` on the drawn blocks, 2026-12-24, with the live and held levels read every 0.5 ns from 40 to 72 ns on a copy of its typ run deck that stops at 72 ns (plain ngspice).
 12. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24.
 
-On the drawn core the lowest Tx loss lies at code 0 at every corner, because each on unit of the bank adds more loss than the match that it restores (Design notes, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range is missed and listed in signoff/pending with its three recorded attempts. The detuned case now runs with L4 at 0.47 of its value, where the lowest loss moves to code 15 and the search must move. The planted faults are caught: the M4 gate driver fed from mode fails isolation, L5 joined to antn instead of rxn fails model_agreement (2.19 dB at typ), the CBR feed without its via fails LVS of swcore, and a search that skips code 15 fails the logic bench. signoff/pending lists every open item.
+On the drawn core the lowest Tx loss lies at code 0 at every corner, because each on unit of the bank adds more loss than the match that it restores (Design notes, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range is missed and listed in signoff/pending with its three recorded attempts. The detuned case now runs with L4 at 0.47 of its value, where the lowest loss moves to code 15 and the search must move. The planted faults are caught: the M4 gate driver fed from mode fails isolation, L5 joined to antn instead of rxn fails model_agreement (2.08 dB at typ), the CBR feed without its via fails LVS of swcore, and a search that skips code 15 fails the logic bench. signoff/pending lists every open item.
 
 ## Commands
 
