@@ -128,7 +128,7 @@ The values come from block runs. The model bench (benches/model.py) simulates sw
 
 .. figure:: plots/model_agreement.png
 
-   Tx loss at 60 GHz of every code from the model and the transistors, at the four corners (drawn by benches/plot_model.py from `signoff sim model`, every corner, 2026-12-24, before the trunk wiring was placed in the front end and the model).
+   Tx loss at 60 GHz of every code from the model and the transistors, at the four corners (drawn by benches/plot_model.py from `signoff sim model`, every corner, 2026-12-24, with the trunk wiring in the front end and the model).
 
 With the trunk wiring in both, the model agrees with the extracted core within 0.0063 to 0.0090 dB over the corners, against the specification's 0.4 dB. The detector fit is within 0.04 to 0.18 mV over the corners (signoff sim model, every corner, 2026-12-24), over 0.20 to 0.30 V at antn, which 0 dBm at TX gives across the codes. The model does not cover isolation, compression, noise, settling beyond a fixed 8 ns delay of the detector, or frequencies far from 60 GHz.
 
@@ -227,7 +227,7 @@ Two drawn RF segments inside the core are longer than about 5 um: the trunks fro
      - 9.08
      - 0.139
 
-The other segments are short and carry no estimate: the feeds from CTX, CANT and CRX up to the tx, ant and rx pins (1.0 um each) and the TopMetal1 join of CBR and CANT (5.2 um long and 20 um wide). The finger combs of the switch devices and the ground straps from the bypasses to vss are not estimated, and the straps are taken as ideal ground at the vss pin. The estimates scale with the inductor tolerance (ltol), and the crossings run them at half and one and a half times their value.
+The other segments are short and carry no estimate: the feeds from CTX, CANT and CRX up to the tx, ant and rx pins (1.0 um each) and the TopMetal1 join of CBR and CANT (5.2 um long and 20 um wide). The finger combs of the switch devices and the ground straps from the bypasses to vss are not estimated, and the straps are taken as ideal ground at the vss pin. In the drawing each trunk joins its DC block at the block's plate feed, so the block's substrate network sits between the trunk and the port, which the placement at the pin leaves out. The estimates scale with the inductor tolerance (ltol), and the crossings run them at half and one and a half times their value.
 
 Results
 -------
