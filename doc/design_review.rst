@@ -208,3 +208,85 @@ Review of the revised plan
      - L4 alone is detuned (l4tol), to 0.76 of its value on the first-cut schematic and to 0.47 on the drawn core, with a guard row on code 0's excess in the same run. A copy whose search has its comparison inverted is run once outside CI (make inverted-sense).
      - trim_resolution, trim_resolution_guard
      - trim_resolution 0.041 dB and its guard 0.232 dB (signoff run, 2026-12-23). The inverted-sense copy was not caught: it takes every code and ends at code 15, which is the best code in this case, so its gap is 0 dB (make inverted-sense, 2026-12-23). A case that catches it needs both ends of the bank more than 0.15 dB above the best, which a span set by ANT return loss does not give. It stays listed in signoff/pending. On the drawn core with L4 at 0.47, trim_resolution is 0.0236 dB and its guard 0.2506 dB (signoff sim trim, typ, 2026-12-24), and the inverted-sense copy again ends at the best code 15 and passes; the logic bench around the model catches it (183 failed checks).
+
+Review of the specification built
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R22
+     - No deck held the inductance of the drawn RF path. The txn and rxn trunks ran 54 um from the core's edge to the DC blocks, about 17 pH from pin to shunt device, and with all three inductors 15% high ANT return loss fell to 8.1 dB at typ.
+     - blocks ant_rl_tx and ant_rl_rx in silicon
+     - The inner pins sit at their devices, so no trunk remains between a pin and the first device, and each lumped inductor is the value between two pins. The two trunks that remain, from the drain taps to CTX and CRX, are estimated by the layout script (9.08 pH and 0.139 ohm each) and placed by afe at the tx and rx pins. L3, L4 and L5 keep 133, 126 and 100 pH.
+     - sparam at every corner with the estimates; crossings with the estimates at half and one and a half times
+     - Tx loss 2.06 to 2.16 dB and ANT return loss at least 13.6 dB in both modes over the choosable codes (signoff sim sparam, every corner, 2026-12-24). Every RF row holds at all 16 crossings, with ANT return loss of at least 11.99 dB, and the wiring at half and one and a half times moves Tx loss by at most 0.07 dB (signoff sim sparam on the crossings, 2026-12-24).
+   * - R23
+     - sparam and p1db reached their operating points only through gmin stepping, with vmax warnings of bank resistors on the way.
+     - misleading figure
+     - The detector's output had no DC path outside trim. A clamp now holds det at vss when the detector is disabled. Newton also could not cross a driver chain whose pin is high, so the RF benches start each operating point with the control pins low and release them. The extracted resistor bodies were not the cause, so no tool row is needed.
+     - sparam and p1db logs
+     - No gmin stepping and no vmax warning in any of the 32 operating points of sparam (signoff sim sparam, typ, 2026-12-24).
+   * - R24
+     - The macro's sign-off costs about 350 CPU minutes, so CI would not finish on two cores.
+     - breaks CI on a two-core machine
+     - A CPU budget for the sign-off, printed by CI, and cuts of the trim run and the block benches.
+     - CI log of CPU seconds per run
+     - Open, with the work on simulation cost. The detuned trim runs took 1001 to 1016 CPU seconds each at typ (signoff sim trim, typ, 2026-12-24). signoff/pending keeps trim_run_cost.
+   * - R25
+     - The datasheet did not say what the trim can correct, while the bank's own loss keeps the lowest loss at code 0 and the ANT resonator's loss does not depend on the bank.
+     - misleading to the user
+     - The datasheet states the trim's authority, with the spread of Tx loss and ANT return loss over the codes at every corner, nominal and with L4 at 0.65 and 0.47.
+     - datasheet, What the trim can correct
+     - Written from signoff sim sparam at every corner, nominal and with l4tol at 0.65 and 0.47, 2026-12-24.
+
+Review of the plan for the drawn, costed macro
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R26
+     - Once sacomp is extracted, the trim bench's offset alter of XMPP1 names no device, or one finger of sixteen.
+     - blocks trim_offset once sacomp is drawn
+     - The offset lines are written from the extracted netlist for every finger on inp, and the bench stops on a count mismatch.
+     - comparator bench on the extracted sacomp, reading back an injected 3 mV
+     - Not built yet: sacomp is still a schematic block, where the alter of XMPP1 holds.
+   * - R27
+     - l4tol and ltol scaled only the lumped inductors, so with wiring counted L4 at 0.47 would move its total to only about 0.54.
+     - the detuned case vanishes
+     - ltol scales every wiring estimate with the inductors. No estimate lies in series with L4, because its pins sit at the devices, so l4tol moves L4's total in full. sparam prints each inductor's total between the pins and each trunk estimate.
+     - trim_resolution and its guard; the totals printed by sparam
+     - L4's total is 59.2 pH at l4tol 0.47 (signoff sim sparam, typ, 2026-12-24). trim_resolution 0.021 dB and its guard 0.229 dB (signoff sim trim, typ, l4tol 0.47, 2026-12-24).
+   * - R28
+     - Removing the devices that switch nothing saves at most about 19% of a trim run, and drawing sacomp at its schematic finger counts adds about 24%.
+     - breaks the CPU budget
+     - Drawn finger counts chosen from the budget, a lever on evaluations per point, and the device count printed beside each trim run's CPU seconds.
+     - CI log
+     - Open, with the work on simulation cost and the drawn trim path.
+   * - R29
+     - A macro LVS cannot match a top with ideal inductors and wiring elements, and the routes from swcore to the macro edge have no estimate.
+     - breaks the macro's LVS and margin
+     - One macro cell with the inductor nodes as RF pins, the inductors and estimates beside it in the benches, and estimates for the assembly's own routes.
+     - LVS and sparam of the macro cell
+     - Not built yet: the macro is not assembled. signoff/pending lists macro_assembly.
+   * - R30
+     - The L5 fault patch and the model's inductor parser matched literal inductor lines that re-centring rewrites.
+     - breaks CI
+     - The inductor instances take named values from .param lines of the front end, which the model bench reads, and the model reads the wiring estimates from the file that the netlist includes. The patch was refreshed with the change.
+     - faults in the sign-off run; tests of the model bench with a parameterised inductor line
+     - The L5 fault fails model_agreement with 2.08 dB at typ, and the model agrees with the transistors within 0.0063 to 0.0090 dB (signoff sim model, every corner, 2026-12-24).
