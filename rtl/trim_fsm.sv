@@ -23,7 +23,7 @@ module trim_fsm (
     logic       sync_first, sync_done;
     logic       active, phase, done;
     logic [3:0] count, best;
-    logic       take_armed;
+    logic       take_armed, first_track;
     logic       decide;
 
     // Capture start without a clock
@@ -94,8 +94,20 @@ module trim_fsm (
                 best <= count;
         end
 
+    // Track from the cycle before code 0 until code 0's hold edge
+    // Tracking from the preset charges the hold capacitor by the whole live level and makes the
+    // follower overshoot. Two earlier windows bring the hold to the live level, so code 0's own
+    // window only corrects a small error and its hold edge catches no overshoot.
+    always_ff @(negedge gclk or posedge reset)
+        if (reset)
+            first_track <= 1'b0;
+        else
+            first_track <= sync_done & ~done & count == 4'd0;
+
     // Clear take at the next rising edge
-    assign take = take_armed & phase;
+    // Both terms fall together at code 0's hold edge, and first_track itself falls half a cycle
+    // later, so take cannot glitch.
+    assign take = (take_armed & phase) | (first_track & count == 4'd0);
 
     // Select the bank code
     // The fuse path is combinational, so it works with the clock stopped.

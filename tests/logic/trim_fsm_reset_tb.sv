@@ -61,6 +61,7 @@ module trim_fsm_reset_tb;
         dut.best       = $urandom;
         dut.ph         = $urandom;
         dut.take_armed = $urandom;
+        dut.first_track = $urandom;
     endtask
 `endif
 

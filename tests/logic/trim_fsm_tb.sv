@@ -70,11 +70,25 @@ module trim_fsm_tb;
         if ($realtime - ph_rise != 10.0) fail("ph was not high for one period");
     end
 
-    always @(posedge take)
-        if ($realtime != last_fall) fail("take rose away from a falling edge");
+    // Code 0's take opens one cycle before code 0 and closes at its hold edge, 25 ns in all
+    realtime take_rise = 0.0;
+    logic    take_first = 1'b0;
 
-    always @(negedge take)
-        if (!reset && $realtime != last_rise) fail("take fell away from a rising edge");
+    always @(posedge take) begin
+        take_rise = $realtime;
+        take_first = !dut.active;
+        if ($realtime != last_fall) fail("take rose away from a falling edge");
+        if (take_first && bank_code != fuse_code) fail("first take rose away from the cycle before code 0");
+    end
+
+    always @(posedge dut.active)
+        #1 if (take !== 1'b1) fail("take low when code 0 reached the bank");
+
+    always @(negedge take) if (!reset) begin
+        if ($realtime != last_rise) fail("take fell away from a rising edge");
+        if (take_first && $realtime - take_rise != 25.0) fail("code 0's take was not high for 25 ns");
+        if (!take_first && $realtime - take_rise != 5.0) fail("take was not high for half a period");
+    end
 
     task automatic fail(input string what);
         failures++;
