@@ -1,32 +1,48 @@
-* Detector, track-and-hold and comparator in a search slot
+* Detector, track-and-hold and comparator through the first search slots
 
-* The including deck sets shift, the hold edge against the comparator clock.
+* The including deck sets shift, the hold edge against the comparator clock. Times are those of
+* the whole-circuit trim run less 10 ns: trim_en
+* rises at 1.6 ns, the fused code sits on the bank until code 0 is applied at 22.5 ns, code 0 is
+* strobed at 32.5 ns and held at 42.5 ns, and code 1 is strobed at 52.5 ns.
+
+.include $ROOT/benches/thold_drive.inc
 
 * Supplies
 VDD vdd 0 {vdd}
-VEN ens 0 {vdd}
-REN ens en 1k
 
-* ANT node at 0 dBm into TX, 60 GHz through 25 ohm
-VRF rfa 0 sin(0 0.28 60g)
+* ANT node, 60 GHz through 25 ohm
+* The amplitudes give the live levels of the fused code and of code 0 in the whole-circuit trim
+* run at typ. The second source starts on a whole period, so the tone keeps its phase.
+VRF rfa rfb sin(0 {ant_amp_fuse} 60g)
+VRF0 rfb 0 sin(0 {ant_amp - ant_amp_fuse} 60g 22.5n)
 RRF rfa antn 25
 CANT antn 0 20f
 
-* Slot clock, ph, take and preset from the logic, 50 ps edges through 200 ohm
-VCK cks 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
-RCK cks clk 200
-VCKH ckhs 0 pulse(0 {vdd} {10n + shift} 50p 50p 4.95n 10n)
-RCKH ckhs clkhold 200
-VPH phs 0 pwl(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0)
-RPH phs ph 200
-VTAKE takes 0 pwl(0 0 15n 0 15.05n {vdd} 20n {vdd} 20.05n 0)
+* Tester clock through 50 ohm with 100 ps edges
+VCK cks 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+RCK cks clk 50
+VCKH ckhs 0 pulse(0 {vdd} {2.5n + shift} 100p 100p 4.9n 10n)
+RCKH ckhs clkhold 50
+
+* Logic outputs, 372 ps after the clock edge with 150 ps edges, through 200 ohm
+* take opens half a cycle before code 0 is applied and closes at code 0's hold edge.
+VTEN tens 0 pwl(0 0 1.57n 0 1.72n {vdd})
+RTEN tens trim_en 200
+VTAKE takes 0 pwl(0 0 17.872n 0 18.022n {vdd} 42.872n {vdd} 43.022n 0)
 RTAKE takes take 200
-VPRE pres 0 pwl(0 {vdd} 9n {vdd} 9.05n 0)
-RPRE pres pre 200
+VPH phs 0 pwl(0 0 27.872n 0 28.022n {vdd} 37.872n {vdd} 38.022n 0 47.872n 0 48.022n {vdd}
++ 57.872n {vdd} 58.022n 0)
+RPH phs ph 200
 
-* Chain under test
+* Buffers and gates of afe and the top level
+XBUFEN en trim_en vdd 0 sg13g2_buf_1
+XBUFTK take_buf take vdd 0 sg13g2_buf_1
+XPRE pre_buf en vdd 0 sg13g2_inv_1
+XSTROBE strobe clk ph vdd 0 sg13g2_and2_1
+XCMPEN cmp_en trim_en vdd 0 sg13g2_buf_1
+
+* Chain under test, the comparator loaded by a logic input
 XDET antn det en vdd 0 envdet
-XTH det hold take clkhold pre vdd 0 trackhold
-XAND cmpclk clk ph vdd 0 sg13g2_and2_1
-XCMP det hold cmpclk en out outb vdd 0 sacomp
-
+XTH det hold take_buf clkhold pre_buf vdd 0 trackhold
+XCMP det hold strobe cmp_en cmp cmp_b vdd 0 sacomp
+XLOAD cmp_load cmp vdd 0 sg13g2_buf_1

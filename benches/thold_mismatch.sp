@@ -1,4 +1,4 @@
-Designed hold step under mismatch, hold edge on time
+Designed hold step under mismatch, one slot after code 0 is taken
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param shift=0
@@ -6,9 +6,12 @@ Designed hold step under mismatch, hold edge on time
 
 .control
 set num_threads=1
-tran 0.5p 24.5n 0 0.5p
-meas tran held avg v(hold) from=24.3n to=24.5n
-meas tran live avg v(det) from=24.3n to=24.5n
+save v(hold) v(det)
+tran 0.5p 52.5n 0 0.5p
+
+* Held minus live level just before code 1 is strobed, at code 0's live level
+meas tran held avg v(hold) from=52.3n to=52.5n
+meas tran live avg v(det) from=52.3n to=52.5n
 let step_mv = (held - live)*1000
 echo "step_mv = $&step_mv"
 .endc

@@ -26,8 +26,9 @@ XMDIN in sp in vss sg13_lv_nmos w=8u l=0.13u
 XMDIP in sn in vdd sg13_lv_pmos w=4u l=0.13u
 
 * Designed hold step
-* sp rises at the hold edge, so this capacitor lifts the held level by about 5 mV in the direction of more RF power.
-XCSTEP sp hold cap_cmim w=1.4u l=1.4u
+* sp rises at the hold edge, so this capacitor lifts the held level in the direction of more RF power.
+* Sized in the search's own sequence at code 0's live level, 5.6 mV at typ, where no overshoot of the follower adds to it.
+XCSTEP sp hold cap_cmim w=1.9u l=1.9u
 
 * Hold capacitor and its twin on the live input
 XCH hold vss cap_cmim w=25u l=25u

@@ -108,4 +108,4 @@ def test_kit_netlist(tmp_path):
         kinds.append(words[-1])
         assert len(words) == len(pins[words[-1]]) + 2, line
     assert kinds.count("sg13g2_slgcp_1") == 1
-    assert kinds.count("sg13g2_dfrbpq_1") == 16
+    assert kinds.count("sg13g2_dfrbpq_1") == 17
