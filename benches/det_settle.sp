@@ -1,19 +1,33 @@
-Detector start-up after trim_en and ringing after a code step
+Detector error at the strobe after trim_en and after each code step
 
 .include $ROOT/spice/afe.sp
 .include $ROOT/spice/pohtrimswitch.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code_from=7
-.param code_to=8
+
+* Code sequence from the fuse step on
+* Stage 0 is the fuse code, held until the search loads code 0. The odd stages are measured and last
+* measure_ns. The even stages only set up the next step and last setup_ns.
+.param code_s0=15
+.param code_s1=0
+.param code_s2=3
+.param code_s3=4
+.param code_s4=7
+.param code_s5=8
 .param enable_ns=2
-.param step_ns=45
+.param fuse_step_ns=22
+.param measure_ns=20
+.param setup_ns=10
+.func bit(code, place) floor(code/2^place) - 2*floor(code/2^(place+1))
+.func stage_ns(stage) fuse_step_ns + floor((stage-1)/2)*(measure_ns+setup_ns) + (stage-1-2*floor((stage-1)/2))*measure_ns
+.func stage_start(stage) stage_ns(stage)*1e-9
+.func stage_edge(stage) (stage_ns(stage) + 0.1)*1e-9
 
 * Supplies
 VDD vdd 0 {vdd}
 VDDT vdd_trim 0 {vdd}
 
 * RF ports, 0 dBm at TX from the start
-VTX tx_src 0 dc 0 ac 1 sin(0 0.632456 60g)
+VTX tx_src 0 dc 0 sin(0 0.632456 60g)
 RTX tx_src tx 50
 RANT ant 0 50
 RRX rx 0 50
@@ -29,15 +43,33 @@ RTAKE take_src take 1k
 RPHOFF ph 0 1k
 RCLKOFF clk 0 50
 
-* Bank code, stepped at step_ns
-VBANK0 bank0_src 0 dc 0 pwl(0 {vdd*(code_from-2*floor(code_from/2))} {step_ns*1e-9} {vdd*(code_from-2*floor(code_from/2))}
-+ {(step_ns+0.1)*1e-9} {vdd*(code_to-2*floor(code_to/2))})
-VBANK1 bank1_src 0 dc 0 pwl(0 {vdd*(floor(code_from/2)-2*floor(code_from/4))} {step_ns*1e-9} {vdd*(floor(code_from/2)-2*floor(code_from/4))}
-+ {(step_ns+0.1)*1e-9} {vdd*(floor(code_to/2)-2*floor(code_to/4))})
-VBANK2 bank2_src 0 dc 0 pwl(0 {vdd*(floor(code_from/4)-2*floor(code_from/8))} {step_ns*1e-9} {vdd*(floor(code_from/4)-2*floor(code_from/8))}
-+ {(step_ns+0.1)*1e-9} {vdd*(floor(code_to/4)-2*floor(code_to/8))})
-VBANK3 bank3_src 0 dc 0 pwl(0 {vdd*floor(code_from/8)} {step_ns*1e-9} {vdd*floor(code_from/8)}
-+ {(step_ns+0.1)*1e-9} {vdd*floor(code_to/8)})
+* Bank code, one bit a source
+* The search loads code 0 two clock cycles after trim_en and strobes one cycle later, and every
+* later code is strobed one cycle after it reaches the bank.
+VBANK0 bank0_src 0 pwl(0 {vdd*bit(code_s0,0)}
++ {stage_start(1)} {vdd*bit(code_s0,0)} {stage_edge(1)} {vdd*bit(code_s1,0)}
++ {stage_start(2)} {vdd*bit(code_s1,0)} {stage_edge(2)} {vdd*bit(code_s2,0)}
++ {stage_start(3)} {vdd*bit(code_s2,0)} {stage_edge(3)} {vdd*bit(code_s3,0)}
++ {stage_start(4)} {vdd*bit(code_s3,0)} {stage_edge(4)} {vdd*bit(code_s4,0)}
++ {stage_start(5)} {vdd*bit(code_s4,0)} {stage_edge(5)} {vdd*bit(code_s5,0)})
+VBANK1 bank1_src 0 pwl(0 {vdd*bit(code_s0,1)}
++ {stage_start(1)} {vdd*bit(code_s0,1)} {stage_edge(1)} {vdd*bit(code_s1,1)}
++ {stage_start(2)} {vdd*bit(code_s1,1)} {stage_edge(2)} {vdd*bit(code_s2,1)}
++ {stage_start(3)} {vdd*bit(code_s2,1)} {stage_edge(3)} {vdd*bit(code_s3,1)}
++ {stage_start(4)} {vdd*bit(code_s3,1)} {stage_edge(4)} {vdd*bit(code_s4,1)}
++ {stage_start(5)} {vdd*bit(code_s4,1)} {stage_edge(5)} {vdd*bit(code_s5,1)})
+VBANK2 bank2_src 0 pwl(0 {vdd*bit(code_s0,2)}
++ {stage_start(1)} {vdd*bit(code_s0,2)} {stage_edge(1)} {vdd*bit(code_s1,2)}
++ {stage_start(2)} {vdd*bit(code_s1,2)} {stage_edge(2)} {vdd*bit(code_s2,2)}
++ {stage_start(3)} {vdd*bit(code_s2,2)} {stage_edge(3)} {vdd*bit(code_s3,2)}
++ {stage_start(4)} {vdd*bit(code_s3,2)} {stage_edge(4)} {vdd*bit(code_s4,2)}
++ {stage_start(5)} {vdd*bit(code_s4,2)} {stage_edge(5)} {vdd*bit(code_s5,2)})
+VBANK3 bank3_src 0 pwl(0 {vdd*bit(code_s0,3)}
++ {stage_start(1)} {vdd*bit(code_s0,3)} {stage_edge(1)} {vdd*bit(code_s1,3)}
++ {stage_start(2)} {vdd*bit(code_s1,3)} {stage_edge(2)} {vdd*bit(code_s2,3)}
++ {stage_start(3)} {vdd*bit(code_s2,3)} {stage_edge(3)} {vdd*bit(code_s3,3)}
++ {stage_start(4)} {vdd*bit(code_s3,3)} {stage_edge(4)} {vdd*bit(code_s4,3)}
++ {stage_start(5)} {vdd*bit(code_s4,3)} {stage_edge(5)} {vdd*bit(code_s5,3)})
 RBANK0 bank0_src bank0 1k
 RBANK1 bank1_src bank1 1k
 RBANK2 bank2_src bank2 1k
@@ -46,80 +78,64 @@ XLOAD cmp_load cmp vdd_trim 0 sg13g2_buf_1
 
 XTOP tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim 0 pohtrimswitch
 + ltol={ltol} l4tol={l4tol}
-.csparam vdd_ctl={vdd}
 
-.options method=gear maxord=2
+.csparam fuse_time={fuse_step_ns*1e-9}
+.csparam measure_time={measure_ns*1e-9}
+.csparam setup_time={setup_ns*1e-9}
+
+.options method=gear maxord=2 rshunt=1e12
 .control
-define bitlevel(number, place, supply) supply*(floor(number/2^place) - 2*floor(number/2^(place+1)))
-
-* Find the adjacent codes with the largest change of power at ANT
+* Run the sequence once, reading det alone
 setplot const
-let power = vector(16)
-let code = 0
-while code < 16
-  let level0 = bitlevel(code, 0, vdd_ctl)
-  let level1 = bitlevel(code, 1, vdd_ctl)
-  let level2 = bitlevel(code, 2, vdd_ctl)
-  let level3 = bitlevel(code, 3, vdd_ctl)
-  alter VBANK0 dc = $&level0
-  alter VBANK1 dc = $&level1
-  alter VBANK2 dc = $&level2
-  alter VBANK3 dc = $&level3
-  ac lin 1 60e9 60e9
-  let power[code] = mag(v(ant))^2
-  let code = code + 1
-end
-let largest = -1
-let lower = 0
-let code = 0
-while code < 15
-  if abs(power[code+1] - power[code]) > largest
-    let largest = abs(power[code+1] - power[code])
-    let lower = code
-  end
-  let code = code + 1
-end
-let upper = lower + 1
-let change_db = 10*log10(power[upper]/power[lower])
-echo "code step $&lower to $&upper, ANT power change $&change_db dB"
-alterparam code_from = $&lower
-alterparam code_to = $&upper
-reset
-
-* Enable at 2 ns, first strobe 30 ns later, code step at 45 ns
 save xtop.det
-tran 1p 65n 0 1p
-let strobe = 2e-9 + 30e-9
-meas tran det_strobe find v(xtop.det) at=$&strobe
-meas tran start_late1 avg v(xtop.det) from=38n to=41.5n
-meas tran start_late2 avg v(xtop.det) from=41.5n to=45n
-meas tran step_late1 avg v(xtop.det) from=58n to=61.5n
-meas tran step_late2 avg v(xtop.det) from=61.5n to=65n
-meas tran after_max max v(xtop.det) from=45n to=65n
-meas tran after_min min v(xtop.det) from=45n to=65n
+let stop_time = fuse_time + 2*(measure_time + setup_time) + measure_time
+tran 1p $&stop_time 0 1p
 
-* Figures
-let startup_err_mv = (det_strobe - start_late2)*1000
-let start_drift_mv = (start_late2 - start_late1)*1000
-let step_mv = (step_late2 - start_late2)*1000
-let step_drift_mv = (step_late2 - step_late1)*1000
-if step_mv > 0
-  let ring_mv = (after_max - step_late2)*1000
-else
-  let ring_mv = (step_late2 - after_min)*1000
+* Error at each measured strobe against the last 2 ns of its stage
+let worst_abs = -1
+let failed = 0
+foreach stage 1 3 5
+  let change = fuse_time + ($stage - 1)/2*(measure_time + setup_time)
+  let strobe = change + 10e-9
+  let late_from = change + measure_time - 4e-9
+  let late_mid = change + measure_time - 2e-9
+  let late_to = change + measure_time
+  let det_strobe = -1
+  let det_late = -1
+  let det_early = -1
+  meas tran det_strobe find v(xtop.det) at=$&strobe
+  meas tran det_early avg v(xtop.det) from=$&late_from to=$&late_mid
+  meas tran det_late avg v(xtop.det) from=$&late_mid to=$&late_to
+  if (det_strobe <= 0) | (det_late <= 0) | (det_early <= 0)
+    echo "stage $stage: a measure found no value"
+    let failed = 1
+  end
+  let error_mv = (det_strobe - det_late)*1000
+  let drift_mv = (det_late - det_early)*1000
+  echo "stage $stage: det $&det_late V settled, error $&error_mv mV at the strobe, drift $&drift_mv mV between its last two 2 ns windows"
+  if abs(error_mv) > worst_abs
+    let worst_abs = abs(error_mv)
+  end
+  if $stage = 1
+    let startup_err_mv = error_mv
+    let det_final_mv = det_late*1000
+  end
+  if $stage = 3
+    let carry3_err_mv = error_mv
+  end
+  if $stage = 5
+    let carry7_err_mv = error_mv
+  end
 end
-if step_mv > 0
-  let kick_mv = (start_late2 - after_min)*1000
-else
-  let kick_mv = (after_max - start_late2)*1000
+
+* Figures, none printed if a measure failed
+if failed = 0
+  let ring_mv = worst_abs
+  echo "det_final_mv = $&det_final_mv"
+  echo "startup_err_mv = $&startup_err_mv"
+  echo "carry3_err_mv = $&carry3_err_mv"
+  echo "carry7_err_mv = $&carry7_err_mv"
+  echo "ring_mv = $&ring_mv"
 end
-let det_final_mv = start_late2*1000
-echo "det_final_mv = $&det_final_mv"
-echo "start_drift_mv = $&start_drift_mv"
-echo "startup_err_mv = $&startup_err_mv"
-echo "step_mv = $&step_mv"
-echo "step_drift_mv = $&step_drift_mv"
-echo "ring_mv = $&ring_mv"
-echo "kick_mv = $&kick_mv"
 .endc
 .end

@@ -15,22 +15,24 @@ XB3 b3 g3 vmid vss drvinv
 XB4 b4 g4 vmid vss drvinv
 
 * Bank bits
+* The bit drivers are four times the minimum, because eight bank gates that cross threshold slowly at a
+* carry leave the ANT level low for longer than the detector recovers from before the strobe.
 XC0_B c0_b c0 vdd vss drvinv
 XC1_B c1_b c1 vdd vss drvinv
 XC2_B c2_b c2 vdd vss drvinv
 XC3_B c3_b c3 vdd vss drvinv
-XK0 k0 c0_b vdd vss drvinv
-XK1 k1 c1_b vdd vss drvinv
-XK2 k2 c2_b vdd vss drvinv
-XK3 k3 c3_b vdd vss drvinv
+XK0 k0 c0_b vdd vss drvinv wp=4u wn=2u
+XK1 k1 c1_b vdd vss drvinv wp=4u wn=2u
+XK2 k2 c2_b vdd vss drvinv wp=4u wn=2u
+XK3 k3 c3_b vdd vss drvinv wp=4u wn=2u
 XN0 n0 k0 vmid vss drvinv
 XN1 n1 k1 vmid vss drvinv
 XN2 n2 k2 vmid vss drvinv
 XN3 n3 k3 vmid vss drvinv
 .ends
 
-.subckt drvinv out in vsup vss
-* Loads are rhigh-fed gates and islands, so minimum devices serve
-XMP out in vsup vsup sg13_lv_pmos w=1u l=0.13u   ; 1 um so the mid-rail copy still pulls up at slow_cold
-XMN out in vss vss sg13_lv_nmos w=0.5u l=0.13u
+.subckt drvinv out in vsup vss wp=1u wn=0.5u
+* Loads are rhigh-fed gates and islands, so minimum devices serve elsewhere
+XMP out in vsup vsup sg13_lv_pmos w={wp} l=0.13u   ; 1 um so the mid-rail copy still pulls up at slow_cold
+XMN out in vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends
