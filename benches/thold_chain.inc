@@ -1,9 +1,9 @@
 * Detector, track-and-hold and comparator through the first search slots
 
 * The including deck sets shift, the hold edge against the comparator clock. Times are those of
-* the whole-circuit trim run less 10 ns: trim_en
-* rises at 1.6 ns, the fused code sits on the bank until code 0 is applied at 22.5 ns, code 0 is
-* strobed at 32.5 ns and held at 42.5 ns, and code 1 is strobed at 52.5 ns.
+* the whole-circuit trim run less 10 ns: trim_en rises at 1.6 ns, the fused code sits on the bank
+* until code 0 is applied at 22.5 ns, code 0 is strobed at 32.5 ns and held at 42.5 ns, and code 1
+* is strobed at 52.5 ns.
 
 .include $ROOT/benches/thold_drive.inc
 

@@ -72,19 +72,19 @@ Hold reset high through power-up and release it before the trim. Select Tx mode,
    * - 15 ns, falling edge
      - The comparator resets. The logic registers the decision and, if the live level was higher, the code. Code 0 is always taken.
    * - 15 to 20 ns
-     - The track-and-hold tracks the live level if the code was taken.
+     - The track-and-hold tracks the live level if the code was taken. Code 0's take opens 20 ns earlier, at the falling edge before code 0 is applied, so code 0 is also tracked from -5 to 0 ns (at the fused code's level) and from 5 to 10 ns.
    * - 20 ns, rising edge
      - The clock edge opens the track-and-hold, before the next code reaches the detector.
 
-The track-and-hold adds a designed positive step of about 6 mV (5.4 to 6.6 mV over the corners and a hold edge moved by 300 ps either way) to every held level, so the held level never falls below the level that it holds and small errors cannot walk the search away from the best code. A code is therefore taken only when its level beats the best so far by about 0.1 dB, and the search stops at a code within about that of the best. After code 15 the logic applies the best code to the bank, raises trim_done, drives code[3:0], disables the detector, preamplifier and comparator, and stops its own clock. The whole search takes 34 clock cycles from the first clock edge after trim_start.
+The track-and-hold adds a designed positive step of about 5.6 mV at typ (5.08 to 6.05 mV over the corners and a hold edge moved by 300 ps either way, at code 0's live level in the trim run) to every held level, so the held level never falls below the level that it holds and small errors cannot walk the search away from the best code. A code is therefore taken only when its level beats the best so far by about 0.1 dB, and the search stops at a code within about that of the best. After code 15 the logic applies the best code to the bank, raises trim_done, drives code[3:0], disables the detector, preamplifier and comparator, and stops its own clock. The whole search takes 34 clock cycles from the first clock edge after trim_start.
 
 .. figure:: plots/trim_run.png
 
-   One whole-circuit trim at typ with the logic in co-simulation: ANT power, the live and held detector levels at each clock edge, the live level minus the held level at each strobe, and the bank code (drawn by benches/plot_trim.py from `signoff sim trim`, typ, no offset, 2026-12-24).
+   One whole-circuit trim at typ with the logic in co-simulation: ANT power, the live and held detector levels at each clock edge, the live level minus the held level at each strobe, and the bank code (drawn by benches/plot_trim.py from `signoff sim trim`, typ, no offset, 2026-12-24, run 13).
 
-At typ the ANT power falls from code 0 to code 15, so every strobe after code 0 finds the live level below the held level and the search keeps code 0. Code 0's live level settles at 413.5 mV before its track window. Tracking from the preset hold capacitor pulls the live level down to 303 mV, and the follower then overshoots, so at the hold edge both levels are still 3.8 mV above the settled level. The live level is still falling by about 2 mV/ns as the switch opens, and the held level rises only 3.0 mV above its tracked value. Once code 1 is applied, the held level sits 6.0 mV above code 0's settled level, which is the designed step, but only because the overshoot and the smaller step nearly cancel. This was read at typ only (run 11). The overshoot comes from the 340 mV that the first acquisition charges from the preset; a later code is acquired from a held level some millivolts away, where the overshoot should shrink in proportion, but no whole-circuit run has taken a code after code 0 with its levels read this finely.
+At typ the ANT power falls from code 0 to code 15, so every strobe after code 0 finds the live level below the held level and the search keeps code 0. Before code 0 is applied the held level follows the fused code's level (399.4 mV), and at code 0's strobe it is 413.14 mV against a live level of 413.16 mV. At code 0's hold edge it is 413.27 mV, 0.11 mV above code 0's level at its strobe, so no overshoot of the follower is held (run 13). One slot later the held level is 418.59 mV while code 1's live level is 2.19 mV below code 0's, so the step with the pull taken out is 5.65 mV, against 5.59 mV from the track-and-hold bench at typ (run 14). With the earlier take of one 5 ns window from the preset, the hold edge caught the follower's overshoot 4.4 mV above code 0's settled level (run 11 and design notes, Code 0 held on the follower's overshoot).
 
-The held level follows the live level by a fraction of its change, 0.15 at typ, and gives the change back when the live level returns (run 12). The tail of the comparator's first stage follows the common level of its two inputs, and the gate capacitance of the held-side input device couples the hold node to that tail. In the plot the held level therefore falls by 5.9 mV while the live level falls by 38.7 mV from code 1 to code 15. The held level keeps the designed step above every level below the one that it holds, so a lower code is never taken. A higher code is taken only when it beats the held code by (step + offset) / (1 - 0.15), which is 1.18 times the step and offset alone. With the largest step and offset of the plan (10.5 mV) that gives 12.4 mV, or 0.21 dB at 60 mV/dB, inside the 0.3 dB that the trim rows with the comparator offset allow. The droop at a steady live level is 0.019 mV over the fifteen slots of a search (run 12).
+The held level follows the live level by a fraction of its change, 0.15 at typ, and gives the change back when the live level returns (run 17). The tail of the comparator's first stage follows the common level of its two inputs, and the gate capacitance of the held-side input device couples the hold node to that tail. In the plot the held level therefore falls by 5.9 mV while the live level falls by 38.6 mV from code 1 to code 15. The held level keeps the designed step above every level below the one that it holds, so a lower code is never taken. A higher code is taken only when it beats the held code by (step + offset) / (1 - 0.15), which is 1.18 times the step and offset alone. With the largest step as built (6.05 mV, at fast_hot with the hold edge moved, runs 14 and 16; the 30 mismatch samples at typ lie between 5.44 and 5.76 mV) and a 3 mV offset, that threshold is 10.6 mV, or 0.18 dB at 60 mV/dB, inside the 0.3 dB that the trim rows with the comparator offset allow. The droop at a steady live level is 0.019 mV over the fifteen slots of a search (run 17).
 
 Trim logic
 ----------
@@ -101,21 +101,21 @@ The logic goes through the kit's stock OpenROAD flow with one script (flow/run_f
      - slow Liberty (1.08 V, 125 C)
      - fast Liberty (1.32 V, -40 C)
    * - Worst setup slack, 5% derate (ns)
-     - 1.781
-     - 2.378
+     - 1.798
+     - 2.385
    * - Worst hold slack, 5% derate (ns)
-     - 0.412
-     - 0.143
+     - 0.423
+     - 0.147
    * - Routing violations (detailed-route DRC and antenna)
      - 0
      - 0
    * - Cells without fill, core area
-     - 130, 4226 um2
+     - 129, 4257 um2
      -
 
-The logic is checked by a self-checking testbench around the real-number model (tests/logic/trim_fsm_tb.sv, run by flow/logic_sim.py) in Verilator on the RTL and in Icarus on the RTL and the synthesised netlist. The model gives the detector level of each code, the hold step and the comparator offset. For every case the bench checks that the found code is the one that the ratchet gives and that its level lies within the hold step less the offset of the best level. The cases are the network at nominal and with L4 detuned until the best code is in the middle or at code 15, and level tables with the peak at code 0, at code 15, flat, two peaks 2 mV apart and a falling staircase, each with no offset and with plus and minus 3 mV. The bench also checks the slot timing, the fuse path with no clock, a start at 20 phases of the clock, a second start and a start in Rx mode (both ignored), and reset in the middle of a search and after it. It makes 329 checks with no failure, and a separate reset test in Icarus finds no unknown output after reset and no wrong output after power-up from random flop states (run 9). A copy whose search ends before code 15 fails 21 checks, and a copy with the comparison inverted fails 183.
+The logic is checked by a self-checking testbench around the real-number model (tests/logic/trim_fsm_tb.sv, run by flow/logic_sim.py) in Verilator on the RTL and in Icarus on the RTL and the synthesised netlist. The model gives the detector level of each code, the hold step and the comparator offset. For every case the bench checks that the found code is the one that the ratchet gives and that its level lies within the hold step less the offset of the best level. The cases are the network at nominal and with L4 detuned until the best code is in the middle or at code 15, and level tables with the peak at code 0, at code 15, flat, two peaks 2 mV apart and a falling staircase, each with no offset and with plus and minus 3 mV. The bench also checks the slot timing, including code 0's take, which must be high when code 0 reaches the bank and last 25 ns while every later take lasts 5 ns, the fuse path with no clock, a start at 20 phases of the clock, a second start and a start in Rx mode (both ignored), and reset in the middle of a search and after it. It makes 329 checks with no failure, and a separate reset test in Icarus finds no unknown output after reset and no wrong output after power-up from random flop states (run 9). A copy whose search ends before code 15 fails 21 checks, and a copy with the comparison inverted fails 183.
 
-The figures come from `make flow` and from `signoff sim flow`, 2026-12-24, which gave the same values. Setup is limited by cmp into the code register, which has half a period less a 2 ns input budget. mode must be settled before trim_start rises, because it is sampled at that edge with no timing check. At the clock edge that ends the search, count, active and done change together, so the bank code can pass through code 0 or fuse_code for about a gate delay before it carries the found code; this was read from the RTL and not simulated.
+The figures come from `signoff sim flow`, 2026-12-24, with code 0's take of three windows (run 10). Setup is limited by cmp into the code register, which has half a period less a 2 ns input budget. mode must be settled before trim_start rises, because it is sampled at that edge with no timing check. At the clock edge that ends the search, count, active and done change together, so the bank code can pass through code 0 or fuse_code for about a gate delay before it carries the found code; this was read from the RTL and not simulated.
 
 Real-number model
 -----------------
@@ -386,14 +386,22 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 0.008
      - extracted core
      - det_settle (5)
-   * - Hold step, hold edge moved by plus and minus 300 ps (mV)
+   * - Hold step one slot after code 0 is taken, hold edge moved by plus and minus 300 ps (mV)
      -
-     - 6.08 to 6.56
-     - 6.14 to 6.53
-     -
-     - 5.37 to 5.85
+     - 5.58 to 5.61
+     - 5.08 to 5.10
+     - 5.28 to 5.29
+     - 6.04 to 6.05
      - schematic
-     - thold_edge (6)
+     - thold_edge (14)
+   * - Held level at code 0's hold edge against the settled live level, take from 330 mV below (mV)
+     - within 0.3
+     - -0.0002
+     - -0.048
+     - -0.040
+     - 0.030
+     - schematic
+     - thold_step (15)
    * - Held level droop over the fifteen slots of a search (mV)
      -
      - 0.019
@@ -401,7 +409,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      -
      -
      - schematic
-     - thold_droop (12)
+     - thold_droop (17)
    * - Held level change for each volt of live level change
      -
      - 0.15
@@ -409,15 +417,15 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      -
      -
      - schematic
-     - thold_droop (12)
+     - thold_droop (17)
    * - Hold step under mismatch, 30 samples (mV)
      - at least 3
-     - 4.03 to 6.53
+     - 5.44 to 5.76
      -
      -
      -
      - schematic
-     - thold_mismatch (3)
+     - thold_mismatch (16)
    * - Comparator offset, 3-sigma bounds of 30 samples (mV)
      - within plus and minus 3
      - -1.95 to 2.06
@@ -524,7 +532,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - flow (10)
    * - Worst setup slack of trim_fsm, 5% derate (ns)
      - at least 0
-     - 1.781 (slow Liberty), 2.378 (fast)
+     - 1.798 (slow Liberty), 2.385 (fast)
      -
      -
      -
@@ -532,7 +540,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - flow (10)
    * - Worst hold slack of trim_fsm, 5% derate (ns)
      - at least 0
-     - 0.412 (slow Liberty), 0.143 (fast)
+     - 0.423 (slow Liberty), 0.147 (fast)
      -
      -
      -
@@ -549,10 +557,15 @@ Runs:
 6. `signoff sim signoff/pohtrimswitch.toml thold_edge`, 2026-12-23.
 7. `signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0 --at l4tol=0.47`, 2026-12-24.
 8. `signoff sim signoff/pohtrimswitch.toml model` at the four corners, 2026-12-24.
-9. `signoff sim signoff/pohtrimswitch.toml logic`, 2026-12-24.
-10. `signoff sim signoff/pohtrimswitch.toml flow` (`make flow` gives the same figures), 2026-12-24.
+9. `signoff sim signoff/pohtrimswitch.toml logic`, 2026-12-24, with code 0's take of three windows.
+10. `signoff sim signoff/pohtrimswitch.toml flow`, 2026-12-24, with code 0's take of three windows.
 11. `signoff sim signoff/pohtrimswitch.toml trim --corner typ` on the drawn blocks, 2026-12-24, with the live and held levels read every 0.5 ns from 40 to 72 ns on a copy of its typ run deck that stops at 72 ns (plain ngspice).
-12. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24.
+12. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24, before the step capacitor was enlarged.
+13. `signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0 --at l4tol=1` on the drawn blocks, with code 0's take of three windows and the step capacitor of 1.9 um, 2026-12-24.
+14. `signoff sim signoff/pohtrimswitch.toml thold_edge` at the four corners, 2026-12-24.
+15. `signoff sim signoff/pohtrimswitch.toml thold_step` at the four corners, 2026-12-24.
+16. `signoff sim signoff/pohtrimswitch.toml thold_mismatch --corner typ --samples 30`, 2026-12-24.
+17. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24, with the step capacitor of 1.9 um.
 
 .. figure:: plots/p1db.png
 

@@ -183,3 +183,26 @@ Operating point of the RF benches
 ---------------------------------
 
 sparam and p1db reached their operating points only through ngspice's dynamic gmin stepping, 33 rounds in the sparam log at typ, with warnings that bank resistors exceeded the rhigh model's vmax on the way (CI run, 2026-12-24). The schematic showed the same, so the extraction was not the cause. Two things stopped Newton from converging from zero. The detector's output det had no DC path outside trim: the follower and its sink are off, the track-and-hold's switch is open, and only leakage set its level. Removing either the detector or the track-and-hold from a copy of the sparam deck let the operating point converge, and so did a nodeset on det alone. The detector now has a clamp, a 1 um nMOS driven by its disable, that holds det at vss outside trim in the way that the preset holds the hold node, so both comparator inputs carry the same drain load. Newton still failed from zero whenever a bank bit was high, because it cannot cross the chain of buffer, inverters and rhigh-fed gates in one step, and a nodeset on that bit's pin alone let it converge. The RF benches therefore start every operating point with the control pins low and det at the clamp level, and release them to the levels that the deck sets. All 32 mode and code states of the sparam deck then converge without gmin stepping, and no vmax warning remains, on the schematic and on the extracted core (plain ngspice on copies of the typ run deck, and signoff sim sparam, typ, 2026-12-24). The extracted resistor bodies tied through 1e15 ohm were not the cause: with the same start, the extracted deck converges as directly as the schematic one.
+
+Detector error after a carry
+----------------------------
+
+The detector settling bench stepped the bank between the two adjacent codes of largest ANT power change (14 to 15), where one unit switches, and its ringing figure stayed near 0.01 mV. At a carry up to fifteen units switch at once. The bench now follows the search. The bank holds fuse code 15 when trim_en rises, code 0 arrives 20 ns later and is strobed 10 ns after that, and the carries 3 to 4 and 7 to 8 follow, each strobed 10 ns after the code change. Each strobe is compared with the level over the last 2 ns of a 20 ns stage. The first of these errors is the start-up row's figure, and the largest of the three is the ringing row's. One transient of 102 ns covers all three, and only det is saved.
+
+Reading the bank gates, the islands, the mid rail and det every 0.25 ns on the schematic core at slow_cold, for the step from 7 to 8, showed the cause (plain ngspice copies of the deck, 2026-12-24). The eight bit-3 gates are fed through their own 20 kohm rhigh from a minimum inverter, and they took about 3 ns to pass from 0.45 to 1.0 V. While they were partly on, the ANT amplitude fell by up to 3 percent. The detector integrates that dip into a fall of det of about 10 mV, which recovers with a time constant of about 2.3 ns at its filter node, so det was still 2.8 mV low at the strobe. The mid rail was not the cause. The islands of the units that turn off are pulled to -0.13 V through their gate-drain capacitance and take tens of nanoseconds to return through the minimum mid-rail inverter, and the mid rail sags by 43 mV and recovers over more than 100 ns, but det moved by less than 0.25 mV while they did. A mid-rail inverter eight times wider with a four times larger mid-rail capacitor left the error at 2.6 mV.
+
+The four bank bit drivers are now 4 um pMOS and 2 um nMOS. On the schematic core this brought the error of the 7 to 8 step at slow_cold from 3.0 to 1.3 mV. Drivers twice as wide again gave the same error, because the bank's own gate resistors then set the edge. The mid rail and its divider are unchanged, so the current outside trim is unchanged.
+
+Hold step read with the follower's overshoot
+--------------------------------------------
+
+The hold-step benches drove the detector from a 60 GHz source that gave a live level of about 0.58 V at typ and tracked once, for 5 ns, from the preset hold capacitor. They gave a step of 5.37 to 6.56 mV over the corners and the hold-edge sweep and 4.03 to 6.53 mV over 30 mismatch samples (signoff sim thold_edge and thold_mismatch, 2026-12-23). In the whole trim run at typ the held level rose by only 2.9 mV at code 0's hold edge once the pull of 0.15 is taken out: it was 417.48 mV at the hold edge and 419.49 mV one slot later, with the live level 6.2 mV lower (signoff sim trim, typ, no offset, 2026-12-24). The benches had counted the follower's overshoot after the large first acquisition as part of the step, at a live level far above that of the trim run. With that spread a mismatch sample could fall under the comparator's 3 mV offset.
+
+The benches now run the first slots of the search as the whole circuit does. They have the trim run's clock, trim_en, take and ph with the logic's delay and edges, the kit's buffers and gates of the front end and the top level, and the comparator loaded by a logic input. The drive at antn gives the live levels of the fused code and of code 0 in the trim run at typ (about 400 and 413 mV), with the step between them when code 0 is applied. With the old step capacitor (1.4 um square) this bench gives a step of 3.05 mV at typ, against the 2.9 mV of the whole circuit. The step capacitor was sized on it to 1.9 um square, which gives 5.59 mV at typ with the hold edge on time (signoff sim thold_edge, typ, 2026-12-24). In the whole trim run at typ the held level then sits 5.32 mV above its value at code 0's hold edge one slot later, while the live level falls 2.19 mV, so the step is 5.65 mV with the pull taken out (signoff sim trim, typ, no offset, 2026-12-24).
+
+Code 0 held on the follower's overshoot
+---------------------------------------
+
+Code 0's take tracked for one 5 ns window from the preset hold capacitor. The charge drawn from the follower pulled the live level down to 303 mV, and the follower then overshot, so the hold edge caught the held level 4.4 mV above code 0's settled 413.1 mV (signoff sim trim, typ, no offset, 2026-12-24). Every later code therefore had to beat code 0 by that overshoot on top of the step and the offset. thold_step did not show it, because it read the held level against the live input, which overshoots with it: for a 300 mV step at typ it gave 0.13 mV while the held level ended 3.48 mV above the settled live level (signoff sim thold_step, typ, 2026-12-24).
+
+take now rises at the falling edge before code 0 is applied and stays high until code 0's hold edge, so the track-and-hold tracks in three windows: at the fused code's level, at code 0's level while it settles, and at code 0's settled level. The last window corrects only the few millivolts that the code change and the strobe leave. In the whole trim run at typ the held level at code 0's hold edge is 413.27 mV against 413.16 mV at code 0's strobe (signoff sim trim, typ, no offset, 2026-12-24). thold_step prints the held level at code 0's hold edge against the settled live level of a run with the switch open, after the three windows from 330 mV below: at most 0.05 mV either way at the four corners (signoff sim thold_step, 2026-12-24). At slow_cold the live level is 220 mV, so that run starts the hold 110 mV below ground, lower than the preset ever takes it.

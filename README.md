@@ -59,10 +59,11 @@ The table is the datasheet's (pohtrimswitch datasheet, Results), where the plots
 | Detector level at 0 dBm (mV) |  | extracted core | 388 | 188 | 248 | 599 | detector (1) |
 | Detector error at the first strobe (mV) | within 0.3 | extracted core | 0.013 | 0.023 | 0.064 | 0.005 | det_settle (5) |
 | Follower ringing after a code step (mV) | at most 0.3 | extracted core | 0.009 | 0.010 | 0.005 | 0.008 | det_settle (5) |
-| Hold step, hold edge moved by plus and minus 300 ps (mV) |  | schematic | 6.08 to 6.56 | 6.14 to 6.53 |  | 5.37 to 5.85 | thold_edge (6) |
-| Held level droop over the fifteen slots of a search (mV) |  | schematic | 0.019 |  |  |  | thold_droop (12) |
-| Held level change for each volt of live level change |  | schematic | 0.15 |  |  |  | thold_droop (12) |
-| Hold step under mismatch, 30 samples (mV) | at least 3 | schematic | 4.03 to 6.53 |  |  |  | thold_mismatch (3) |
+| Hold step one slot after code 0 is taken, hold edge moved by plus and minus 300 ps (mV) |  | schematic | 5.58 to 5.61 | 5.08 to 5.10 | 5.28 to 5.29 | 6.04 to 6.05 | thold_edge (14) |
+| Held level at code 0's hold edge against the settled live level, take from 330 mV below (mV) | within 0.3 | schematic | -0.0002 | -0.048 | -0.040 | 0.030 | thold_step (15) |
+| Held level droop over the fifteen slots of a search (mV) |  | schematic | 0.019 |  |  |  | thold_droop (17) |
+| Held level change for each volt of live level change |  | schematic | 0.15 |  |  |  | thold_droop (17) |
+| Hold step under mismatch, 30 samples (mV) | at least 3 | schematic | 5.44 to 5.76 |  |  |  | thold_mismatch (16) |
 | Comparator offset, 3-sigma bounds of 30 samples (mV) | within plus and minus 3 | schematic | -1.95 to 2.06 |  |  |  | comparator (3) |
 | Trim circuitry current outside trim at 85 C, 12 dBm at TX, clock running (uA) | at most 10 | extracted core | 2.68 | 2.80 | 2.80 | 3.82 | standby (1) |
 | Trim-mode supply current (mA) | at most 1.0 | extracted core | 0.394 | 0.262 | 0.285 | 0.563 | trimcur (1) |
@@ -76,8 +77,8 @@ The table is the datasheet's (pohtrimswitch datasheet, Results), where the plots
 | Failed checks of the logic bench around the model | 0 | RTL and synthesised netlist | 0 |  |  |  | logic (9) |
 | Unknown outputs after reset, power-up failures | 0 and 0 | RTL and synthesised netlist | 0 and 0 |  |  |  | logic (9) |
 | Routing violations of trim_fsm | 0 | routed netlist | 0 |  |  |  | flow (10) |
-| Worst setup slack of trim_fsm, 5% derate (ns) | at least 0 | routed netlist | 1.781 (slow Liberty), 2.378 (fast) |  |  |  | flow (10) |
-| Worst hold slack of trim_fsm, 5% derate (ns) | at least 0 | routed netlist | 0.412 (slow Liberty), 0.143 (fast) |  |  |  | flow (10) |
+| Worst setup slack of trim_fsm, 5% derate (ns) | at least 0 | routed netlist | 1.798 (slow Liberty), 2.385 (fast) |  |  |  | flow (10) |
+| Worst hold slack of trim_fsm, 5% derate (ns) | at least 0 | routed netlist | 0.423 (slow Liberty), 0.147 (fast) |  |  |  | flow (10) |
 
 Runs:
 
@@ -89,10 +90,15 @@ Runs:
 6. `signoff sim signoff/pohtrimswitch.toml thold_edge`, 2026-12-23.
 7. `signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0 --at l4tol=0.47`, 2026-12-24.
 8. `signoff sim signoff/pohtrimswitch.toml model` at the four corners, 2026-12-24.
-9. `signoff sim signoff/pohtrimswitch.toml logic`, 2026-12-24.
-10. `signoff sim signoff/pohtrimswitch.toml flow` (`make flow` gives the same figures), 2026-12-24.
+9. `signoff sim signoff/pohtrimswitch.toml logic`, 2026-12-24, with code 0's take of three windows.
+10. `signoff sim signoff/pohtrimswitch.toml flow`, 2026-12-24, with code 0's take of three windows.
 11. `signoff sim signoff/pohtrimswitch.toml trim --corner typ` on the drawn blocks, 2026-12-24, with the live and held levels read every 0.5 ns from 40 to 72 ns on a copy of its typ run deck that stops at 72 ns (plain ngspice).
-12. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24.
+12. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24, before the step capacitor was enlarged.
+13. `signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0 --at l4tol=1` on the drawn blocks, with code 0's take of three windows and the step capacitor of 1.9 um, 2026-12-24.
+14. `signoff sim signoff/pohtrimswitch.toml thold_edge` at the four corners, 2026-12-24.
+15. `signoff sim signoff/pohtrimswitch.toml thold_step` at the four corners, 2026-12-24.
+16. `signoff sim signoff/pohtrimswitch.toml thold_mismatch --corner typ --samples 30`, 2026-12-24.
+17. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24, with the step capacitor of 1.9 um.
 
 On the drawn core the lowest Tx loss lies at code 0 at every corner, because each on unit of the bank adds more loss than the match that it restores (Design notes, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range is missed and listed in signoff/pending with its three recorded attempts. The detuned case now runs with L4 at 0.47 of its value, where the lowest loss moves to code 15 and the search must move. The planted faults are caught: the M4 gate driver fed from mode fails isolation, L5 joined to antn instead of rxn fails model_agreement (2.08 dB at typ), the CBR feed without its via fails LVS of swcore, and a search that skips code 15 fails the logic bench. signoff/pending lists every open item.
 
