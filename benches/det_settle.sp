@@ -1,4 +1,4 @@
-Detector error at the strobe after trim_en and after each code step
+Detector error at the instant the search reads it, after the fuse step to code 0 and after two carries
 
 .include $ROOT/spice/afe.sp
 .include $ROOT/spice/pohtrimswitch.sp
@@ -6,7 +6,8 @@ Detector error at the strobe after trim_en and after each code step
 
 * Code sequence from the fuse step on
 * Stage 0 is the fuse code, held until the search loads code 0. The odd stages are measured and last
-* measure_ns. The even stages only set up the next step and last setup_ns.
+* measure_ns, code 0's stage first_extra_ns longer, because code 0 is read at its hold edge. The even
+* stages only set up the next step and last setup_ns.
 .param code_s0=15
 .param code_s1=0
 .param code_s2=3
@@ -16,9 +17,12 @@ Detector error at the strobe after trim_en and after each code step
 .param enable_ns=2
 .param fuse_step_ns=22
 .param measure_ns=20
+.param first_extra_ns=10
+.param hold_edge_ns=20
+.param strobe_ns=10
 .param setup_ns=10
 .func bit(code, place) floor(code/2^place) - 2*floor(code/2^(place+1))
-.func stage_ns(stage) fuse_step_ns + floor((stage-1)/2)*(measure_ns+setup_ns) + (stage-1-2*floor((stage-1)/2))*measure_ns
+.func stage_ns(stage) fuse_step_ns + min(1, stage-1)*first_extra_ns + floor((stage-1)/2)*(measure_ns+setup_ns) + (stage-1-2*floor((stage-1)/2))*measure_ns
 .func stage_start(stage) stage_ns(stage)*1e-9
 .func stage_edge(stage) (stage_ns(stage) + 0.1)*1e-9
 
@@ -32,20 +36,24 @@ RTX tx_src tx 50
 RANT ant 0 50
 RRX rx 0 50
 
-* Tx mode, trim_en rising, track-and-hold tracking, no strobe
-* clk stays low and take high, so the live input carries the hold capacitor as well for the whole run.
+* Tx mode, trim_en rising, no strobe
+* clk stays low, so take alone sets the track window. As in the search, take rises 5 ns before code 0
+* reaches the bank and falls at code 0's hold edge, so the live input carries the hold capacitor while
+* code 0 settles and only its twin at every later code.
 VMODE mode_src 0 {vdd}
 RMODE mode_src mode 1k
 VEN en_src 0 pwl(0 0 {enable_ns*1e-9} 0 {(enable_ns+0.1)*1e-9} {vdd})
 REN en_src trim_en 1k
-VTAKE take_src 0 {vdd}
+VTAKE take_src 0 pwl(0 0 {(fuse_step_ns-5)*1e-9} 0 {(fuse_step_ns-4.9)*1e-9} {vdd}
++ {(fuse_step_ns+hold_edge_ns)*1e-9} {vdd} {(fuse_step_ns+hold_edge_ns+0.1)*1e-9} 0)
 RTAKE take_src take 1k
 RPHOFF ph 0 1k
 RCLKOFF clk 0 50
 
 * Bank code, one bit a source
-* The search loads code 0 two clock cycles after trim_en and strobes one cycle later, and every
-* later code is strobed one cycle after it reaches the bank.
+* The search loads code 0 two clock cycles after trim_en and holds it two cycles later, and every
+* later code is strobed one cycle after it reaches the bank. Code 0's strobe decides nothing, so code 0
+* is read at its hold edge.
 VBANK0 bank0_src 0 pwl(0 {vdd*bit(code_s0,0)}
 + {stage_start(1)} {vdd*bit(code_s0,0)} {stage_edge(1)} {vdd*bit(code_s1,0)}
 + {stage_start(2)} {vdd*bit(code_s1,0)} {stage_edge(2)} {vdd*bit(code_s2,0)}
@@ -81,6 +89,9 @@ XTOP tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim
 
 .csparam fuse_time={fuse_step_ns*1e-9}
 .csparam measure_time={measure_ns*1e-9}
+.csparam first_extra={first_extra_ns*1e-9}
+.csparam hold_edge={hold_edge_ns*1e-9}
+.csparam strobe_delay={strobe_ns*1e-9}
 .csparam setup_time={setup_ns*1e-9}
 
 .options method=gear maxord=2 rshunt=1e12
@@ -88,18 +99,26 @@ XTOP tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim
 * Run the sequence once, reading det alone
 setplot const
 save xtop.det
-let stop_time = fuse_time + 2*(measure_time + setup_time) + measure_time
+let stop_time = fuse_time + first_extra + 2*(measure_time + setup_time) + measure_time
 tran 1p $&stop_time 0 1p
 
-* Error at each measured strobe against the last 2 ns of its stage
+* Error at code 0's hold edge and at each carry's strobe, against the last 2 ns of its stage
+* Code 0 is read just before take falls, because the switch's opening kicks the live input.
 let worst_abs = -1
 let failed = 0
 foreach stage 1 3 5
-  let change = fuse_time + ($stage - 1)/2*(measure_time + setup_time)
-  let strobe = change + 10e-9
-  let late_from = change + measure_time - 4e-9
-  let late_mid = change + measure_time - 2e-9
-  let late_to = change + measure_time
+  if $stage = 1
+    let change = fuse_time
+    let strobe = change + hold_edge - 0.05e-9
+    let stage_end = change + measure_time + first_extra
+  else
+    let change = fuse_time + first_extra + ($stage - 1)/2*(measure_time + setup_time)
+    let strobe = change + strobe_delay
+    let stage_end = change + measure_time
+  end
+  let late_from = stage_end - 4e-9
+  let late_mid = stage_end - 2e-9
+  let late_to = stage_end
   let det_strobe = -1
   let det_late = -1
   let det_early = -1
@@ -112,7 +131,7 @@ foreach stage 1 3 5
   end
   let error_mv = (det_strobe - det_late)*1000
   let drift_mv = (det_late - det_early)*1000
-  echo "stage $stage: det $&det_late V settled, error $&error_mv mV at the strobe, drift $&drift_mv mV between its last two 2 ns windows"
+  echo "stage $stage: det $&det_late V settled, error $&error_mv mV where it is read, drift $&drift_mv mV between its last two 2 ns windows"
   if abs(error_mv) > worst_abs
     let worst_abs = abs(error_mv)
   end

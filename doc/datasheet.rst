@@ -370,22 +370,22 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 599
      - extracted core
      - detector (1)
-   * - Detector error at the first strobe (mV)
+   * - Detector error at code 0's hold edge after the fuse code (mV)
      - within 0.3
-     - 0.013
-     - 0.023
-     - 0.064
-     - 0.005
+     - 0.289
+     - 0.095
+     - 0.270
+     - 0.246
      - extracted core
-     - det_settle (5)
-   * - Follower ringing after a code step (mV)
+     - det_settle (18)
+   * - Worst detector error where the search reads it, code 0 and the carries 3 to 4 and 7 to 8 (mV)
      - at most 0.3
-     - 0.009
-     - 0.010
-     - 0.005
-     - 0.008
+     - 0.289
+     - 0.586 (missed)
+     - 0.270
+     - 0.246
      - extracted core
-     - det_settle (5)
+     - det_settle (18)
    * - Hold step one slot after code 0 is taken, hold edge moved by plus and minus 300 ps (mV)
      -
      - 5.58 to 5.61
@@ -566,6 +566,7 @@ Runs:
 15. `signoff sim signoff/pohtrimswitch.toml thold_step` at the four corners, 2026-12-24.
 16. `signoff sim signoff/pohtrimswitch.toml thold_mismatch --corner typ --samples 30`, 2026-12-24.
 17. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24, with the step capacitor of 1.9 um.
+18. `signoff sim signoff/pohtrimswitch.toml det_settle` at the four corners, 2026-12-24, with take as in the search and code 0 read at its hold edge.
 
 .. figure:: plots/p1db.png
 

@@ -193,6 +193,10 @@ Reading the bank gates, the islands, the mid rail and det every 0.25 ns on the s
 
 The four bank bit drivers are now 4 um pMOS and 2 um nMOS. On the schematic core this brought the error of the 7 to 8 step at slow_cold from 3.0 to 1.3 mV. Drivers twice as wide again gave the same error, because the bank's own gate resistors then set the edge. The mid rail and its divider are unchanged, so the current outside trim is unchanged.
 
+On the extracted core the bench then gave 1.10 mV at slow_cold, 1.62 mV at slow_hot and 0.53 mV at fast_hot at the first strobe after the step from fuse code 15 to code 0, and 0.77 mV at slow_cold after the carry 7 to 8 (signoff sim det_settle, every corner, 2026-12-24). The bench still held take high for the whole run, so the live input carried the hold capacitor at every code, while in the search it carries it only during code 0's take. It also read code 0 at its strobe, whose decision the logic discards: code 0 is always taken, and the level that the search keeps is the one at code 0's hold edge, 20 ns after code 0 reaches the bank. The bench now drives take as the search does, from 5 ns before code 0 to code 0's hold edge, and reads code 0 there and each carry at its strobe. Code 0 is then within 0.10 to 0.29 mV at every corner, and the carries within 0.22 mV except 7 to 8 at slow_cold, which is 0.586 mV short (signoff sim det_settle, every corner, 2026-12-24, with the new take).
+
+A detector whose filter node is twice as fast (the mirror output twice as wide into half the load resistance) left that error at 0.567 mV and moved the detector's level at slow_cold from 225 to 188 mV, so it was not kept (the same bench at slow_cold and slow_hot on a copy, 2026-12-24). The filter node is therefore not what is slow after a carry. detector_ringing stays missed at slow_cold and is listed in signoff/pending with the four attempts of this section. The miss is 0.586 mV, or about 0.007 dB at the detector's slope of 79.9 mV/dB at slow_cold (signoff sim detector, 2026-12-23), against the 0.3 dB that the trim rows allow.
+
 Hold step read with the follower's overshoot
 --------------------------------------------
 

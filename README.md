@@ -57,8 +57,8 @@ The table is the datasheet's (pohtrimswitch datasheet, Results), where the plots
 | Input 1 dB compression, Tx mode (dBm) |  | extracted core | 22.5 | 21.8 | 22.1 | 23.4 | p1db (1) |
 | Detector slope at 0 dBm into TX (mV/dB) | at least 15 | extracted core | 73.8 | 79.9 | 65.3 | 62.3 | detector (1) |
 | Detector level at 0 dBm (mV) |  | extracted core | 388 | 188 | 248 | 599 | detector (1) |
-| Detector error at the first strobe (mV) | within 0.3 | extracted core | 0.013 | 0.023 | 0.064 | 0.005 | det_settle (5) |
-| Follower ringing after a code step (mV) | at most 0.3 | extracted core | 0.009 | 0.010 | 0.005 | 0.008 | det_settle (5) |
+| Detector error at code 0's hold edge after the fuse code (mV) | within 0.3 | extracted core | 0.289 | 0.095 | 0.270 | 0.246 | det_settle (18) |
+| Worst detector error where the search reads it, code 0 and the carries 3 to 4 and 7 to 8 (mV) | at most 0.3 | extracted core | 0.289 | 0.586 (missed) | 0.270 | 0.246 | det_settle (18) |
 | Hold step one slot after code 0 is taken, hold edge moved by plus and minus 300 ps (mV) |  | schematic | 5.58 to 5.61 | 5.08 to 5.10 | 5.28 to 5.29 | 6.04 to 6.05 | thold_edge (14) |
 | Held level at code 0's hold edge against the settled live level, take from 330 mV below (mV) | within 0.3 | schematic | -0.0002 | -0.048 | -0.040 | 0.030 | thold_step (15) |
 | Held level droop over the fifteen slots of a search (mV) |  | schematic | 0.019 |  |  |  | thold_droop (17) |
@@ -99,6 +99,7 @@ Runs:
 15. `signoff sim signoff/pohtrimswitch.toml thold_step` at the four corners, 2026-12-24.
 16. `signoff sim signoff/pohtrimswitch.toml thold_mismatch --corner typ --samples 30`, 2026-12-24.
 17. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24, with the step capacitor of 1.9 um.
+18. `signoff sim signoff/pohtrimswitch.toml det_settle` at the four corners, 2026-12-24, with take as in the search and code 0 read at its hold edge.
 
 On the drawn core the lowest Tx loss lies at code 0 at every corner, because each on unit of the bank adds more loss than the match that it restores (Design notes, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range is missed and listed in signoff/pending with its three recorded attempts. The detuned case now runs with L4 at 0.47 of its value, where the lowest loss moves to code 15 and the search must move. The planted faults are caught: the M4 gate driver fed from mode fails isolation, L5 joined to antn instead of rxn fails model_agreement (2.08 dB at typ), the CBR feed without its via fails LVS of swcore, and a search that skips code 15 fails the logic bench. signoff/pending lists every open item.
 
