@@ -126,11 +126,16 @@ def main():
         print("p1db_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
-    # Read the steps and check that each power had settled
+    # Read the steps, and with --steady check that each power had settled
+    steady = sys.argv[1:] == ["--steady"]
+    if sys.argv[1:] not in ([], ["--steady"]):
+        print(f"p1db_post: unknown arguments {sys.argv[1:]}", file=sys.stderr)
+        return 2
     try:
         rows = load_steps(Path(folder) / STEPS_FILE)
-        earlier = load_steps(Path(folder) / SETTLE_FILE)
-        gain_drift, peak_drift = check_settled(rows, earlier)
+        if steady:
+            earlier = load_steps(Path(folder) / SETTLE_FILE)
+            gain_drift, peak_drift = check_settled(rows, earlier)
         result, gains = figures(rows)
     except StepsError as error:
         print(f"p1db_post: {error}", file=sys.stderr)
@@ -140,8 +145,9 @@ def main():
     print("pin_dBm  gain_dB  worst_device_V")
     for row, gain in zip(rows, gains):
         print(f"{row['pin_dbm']:7.1f}  {gain:7.3f}  {max(row[name] for name in COLUMNS[2:]):6.3f}")
-    print(f"settle_gain_drift_db = {gain_drift:.4f}")
-    print(f"settle_peak_drift_v = {peak_drift:.4f}")
+    if steady:
+        print(f"settle_gain_drift_db = {gain_drift:.4f}")
+        print(f"settle_peak_drift_v = {peak_drift:.4f}")
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     return 0

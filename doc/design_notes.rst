@@ -210,3 +210,30 @@ Code 0 held on the follower's overshoot
 Code 0's take tracked for one 5 ns window from the preset hold capacitor. The charge drawn from the follower pulled the live level down to 303 mV, and the follower then overshot, so the hold edge caught the held level 4.4 mV above code 0's settled 413.1 mV (signoff sim trim, typ, no offset, 2026-12-24). Every later code therefore had to beat code 0 by that overshoot on top of the step and the offset. thold_step did not show it, because it read the held level against the live input, which overshoots with it: for a 300 mV step at typ it gave 0.13 mV while the held level ended 3.48 mV above the settled live level (signoff sim thold_step, typ, 2026-12-24).
 
 take now rises at the falling edge before code 0 is applied and stays high until code 0's hold edge, so the track-and-hold tracks in three windows: at the fused code's level, at code 0's level while it settles, and at code 0's settled level. The last window corrects only the few millivolts that the code change and the strobe leave. In the whole trim run at typ the held level at code 0's hold edge is 413.27 mV against 413.16 mV at code 0's strobe (signoff sim trim, typ, no offset, 2026-12-24). thold_step prints the held level at code 0's hold edge against the settled live level of a run with the switch open, after the three windows from 330 mV below: at most 0.05 mV either way at the four corners (signoff sim thold_step, 2026-12-24). At slow_cold the live level is 220 mV, so that run starts the hold 110 mV below ground, lower than the preset ever takes it.
+
+Power sweep held to a steady state
+----------------------------------
+
+The p1db bench starts every input power from the operating point and reads the last 8 of 40 cycles, while the islands' bypass (about 20 kohm into 746 fF) and the mid rail settle over tens of nanoseconds. A sweep that holds every power 15 ns and steps the tone up from one power to the next (benches/p1db_steady.sp) did not finish within the tool's time-out of 30 minutes at typ or at fast_hot (signoff sim p1db, typ and fast_hot, 2026-12-24). A copy of that deck at fast_hot, with the tone stepped to 12 dBm at 75 ns and held there to 195 ns (plain ngspice, 2026-12-24, 1675 CPU seconds on a loaded machine), gives these figures at 12 dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - At 12 dBm, fast_hot
+     - ANT amplitude (V)
+     - M3 drain-source peak (V)
+     - M3 gate-drain peak (V)
+   * - 40 cycles from the operating point (signoff sim p1db, fast_hot, before this change)
+     - 0.9798
+     - 1.366
+     - 1.416
+   * - 15 ns after the step from 10 dBm
+     - 0.9795
+     - 1.381
+     - 1.418
+   * - 120 ns after the step
+     - 0.9760
+     - 1.387
+     - 1.422
+
+The worst device voltage rises by 6 mV from the 40-cycle figure and was still creeping by 0.2 mV in the last 15 ns; the gain falls by 0.03 dB. Between 12 and 14 dBm the worst voltage rises by about 0.15 V/dB, so the stress limit of 12.38 dBm at fast_hot lies about 0.04 dB lower in the steady state. The 40-cycle bench stays in CI, because the held sweep costs about 28 CPU minutes a corner, and `make p1db-steady` runs the held sweep at fast_hot with its own rows, steady_offstate_stress and steady_p1db. Its post script checks that the gain and every device peak moved by less than 0.01 dB and 5 mV between two 8-cycle windows 7.5 ns apart at each power, and fails otherwise.

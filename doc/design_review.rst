@@ -290,3 +290,47 @@ Review of the plan for the drawn, costed macro
      - The inductor instances take named values from .param lines of the front end, which the model bench reads, and the model reads the wiring estimates from the file that the netlist includes. The patch was refreshed with the change.
      - faults in the sign-off run; tests of the model bench with a parameterised inductor line
      - The L5 fault fails model_agreement with 2.08 dB at typ, and the model agrees with the transistors within 0.0063 to 0.0090 dB (signoff sim model, every corner, 2026-12-24).
+
+Review of the built macro
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R31
+     - thold_mismatch drove antn from an ideal source at a live level of about 0.58 V and tracked once from the preset, so its 4.03 to 6.53 mV step held the follower's overshoot, while the whole trim run showed about 2.9 mV with the pull taken out.
+     - blocks hold_step_mismatch in substance
+     - The hold-step benches run the search's first slots with the trim run's clock, take, ph and drive at code 0's level. The step capacitor was sized on them to 1.9 um square.
+     - thold_edge, thold_mismatch, and the whole trim run at typ
+     - Fixed: 5.08 to 6.05 mV over the corners and the hold edge moved by 300 ps (signoff sim thold_edge, every corner, 2026-12-24), 5.44 to 5.76 mV over 30 samples at typ (signoff sim thold_mismatch, typ, 30 samples, 2026-12-24), and 5.65 mV in the whole trim run at typ (signoff sim trim, typ, no offset, 2026-12-24).
+   * - R32
+     - det_settle stepped 14 to 15 only, while after the fuse step to code 0 and at carries many units switch at once.
+     - the row's figure misled
+     - The bench steps fuse code 15 to code 0 and the carries 3 to 4 and 7 to 8, drives take as the search does, and reads code 0 at its hold edge and each carry at its strobe. The bank bit drivers are four times wider.
+     - detector_startup, detector_ringing
+     - Still open and listed: every figure is within 0.3 mV except the carry 7 to 8 at slow_cold, 0.586 mV (signoff sim det_settle, every corner, 2026-12-24). signoff/pending lists detector_ringing with four attempts.
+   * - R33
+     - At nominal L4 every strobe is 8 mV or more negative, so a comparator stuck low passes trim_typ and trim_offset.
+     - a check that cannot fail
+     - Own row trim_offset_detuned: L4 at 0.47 with the comparator offset at plus and minus 3 mV, at every corner. make stuck-low runs a copy with the comparator output tied low.
+     - trim_offset_detuned; make stuck-low
+     - Fixed: the stuck-low copy fails trim_offset_detuned with 0.2295 dB against 0.15 dB (make stuck-low, typ, 3 mV, 2026-12-24; 1038 s of analysis).
+   * - R34
+     - p1db read 40 cycles from the operating point while the bias settles over tens of nanoseconds.
+     - misleading figure
+     - A held sweep, 15 ns a power, with a check that each power has settled, run outside CI by make p1db-steady, and a copy held 120 ns at 12 dBm at fast_hot.
+     - steady_offstate_stress and steady_p1db of make p1db-steady; design notes, Power sweep held to a steady state
+     - The worst device voltage at fast_hot and 12 dBm is 6 mV higher after 120 ns than after 40 cycles, which moves the stress limit about 0.04 dB lower; the 40-cycle figure stays in CI because the held sweep costs about 28 CPU minutes a corner. P1DB_STEADY
+   * - R35
+     - Code 0's take held the follower's overshoot, about 4 mV above the settled level at typ.
+     - margin of the trim rows
+     - take opens half a cycle before code 0 reaches the bank and stays high to code 0's hold edge, so the hold reaches the live level in three windows. thold_step reads the held level at code 0's hold edge against the settled live level.
+     - thold_acquisition; the logic bench's check of the take window
+     - Fixed: -0.048 to 0.030 mV at the four corners (signoff sim thold_step, every corner, 2026-12-24); in the whole trim run at typ the held level at code 0's hold edge is 413.27 mV against 413.16 mV at its strobe (signoff sim trim, typ, no offset, 2026-12-24).

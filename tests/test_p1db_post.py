@@ -59,9 +59,10 @@ def gain_moved(table, power, change_db):
     return copy
 
 
-def run_post(folder):
+def run_post(folder, *arguments, steady=False):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "p1db_post.py")],
+    flags = ["--steady"] if steady else []
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "p1db_post.py"), *flags, *arguments],
                             capture_output=True, text=True, env=environment, cwd=ROOT)
     figures = {}
     for line in result.stdout.splitlines():
@@ -139,7 +140,7 @@ def test_settle_drift_known(tmp_path):
     table = rows()
     earlier = gain_moved(moved(table, 8, 6, -0.003), 12, -0.004)
     write(tmp_path, table, earlier)
-    result, figures = run_post(tmp_path)
+    result, figures = run_post(tmp_path, steady=True)
     assert result.returncode == 0, result.stderr
     assert figures["settle_gain_drift_db"] == pytest.approx(0.004, abs=2e-4)
     assert figures["settle_peak_drift_v"] == pytest.approx(0.003, abs=2e-4)
@@ -151,7 +152,7 @@ def test_gain_still_moving_fails(tmp_path, change_db):
     print(f"gain {change_db:+} dB apart between the two windows at 14 dBm")
     table = rows()
     write(tmp_path, table, gain_moved(table, 14, change_db))
-    result, figures = run_post(tmp_path)
+    result, figures = run_post(tmp_path, steady=True)
     assert result.returncode != 0
     assert "not a steady state" in result.stderr
     assert not figures
@@ -165,7 +166,7 @@ def test_peak_still_moving_fails(tmp_path, which, change):
         write(tmp_path, table, moved(table, 10, 3, change))
     else:
         write(tmp_path, moved(table, 10, 3, change), table)
-    result, figures = run_post(tmp_path)
+    result, figures = run_post(tmp_path, steady=True)
     assert result.returncode != 0
     assert "not a steady state" in result.stderr
     assert not figures
@@ -177,7 +178,7 @@ def test_larger_of_two_drifts(tmp_path):
     for first, second in (((6, 4, 0.004), (12, 2, 0.002)), ((6, 4, 0.002), (12, 2, 0.004))):
         earlier = moved(moved(table, *first), *second)
         write(tmp_path, table, earlier)
-        result, figures = run_post(tmp_path)
+        result, figures = run_post(tmp_path, steady=True)
         assert result.returncode == 0, result.stderr
         assert figures["settle_peak_drift_v"] == pytest.approx(0.004, abs=2e-4)
 
@@ -186,7 +187,7 @@ def test_settle_file_missing_fails(tmp_path):
     print("steps file without the earlier windows")
     write(tmp_path, rows())
     (tmp_path / p1db_post.SETTLE_FILE).unlink()
-    result, figures = run_post(tmp_path)
+    result, figures = run_post(tmp_path, steady=True)
     assert result.returncode != 0
     assert p1db_post.SETTLE_FILE in result.stderr
     assert not figures
@@ -198,7 +199,7 @@ def test_settle_file_failed_measure_fails(tmp_path):
     lines = (tmp_path / p1db_post.SETTLE_FILE).read_text().splitlines()
     lines[5] = "6 failed measure"
     (tmp_path / p1db_post.SETTLE_FILE).write_text("\n".join(lines) + "\n")
-    result, figures = run_post(tmp_path)
+    result, figures = run_post(tmp_path, steady=True)
     assert result.returncode != 0
     assert p1db_post.SETTLE_FILE in result.stderr
     assert not figures
@@ -208,7 +209,25 @@ def test_settle_powers_differ_fails(tmp_path):
     print("earlier windows one power short")
     table = rows()
     write(tmp_path, table, table[:-1])
-    result, figures = run_post(tmp_path)
+    result, figures = run_post(tmp_path, steady=True)
     assert result.returncode != 0
     assert "same input powers" in result.stderr
+    assert not figures
+
+
+def test_forty_cycle_bench_needs_no_settle_file(tmp_path):
+    print("steps file alone, without --steady")
+    write(tmp_path, rows())
+    (tmp_path / p1db_post.SETTLE_FILE).unlink()
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "settle_gain_drift_db" not in figures
+    assert figures["stress_limit_dbm"] == pytest.approx(11.0, abs=1e-3)
+
+
+def test_unknown_argument_fails(tmp_path):
+    print("an argument the script does not know")
+    write(tmp_path, rows())
+    result, figures = run_post(tmp_path, "--steadyy")
+    assert result.returncode != 0
     assert not figures
