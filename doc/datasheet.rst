@@ -673,7 +673,7 @@ The figures come from signoff sim sparam at every corner, with nominal passives 
 Limits of use
 -------------
 
-Every switch device stays within the kit's 1.5 V rating between any two terminals up to an available input power of 12.4 dBm at TX in Tx mode, the lowest over the four corners (fast_hot), at the worst choosable code (run 1 and the p1db plot). At 6 dBm and typ the off M3 sees 0.69 V peak from drain to source and 0.99 V peak from gate to drain, and the on M4 sees its static 1.21 V from gate to drain. The P1dB row is rated at that stress limit, since the switch compresses only near 22 dBm. Do not operate the macro above 12 dBm of input power. At 12 dBm, with trim off, the disabled detector draws 0.07 uA and no detector device sees more than 1.35 V.
+Every switch device stays within the kit's 1.5 V rating between any two terminals up to an available input power of 12.4 dBm at TX in Tx mode, the lowest over the four corners (fast_hot), at the worst choosable code (run 1 and the p1db plot). At 6 dBm and typ the off M3 sees 0.69 V peak from drain to source and 0.99 V peak from gate to drain, and the on M4 sees its static 1.21 V from gate to drain. The p1db bench reads the last 8 of 40 cycles from the operating point; held at 12 dBm for 120 ns at fast_hot, the worst device voltage rises 6 mV more, which puts the stress limit about 0.04 dB lower (design notes, Power sweep held to a steady state). The P1dB row is rated at that stress limit, since the switch compresses only near 22 dBm. Do not operate the macro above 12 dBm of input power. At 12 dBm, with trim off, the disabled detector draws 0.07 uA and no detector device sees more than 1.35 V.
 
 Drive the trim tone at 0 dBm within plus and minus 3 dB. The detector slope stays above 15 mV/dB from -3 to +4 dBm at every corner, and at slow_cold it falls to 2.6 mV/dB at -5 dBm (detector_transfer plot).
 
