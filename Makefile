@@ -90,24 +90,27 @@ PROCESS_CROSSINGS = fast_hot_lowv,slow_cold_bcs,slow_hot_bcs,fast_hot_wcs
 INDUCTOR_CROSSINGS = typ_ind_low,typ_ind_high,slow_hot_ind_low,slow_hot_ind_high,fast_hot_ind_low,fast_hot_ind_high
 WIRING_CROSSINGS = typ_wire_half,typ_wire_high,slow_hot_wire_half,slow_hot_wire_high,fast_hot_wire_half,fast_hot_wire_high
 
-# A missed row does not stop the loop, because the table records failures too
+# A missed row does not stop the target, because the table records failures too. The table script
+# fails on a run that left no values.
+CROSSING_RUNS = sparam detector sparam_wiring detector_tone_low thold_step comparator
+
 crossings: build
 	rm -rf build/crossings
 	for bench in sparam detector; do \
 		signoff sim benches/crossings.toml $$bench --corner $(PROCESS_CROSSINGS),$(INDUCTOR_CROSSINGS) \
-			--samples 0 -j 5 --out build/crossings/$$bench; \
+			--samples 0 -j 5 --out build/crossings/$$bench || echo "crossings: $$bench missed a row or failed"; \
 	done
 	signoff sim benches/crossings.toml sparam --corner $(WIRING_CROSSINGS) --samples 0 -j 6 \
-		--out build/crossings/sparam_wiring
+		--out build/crossings/sparam_wiring || echo "crossings: sparam_wiring missed a row or failed"
 	signoff sim benches/crossings.toml detector --corner slow_cold_tone_low --samples 0 -j 1 \
-		--out build/crossings/detector_tone_low
+		--out build/crossings/detector_tone_low || echo "crossings: detector_tone_low missed a row or failed"
 	for bench in thold_step comparator; do \
 		signoff sim benches/crossings.toml $$bench --corner $(PROCESS_CROSSINGS) --samples 0 -j 8 \
-			--out build/crossings/$$bench; \
+			--out build/crossings/$$bench || echo "crossings: $$bench missed a row or failed"; \
 	done
 	$(PYTHON) benches/crossings_table.py doc/crossings.rst benches/crossings.toml \
 		"signoff sim of sparam, detector, thold_step and comparator on $$(date -u +%F)" \
-		build/crossings/*/spec/values.csv
+		$(foreach run,$(CROSSING_RUNS),build/crossings/$(run)/spec/values.csv)
 
 # The copy must fail trim_resolution, which shows that the row can catch a search gone wrong
 inverted-sense:
