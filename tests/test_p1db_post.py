@@ -135,6 +135,12 @@ def test_garbled_file_fails(tmp_path, case):
     assert not figures
 
 
+def assert_fails(result, figures, text):
+    assert result.returncode != 0
+    assert text in result.stderr
+    assert not figures
+
+
 def test_settle_drift_known(tmp_path):
     print("earlier windows 0.004 dB lower in gain at 12 dBm and 3 mV lower on the bank at 8 dBm")
     table = rows()
@@ -153,9 +159,7 @@ def test_gain_still_moving_fails(tmp_path, change_db):
     table = rows()
     write(tmp_path, table, gain_moved(table, 14, change_db))
     result, figures = run_post(tmp_path, steady=True)
-    assert result.returncode != 0
-    assert "not a steady state" in result.stderr
-    assert not figures
+    assert_fails(result, figures, "not a steady state")
 
 
 @pytest.mark.parametrize("which, change", [("earlier", 0.01), ("earlier", -0.01), ("last", 0.01), ("last", -0.01)])
@@ -167,9 +171,7 @@ def test_peak_still_moving_fails(tmp_path, which, change):
     else:
         write(tmp_path, moved(table, 10, 3, change), table)
     result, figures = run_post(tmp_path, steady=True)
-    assert result.returncode != 0
-    assert "not a steady state" in result.stderr
-    assert not figures
+    assert_fails(result, figures, "not a steady state")
 
 
 def test_larger_of_two_drifts(tmp_path):
@@ -188,9 +190,7 @@ def test_settle_file_missing_fails(tmp_path):
     write(tmp_path, rows())
     (tmp_path / p1db_post.SETTLE_FILE).unlink()
     result, figures = run_post(tmp_path, steady=True)
-    assert result.returncode != 0
-    assert p1db_post.SETTLE_FILE in result.stderr
-    assert not figures
+    assert_fails(result, figures, p1db_post.SETTLE_FILE)
 
 
 def test_settle_file_failed_measure_fails(tmp_path):
@@ -200,9 +200,7 @@ def test_settle_file_failed_measure_fails(tmp_path):
     lines[5] = "6 failed measure"
     (tmp_path / p1db_post.SETTLE_FILE).write_text("\n".join(lines) + "\n")
     result, figures = run_post(tmp_path, steady=True)
-    assert result.returncode != 0
-    assert p1db_post.SETTLE_FILE in result.stderr
-    assert not figures
+    assert_fails(result, figures, p1db_post.SETTLE_FILE)
 
 
 def test_settle_powers_differ_fails(tmp_path):
@@ -210,9 +208,7 @@ def test_settle_powers_differ_fails(tmp_path):
     table = rows()
     write(tmp_path, table, table[:-1])
     result, figures = run_post(tmp_path, steady=True)
-    assert result.returncode != 0
-    assert "same input powers" in result.stderr
-    assert not figures
+    assert_fails(result, figures, "same input powers")
 
 
 def test_forty_cycle_bench_needs_no_settle_file(tmp_path):
