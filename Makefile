@@ -9,7 +9,7 @@
 # make crossings run the shortest bench of each block at the crossings, and sparam with the wiring estimates scaled, and write doc/crossings.rst
 # make inverted-sense run the detuned trim case on a copy whose search has its comparison inverted
 # make stuck-low run the detuned trim case with an offset on a copy whose comparator output is tied low
-# make p1db-steady run the Tx power sweep at fast_hot with each power held until the bias has settled
+# make p1db-hold   hold 12 dBm at TX for 120 ns at fast_hot and read the switch device voltages
 # make model-typ  rerun the model bench at typ and write its values into model/pohtrimswitch_typ.sv
 # make flow    take trim_fsm through the OpenROAD flow into build/flow and print its figures
 
@@ -19,7 +19,7 @@ LOGIC = build/logic
 PYTHON_EXE ?= python3
 LAYOUTS = build/gds/swcore.gds build/gds/trimbank.gds build/gds/swcore_wiring.sp
 
-.PHONY: build test trim signoff plots crossings inverted-sense stuck-low p1db-steady layout layout-plots model-typ flow clean
+.PHONY: build test trim signoff plots crossings inverted-sense stuck-low p1db-hold layout layout-plots model-typ flow clean
 
 build: $(LOGIC)/trim_logic.sp $(LOGIC)/trim_fsm_cosim.vvp $(LAYOUTS)
 
@@ -128,10 +128,10 @@ stuck-low:
 	cd build/stuck_low && patch -p1 < tests/faults/cmp_stuck_low.patch && $(MAKE) build && \
 		signoff sim signoff/pohtrimswitch.toml trim --corner typ --at vos=0.003 --at l4tol=0.47 -j 1 --out out
 
-# The sweep that CI runs reads 40 cycles from the operating point; this one holds each power 15 ns
-p1db-steady: build
-	rm -rf build/p1db_steady
-	signoff sim benches/steady.toml p1db_steady --corner fast_hot -j 1 --out build/p1db_steady
+# The sweep that CI runs reads 40 cycles from the operating point; this holds the stress limit's power
+p1db-hold: build
+	rm -rf build/p1db_hold
+	signoff sim benches/hold.toml p1db_hold --corner fast_hot -j 1 --out build/p1db_hold
 
 # The logic bench runs the model with these typical values
 model-typ: build

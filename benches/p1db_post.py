@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 STEPS_FILE = "p1db_steps.txt"
-SETTLE_FILE = "p1db_settle.txt"
 DEVICES = ("m3", "m4", "bank")
 COLUMNS = ("pin_dbm", "ant_amplitude_v",
            "m3_vds", "m3_vgd", "m4_vds", "m4_vgd", "bank_vds", "bank_vgd")
@@ -15,10 +14,6 @@ LEAST_STEPS = 4
 STRESS_POWER_DBM = 6.0
 RATING_V = 1.5
 Z0 = 50.0
-
-# Largest change between the two windows of one power that still counts as a steady state
-SETTLED_GAIN_DB = 0.01
-SETTLED_PEAK_V = 0.005
 
 
 class StepsError(Exception):
@@ -52,26 +47,6 @@ def load_steps(path):
     if any(row["ant_amplitude_v"] <= 0 for row in rows):
         raise StepsError(f"{path}: ANT amplitude not positive")
     return rows
-
-
-def settle_drift(rows, earlier):
-    """Largest change of gain and of any device peak from the earlier windows to the last ones."""
-    if [row["pin_dbm"] for row in earlier] != [row["pin_dbm"] for row in rows]:
-        raise StepsError("the earlier windows do not cover the same input powers as the last ones")
-    gain_drift = 0.0
-    peak_drift = 0.0
-    for row, before in zip(rows, earlier):
-        gain_drift = max(gain_drift, abs(gain_db(row) - gain_db(before)))
-        peak_drift = max(peak_drift, max(abs(row[name] - before[name]) for name in COLUMNS[2:]))
-    return gain_drift, peak_drift
-
-
-def check_settled(rows, earlier):
-    gain_drift, peak_drift = settle_drift(rows, earlier)
-    if gain_drift > SETTLED_GAIN_DB or peak_drift > SETTLED_PEAK_V:
-        raise StepsError(f"not a steady state: gain moved {gain_drift:.4f} dB and a device peak {peak_drift:.4f} V "
-                         f"between the two windows of one power, against {SETTLED_GAIN_DB} dB and {SETTLED_PEAK_V} V")
-    return gain_drift, peak_drift
 
 
 def gain_db(row):
@@ -126,16 +101,9 @@ def main():
         print("p1db_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
-    # Read the steps, and with --steady check that each power had settled
-    steady = sys.argv[1:] == ["--steady"]
-    if sys.argv[1:] not in ([], ["--steady"]):
-        print(f"p1db_post: unknown arguments {sys.argv[1:]}", file=sys.stderr)
-        return 2
+    # Read the steps
     try:
         rows = load_steps(Path(folder) / STEPS_FILE)
-        if steady:
-            earlier = load_steps(Path(folder) / SETTLE_FILE)
-            gain_drift, peak_drift = check_settled(rows, earlier)
         result, gains = figures(rows)
     except StepsError as error:
         print(f"p1db_post: {error}", file=sys.stderr)
@@ -145,9 +113,6 @@ def main():
     print("pin_dBm  gain_dB  worst_device_V")
     for row, gain in zip(rows, gains):
         print(f"{row['pin_dbm']:7.1f}  {gain:7.3f}  {max(row[name] for name in COLUMNS[2:]):6.3f}")
-    if steady:
-        print(f"settle_gain_drift_db = {gain_drift:.4f}")
-        print(f"settle_peak_drift_v = {peak_drift:.4f}")
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     return 0

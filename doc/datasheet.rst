@@ -227,7 +227,7 @@ Two drawn RF segments inside the core are longer than about 5 um: the trunks fro
      - 9.08
      - 0.139
 
-The other segments are short and carry no estimate: the feeds from CTX, CANT and CRX up to the tx, ant and rx pins (1.0 um each) and the TopMetal1 join of CBR and CANT (5.2 um long and 20 um wide). The finger combs of the switch devices and the ground straps from the bypasses to vss are not estimated, and the straps are taken as ideal ground at the vss pin. In the drawing each trunk joins its DC block at the block's plate feed, so the block's substrate network sits between the trunk and the port, which the placement at the pin leaves out. The estimates scale with the inductor tolerance (ltol), and the crossings run them at half and one and a half times their value.
+The other segments are short and carry no estimate: the feeds from CTX, CANT and CRX up to the tx, ant and rx pins (1.0 um each) and the TopMetal1 join of CBR and CANT (5.2 um long and 20 um wide). The finger combs of the switch devices and the ground straps from the bypasses to vss are not estimated, and the straps are taken as ideal ground at the vss pin. In the drawing each trunk joins its DC block at the block's plate feed, so the block's substrate network sits between the trunk and the port, which the placement at the pin leaves out. The estimates scale with the inductor tolerance (ltol), and the crossings run them at half and one and a half times their value. At those six crossings every RF row is met: the least ANT return loss is 13.30 dB (Rx mode, fast_hot_wire_high), the largest Tx loss 2.20 dB (slow_hot_wire_half) and the least isolation 22.71 dB (slow_hot_wire_high), with the best code 0 throughout (Crossings of the ranges, make crossings, 2026-12-24).
 
 Results
 -------

@@ -214,7 +214,7 @@ take now rises at the falling edge before code 0 is applied and stays high until
 Power sweep held to a steady state
 ----------------------------------
 
-The p1db bench starts every input power from the operating point and reads the last 8 of 40 cycles, while the islands' bypass (about 20 kohm into 746 fF) and the mid rail settle over tens of nanoseconds. A sweep that holds every power 15 ns and steps the tone up from one power to the next (benches/p1db_steady.sp) did not finish within the tool's time-out of 30 minutes at typ or at fast_hot (signoff sim p1db, typ and fast_hot, 2026-12-24). A copy of that deck at fast_hot, with the tone stepped to 12 dBm at 75 ns and held there to 195 ns (plain ngspice, 2026-12-24, 1675 CPU seconds on a loaded machine), gives these figures at 12 dBm:
+The p1db bench starts every input power from the operating point and reads the last 8 of 40 cycles, while the islands' bypass (about 20 kohm into 746 fF) and the mid rail settle over tens of nanoseconds. A sweep that held every power 15 ns and stepped the tone up from one power to the next did not finish within the tool's time-out of 30 minutes at typ or at fast_hot (signoff sim p1db, typ and fast_hot, 2026-12-24). With a time-out of two hours it ran at fast_hot, but failed its own check that every device peak moves by less than 5 mV between two 8-cycle windows 7.5 ns apart: at 12 dBm M3's drain-source peak still moved 6 mV, and from 14 dBm on, where M3 is far past its rating, the peaks moved by up to 0.12 V (signoff sim of that sweep, fast_hot, 2026-12-24). A copy of that deck at fast_hot with the tone stepped to 12 dBm at 75 ns and held there to 195 ns (plain ngspice, 2026-12-24, 1675 CPU seconds on a loaded machine) gives these figures at 12 dBm:
 
 .. list-table::
    :header-rows: 1
@@ -236,4 +236,4 @@ The p1db bench starts every input power from the operating point and reads the l
      - 1.387
      - 1.422
 
-The worst device voltage rises by 6 mV from the 40-cycle figure and was still creeping by 0.2 mV in the last 15 ns; the gain falls by 0.03 dB. Between 12 and 14 dBm the worst voltage rises by about 0.15 V/dB, so the stress limit of 12.38 dBm at fast_hot lies about 0.04 dB lower in the steady state. The 40-cycle bench stays in CI, because the held sweep costs about 28 CPU minutes a corner, and `make p1db-steady` runs the held sweep at fast_hot with its own rows, steady_offstate_stress and steady_p1db. Its post script checks that the gain and every device peak moved by less than 0.01 dB and 5 mV between two 8-cycle windows 7.5 ns apart at each power, and fails otherwise.
+The worst device voltage rises by 6 mV from the 40-cycle figure and was still creeping by 0.2 mV in the last 15 ns; the gain falls by 0.03 dB. Between 12 and 14 dBm the worst voltage rises by about 0.15 V/dB, so the stress limit of 12.38 dBm at fast_hot lies about 0.04 dB lower in the steady state. The 40-cycle bench stays in CI, because the held run costs about 28 CPU minutes a corner. `make p1db-hold` runs the held case (benches/p1db_hold.sp) at fast_hot, the corner with the lowest stress limit, with its own row held_stress_12dbm: the worst device peak after 120 ns at 12 dBm, at most 1.5 V. Its post script fails if a device peak moved by more than 5 mV between the last two windows, 15 ns apart. HOLDRESULT

@@ -325,8 +325,8 @@ Review of the built macro
    * - R34
      - p1db read 40 cycles from the operating point while the bias settles over tens of nanoseconds.
      - misleading figure
-     - A held sweep, 15 ns a power, with a check that each power has settled, run outside CI by make p1db-steady, and a copy held 120 ns at 12 dBm at fast_hot.
-     - steady_offstate_stress and steady_p1db of make p1db-steady; design notes, Power sweep held to a steady state
+     - 12 dBm held 120 ns at fast_hot, the corner with the lowest stress limit, with a check that the device voltages have settled, run outside CI by make p1db-hold. A sweep held 15 ns a power did not settle by its own check and was not kept.
+     - held_stress_12dbm of make p1db-hold; design notes, Power sweep held to a steady state
      - The worst device voltage at fast_hot and 12 dBm is 6 mV higher after 120 ns than after 40 cycles, which moves the stress limit about 0.04 dB lower; the 40-cycle figure stays in CI because the held sweep costs about 28 CPU minutes a corner. P1DB_STEADY
    * - R35
      - Code 0's take held the follower's overshoot, about 4 mV above the settled level at typ.

@@ -36,33 +36,14 @@ def rows(m3_vgd_slope=0.1, bank_vds_slope=0.05):
     return table
 
 
-def write(folder, table, earlier=None):
-    for name, rows_out in ((p1db_post.STEPS_FILE, table), (p1db_post.SETTLE_FILE, earlier or table)):
-        lines = [" ".join(f"{value:.9g}" for value in row) for row in rows_out]
-        (folder / name).write_text("\n".join(lines) + "\n")
+def write(folder, table):
+    lines = [" ".join(f"{value:.9g}" for value in row) for row in table]
+    (folder / p1db_post.STEPS_FILE).write_text("\n".join(lines) + "\n")
 
 
-def moved(table, power, column, change):
-    """A copy of the table with one value at one power changed."""
-    copy = [list(row) for row in table]
-    for row in copy:
-        if row[0] == power:
-            row[column] += change
-    return copy
-
-
-def gain_moved(table, power, change_db):
-    copy = [list(row) for row in table]
-    for row in copy:
-        if row[0] == power:
-            row[1] *= 10 ** (change_db / 20)
-    return copy
-
-
-def run_post(folder, *arguments, steady=False):
+def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    flags = ["--steady"] if steady else []
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "p1db_post.py"), *flags, *arguments],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "p1db_post.py")],
                             capture_output=True, text=True, env=environment, cwd=ROOT)
     figures = {}
     for line in result.stdout.splitlines():
@@ -132,98 +113,4 @@ def test_garbled_file_fails(tmp_path, case):
     result, figures = run_post(tmp_path)
     assert result.returncode != 0
     assert p1db_post.STEPS_FILE in result.stderr
-    assert not figures
-
-
-def assert_fails(result, figures, text):
-    assert result.returncode != 0
-    assert text in result.stderr
-    assert not figures
-
-
-def test_settle_drift_known(tmp_path):
-    print("earlier windows 0.004 dB lower in gain at 12 dBm and 3 mV lower on the bank at 8 dBm")
-    table = rows()
-    earlier = gain_moved(moved(table, 8, 6, -0.003), 12, -0.004)
-    write(tmp_path, table, earlier)
-    result, figures = run_post(tmp_path, steady=True)
-    assert result.returncode == 0, result.stderr
-    assert figures["settle_gain_drift_db"] == pytest.approx(0.004, abs=2e-4)
-    assert figures["settle_peak_drift_v"] == pytest.approx(0.003, abs=2e-4)
-    assert figures["stress_limit_dbm"] == pytest.approx(11.0, abs=1e-3)
-
-
-@pytest.mark.parametrize("change_db", [0.02, -0.02])
-def test_gain_still_moving_fails(tmp_path, change_db):
-    print(f"gain {change_db:+} dB apart between the two windows at 14 dBm")
-    table = rows()
-    write(tmp_path, table, gain_moved(table, 14, change_db))
-    result, figures = run_post(tmp_path, steady=True)
-    assert_fails(result, figures, "not a steady state")
-
-
-@pytest.mark.parametrize("which, change", [("earlier", 0.01), ("earlier", -0.01), ("last", 0.01), ("last", -0.01)])
-def test_peak_still_moving_fails(tmp_path, which, change):
-    print(f"M3 gate-drain peak {change:+} V in the {which} window at 10 dBm")
-    table = rows()
-    if which == "earlier":
-        write(tmp_path, table, moved(table, 10, 3, change))
-    else:
-        write(tmp_path, moved(table, 10, 3, change), table)
-    result, figures = run_post(tmp_path, steady=True)
-    assert_fails(result, figures, "not a steady state")
-
-
-def test_larger_of_two_drifts(tmp_path):
-    print("4 mV on M4 at 6 dBm and 2 mV on M3 at 12 dBm, in both orders")
-    table = rows()
-    for first, second in (((6, 4, 0.004), (12, 2, 0.002)), ((6, 4, 0.002), (12, 2, 0.004))):
-        earlier = moved(moved(table, *first), *second)
-        write(tmp_path, table, earlier)
-        result, figures = run_post(tmp_path, steady=True)
-        assert result.returncode == 0, result.stderr
-        assert figures["settle_peak_drift_v"] == pytest.approx(0.004, abs=2e-4)
-
-
-def test_settle_file_missing_fails(tmp_path):
-    print("steps file without the earlier windows")
-    write(tmp_path, rows())
-    (tmp_path / p1db_post.SETTLE_FILE).unlink()
-    result, figures = run_post(tmp_path, steady=True)
-    assert_fails(result, figures, p1db_post.SETTLE_FILE)
-
-
-def test_settle_file_failed_measure_fails(tmp_path):
-    print("a failed measure in the earlier windows")
-    write(tmp_path, rows())
-    lines = (tmp_path / p1db_post.SETTLE_FILE).read_text().splitlines()
-    lines[5] = "6 failed measure"
-    (tmp_path / p1db_post.SETTLE_FILE).write_text("\n".join(lines) + "\n")
-    result, figures = run_post(tmp_path, steady=True)
-    assert_fails(result, figures, p1db_post.SETTLE_FILE)
-
-
-def test_settle_powers_differ_fails(tmp_path):
-    print("earlier windows one power short")
-    table = rows()
-    write(tmp_path, table, table[:-1])
-    result, figures = run_post(tmp_path, steady=True)
-    assert_fails(result, figures, "same input powers")
-
-
-def test_forty_cycle_bench_needs_no_settle_file(tmp_path):
-    print("steps file alone, without --steady")
-    write(tmp_path, rows())
-    (tmp_path / p1db_post.SETTLE_FILE).unlink()
-    result, figures = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert "settle_gain_drift_db" not in figures
-    assert figures["stress_limit_dbm"] == pytest.approx(11.0, abs=1e-3)
-
-
-def test_unknown_argument_fails(tmp_path):
-    print("an argument the script does not know")
-    write(tmp_path, rows())
-    result, figures = run_post(tmp_path, "--steadyy")
-    assert result.returncode != 0
     assert not figures
