@@ -252,12 +252,12 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - Bench (run)
    * - Tx insertion loss at 60 GHz (dB)
      - at most 4.0
-     - 2.18
-     - 2.21
-     - 2.30
-     - 2.23
+     - 2.06
+     - 2.09
+     - 2.16
+     - 2.11
      - extracted core
-     - sparam (1)
+     - sparam (19)
    * - Tx insertion loss, schematic core (dB)
      -
      - 1.65
@@ -268,12 +268,12 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - sparam (2)
    * - Rx insertion loss at 60 GHz (dB)
      - at most 3.5
-     - 2.45
-     - 2.50
-     - 2.58
-     - 2.53
+     - 2.41
+     - 2.42
+     - 2.51
+     - 2.49
      - extracted core
-     - sparam (1)
+     - sparam (19)
    * - Rx insertion loss, schematic core (dB)
      -
      - 2.41
@@ -285,11 +285,11 @@ The table gives every figure at the four corners of the specification: typ (tt, 
    * - Tx-mode isolation, 57 to 66 GHz (dB)
      - at least 18
      - 24.9
-     - 24.3
-     - 22.8
-     - 24.5
+     - 24.2
+     - 22.7
+     - 24.4
      - extracted core
-     - sparam (1)
+     - sparam (19)
    * - Tx-mode isolation, schematic core (dB)
      -
      - 24.6
@@ -300,12 +300,12 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - sparam (2)
    * - ANT return loss in Tx mode, 58 to 64 GHz (dB)
      - at least 10
-     - 13.2
-     - 12.7
-     - 13.5
-     - 14.1
+     - 14.2
+     - 13.6
+     - 14.6
+     - 14.9
      - extracted core
-     - sparam (1)
+     - sparam (19)
    * - ANT return loss in Tx mode, schematic core (dB)
      -
      - 13.1
@@ -316,12 +316,12 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - sparam (2)
    * - ANT return loss in Rx mode, 58 to 64 GHz (dB)
      - at least 10
-     - 14.1
-     - 14.0
-     - 15.1
      - 14.2
+     - 14.3
+     - 15.0
+     - 13.6
      - extracted core
-     - sparam (1)
+     - sparam (19)
    * - ANT return loss in Rx mode, schematic core (dB)
      -
      - 14.2
@@ -337,39 +337,39 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 0
      - 0
      - extracted core
-     - sparam (1)
+     - sparam (19)
    * - Input power at which a switch device first reaches 1.5 V (dBm)
      - at least 6
-     - 12.6
      - 12.5
      - 12.5
      - 12.4
+     - 12.4
      - extracted core
-     - p1db (1)
+     - p1db (19)
    * - Input 1 dB compression, Tx mode (dBm)
      -
-     - 22.5
-     - 21.8
-     - 22.1
-     - 23.4
+     - 22.4
+     - 21.6
+     - 21.9
+     - 23.3
      - extracted core
-     - p1db (1)
+     - p1db (19)
    * - Detector slope at 0 dBm into TX (mV/dB)
      - at least 15
-     - 73.8
-     - 79.9
-     - 65.3
-     - 62.3
+     - 75.1
+     - 81.6
+     - 66.6
+     - 62.7
      - extracted core
-     - detector (1)
+     - detector (19)
    * - Detector level at 0 dBm (mV)
      -
-     - 388
-     - 188
-     - 248
-     - 599
+     - 398
+     - 199
+     - 257
+     - 607
      - extracted core
-     - detector (1)
+     - detector (19)
    * - Detector error at code 0's hold edge after the fuse code (mV)
      - within 0.3
      - 0.289
@@ -377,7 +377,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 0.270
      - 0.246
      - extracted core
-     - det_settle (18)
+     - det_settle (19)
    * - Worst detector error where the search reads it, code 0 and the carries 3 to 4 and 7 to 8 (mV)
      - at most 0.3
      - 0.289
@@ -385,7 +385,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 0.270
      - 0.246
      - extracted core
-     - det_settle (18)
+     - det_settle (19)
    * - Hold step one slot after code 0 is taken, hold edge moved by plus and minus 300 ps (mV)
      -
      - 5.58 to 5.61
@@ -396,12 +396,12 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - thold_edge (14)
    * - Held level at code 0's hold edge against the settled live level, take from 330 mV below (mV)
      - within 0.3
-     - -0.0002
+     - -0.0006
      - -0.048
-     - -0.040
-     - 0.030
+     - -0.039
+     - 0.029
      - schematic
-     - thold_step (15)
+     - thold_step (19)
    * - Held level droop over the fifteen slots of a search (mV)
      -
      - 0.019
@@ -425,7 +425,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      -
      -
      - schematic
-     - thold_mismatch (16)
+     - thold_mismatch (19)
    * - Comparator offset, 3-sigma bounds of 30 samples (mV)
      - within plus and minus 3
      - -1.95 to 2.06
@@ -433,23 +433,23 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      -
      -
      - schematic
-     - comparator (3)
+     - comparator (19)
    * - Trim circuitry current outside trim at 85 C, 12 dBm at TX, clock running (uA)
      - at most 10
-     - 2.68
-     - 2.80
-     - 2.80
-     - 3.82
+     - 2.85
+     - 2.57
+     - 2.57
+     - 4.65
      - extracted core
-     - standby (1)
+     - standby (19)
    * - Trim-mode supply current (mA)
      - at most 1.0
-     - 0.394
-     - 0.262
-     - 0.285
-     - 0.563
+     - 0.399
+     -
+     -
+     -
      - extracted core
-     - trimcur (1)
+     - trimcur (19)
    * - Searched code above the best code, no offset (dB)
      - at most 0.3
      - 0
@@ -457,39 +457,47 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      -
      -
      - extracted core
-     - trim (4)
+     - trim (19)
    * - Searched code above the best code, offset of -3 and +3 mV (dB)
      - at most 0.3
      - 0 and 0
-     -
-     -
-     -
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
      - extracted core
-     - trim (4)
+     - trim (19)
    * - Searched code above the best code, L4 at 0.47 of its value (dB)
      - at most 0.15
-     - 0.024
+     - 0.079
      -
      -
      -
      - extracted core
-     - trim (7)
+     - trim (19)
    * - Code 0 above the best code, L4 at 0.47 of its value (dB)
      - at least 0.2
-     - 0.251
+     - 0.230
      -
      -
      -
      - extracted core
-     - trim (7)
+     - trim (19)
+   * - Searched code above the best code, L4 at 0.47, offset of -3 and +3 mV (dB)
+     - at most 0.15
+     - 0.011 and 0.032
+     - 0.001 and 0.131
+     - 0.039 and 0.039
+     - 0.076 and 0.016
+     - extracted core
+     - trim (19)
    * - Tx loss at the mid code 8 before trim (dB)
      -
-     - 2.17
-     -
-     -
-     -
+     - 2.04
+     - 2.19
+     - 2.32
+     - 2.00
      - extracted core
-     - trim (4)
+     - trim (19)
    * - Searched code (best code with the detector on)
      -
      - 0 (0)
@@ -497,15 +505,15 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      -
      -
      - extracted core
-     - trim (4)
+     - trim (19)
    * - Model Tx loss against the transistors, worst of 16 codes (dB)
      - at most 0.4
      - 0.0063
-     - 0.0084
-     - 0.0092
-     - 0.0093
+     - 0.0083
+     - 0.0090
+     - 0.0089
      - model and extracted core
-     - model (8)
+     - model (19)
    * - Failed checks of the logic bench around the model
      - 0
      - 0
@@ -567,6 +575,7 @@ Runs:
 16. `signoff sim signoff/pohtrimswitch.toml thold_mismatch --corner typ --samples 30`, 2026-12-24.
 17. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24, with the step capacitor of 1.9 um.
 18. `signoff sim signoff/pohtrimswitch.toml det_settle` at the four corners, 2026-12-24, with take as in the search and code 0 read at its hold edge.
+19. The CI run on a clean clone of commit 44a20f1, 2026-12-24 (`.ci/run`, 70 minutes on eight cores with other runs alongside): every row of the macro's sign-off at the corners that its configuration names.
 
 .. figure:: plots/p1db.png
 
@@ -576,7 +585,7 @@ Runs:
 
    Detector output and slope against available power at TX in Tx mode, at the four corners (drawn by benches/plot_detector.py from `signoff sim detector_transfer`, every corner, 2026-12-24).
 
-On the drawn core the Tx loss rises with the bank code at every corner, by 0.5 dB from code 0 to code 15 at typ, so code 0 is the lowest-loss code and the search keeps it. Each on unit adds more loss than the match that it restores (design notes, Best code on the drawn core). With L4 at 0.47 of its value the lowest loss moves to code 15, code 0 lies 0.251 dB above it, and the search ends at code 13, 0.024 dB above the best (run 7). The loss after trim_done, with the detector off, is printed apart (il_trimmed_db, 1.94 dB at typ with nominal inductors) and is not used for the gap.
+On the drawn core the Tx loss rises with the bank code at every corner, by 0.5 dB from code 0 to code 15 at typ, so code 0 is the lowest-loss code and the search keeps it. Each on unit adds more loss than the match that it restores (design notes, Best code on the drawn core). With L4 at 0.47 of its value the lowest loss moves to code 15, code 0 lies 0.230 dB above it, and the search ends at code 8, 0.079 dB above the best (run 19). It stopped at code 13, 0.024 dB above the best, when the hold step of the whole circuit was about 2.9 mV (run 7); with the step of 5.6 mV that the search now holds, a code must beat the held one by more, so on the flat top of this case the search stops earlier, still within the 0.15 dB of trim_resolution. The loss after trim_done, with the detector off, is printed apart (il_trimmed_db, 1.81 dB at typ with nominal inductors, run 19) and is not used for the gap.
 
 What the trim can correct
 -------------------------
@@ -690,7 +699,7 @@ The run at typ took 1533.7 CPU seconds before and 866.6 after (the deck's `rusag
 
 What did not help: a smaller charge tolerance or looser voltage tolerances left the rejected points or stopped the run at the first logic event; the KLU solver saved about 2 percent; looser Newton tolerances left about three iterations a point, which is also what the circuit takes with no XSPICE device at all; starting the search sooner saves at most 3 percent, because the synchroniser cycles and the settled mid code before trim_start are fixed. A step limit of 1.5 ps cut the run to 553 s but moved code 15 by 0.036 dB and the best code from 6 to 5, so it was rejected. Ten CPU minutes, the aim, would need fewer Newton iterations a point (a build of ngspice with its predictor), fewer or cheaper transistor evaluations, or a shorter search, and none of these was done.
 
-On the drawn blocks one run takes 1153 to 1228 CPU seconds over the ten trim runs of the CI run on a clean clone of commit 4634ff7 (the deck's `rusage`, 2026-12-24), against an aim of 18 CPU minutes, and the whole CI took 55 minutes. The CI run of 2026-12-23 gave 1073 to 1163 seconds and 47 minutes, with the same circuit and a deck that read two levels fewer at each clock edge; the detuned run then had L4 at 0.76 of its value instead of 0.47. Extraction writes a device a finger, so the switch devices have five fingers and the bank switches one. Magic also ties the capacitance of every resistor body to ground through 1e15 ohm only, and those weakly tied nodes cost more than the extra transistors. The deck therefore sets rshunt=1e12, which took a 40 ns copy of the typ deck from 179 to 134 CPU seconds against 122 on the schematic (design notes, Device count of the extracted trim run).
+On the drawn blocks one run takes 997 to 1149 CPU seconds over the eighteen trim runs of the CI run on a clean clone of commit 44a20f1 (the deck's `rusage`, 2026-12-24, run 19), against an aim of 18 CPU minutes; the eight runs of the detuned case took 1005 to 1031 s, and the whole CI took 70 minutes on eight cores with other runs alongside. The CI run of commit 4634ff7 gave 1153 to 1228 seconds over ten trim runs and 55 minutes, and the CI run of 2026-12-23 gave 1073 to 1163 seconds and 47 minutes, with the same circuit and a deck that read two levels fewer at each clock edge; the detuned run then had L4 at 0.76 of its value instead of 0.47. Extraction writes a device a finger, so the switch devices have five fingers and the bank switches one. Magic also ties the capacitance of every resistor body to ground through 1e15 ohm only, and those weakly tied nodes cost more than the extra transistors. The deck therefore sets rshunt=1e12, which took a 40 ns copy of the typ deck from 179 to 134 CPU seconds against 122 on the schematic (design notes, Device count of the extracted trim run).
 
 What is not measured yet
 ------------------------

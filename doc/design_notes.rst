@@ -236,4 +236,4 @@ The p1db bench starts every input power from the operating point and reads the l
      - 1.387
      - 1.422
 
-The worst device voltage rises by 6 mV from the 40-cycle figure and was still creeping by 0.2 mV in the last 15 ns; the gain falls by 0.03 dB. Between 12 and 14 dBm the worst voltage rises by about 0.15 V/dB, so the stress limit of 12.38 dBm at fast_hot lies about 0.04 dB lower in the steady state. The 40-cycle bench stays in CI, because the held run costs about 28 CPU minutes a corner. `make p1db-hold` runs the held case (benches/p1db_hold.sp) at fast_hot, the corner with the lowest stress limit, with its own row held_stress_12dbm: the worst device peak after 120 ns at 12 dBm, at most 1.5 V. Its post script fails if a device peak moved by more than 5 mV between the last two windows, 15 ns apart. HOLDRESULT
+The worst device voltage rises by 6 mV from the 40-cycle figure and was still creeping by 0.2 mV in the last 15 ns; the gain falls by 0.03 dB. Between 12 and 14 dBm the worst voltage rises by about 0.15 V/dB, so the stress limit of 12.38 dBm at fast_hot lies about 0.04 dB lower in the steady state. The 40-cycle bench stays in CI, because the held run costs about 28 CPU minutes a corner. `make p1db-hold` runs the held case (benches/p1db_hold.sp) at fast_hot, the corner with the lowest stress limit, with its own row held_stress_12dbm: the worst device peak after 120 ns at 12 dBm, at most 1.5 V. Its post script fails if a device peak moved by more than 5 mV between the last two windows, 15 ns apart. It gives 1.4223 V after 120 ns, 78 mV inside the rating, 4.7 mV above its value 15 ns after the step, and 0.2 mV of movement over the last 15 ns, so held_stress_12dbm is met (make p1db-hold, fast_hot, 2026-12-24).

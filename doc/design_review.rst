@@ -327,7 +327,7 @@ Review of the built macro
      - misleading figure
      - 12 dBm held 120 ns at fast_hot, the corner with the lowest stress limit, with a check that the device voltages have settled, run outside CI by make p1db-hold. A sweep held 15 ns a power did not settle by its own check and was not kept.
      - held_stress_12dbm of make p1db-hold; design notes, Power sweep held to a steady state
-     - The worst device voltage at fast_hot and 12 dBm is 6 mV higher after 120 ns than after 40 cycles, which moves the stress limit about 0.04 dB lower; the 40-cycle figure stays in CI because the held sweep costs about 28 CPU minutes a corner. P1DB_STEADY
+     - The worst device voltage at fast_hot and 12 dBm is 6 mV higher after 120 ns than after 40 cycles, which moves the stress limit about 0.04 dB lower; the 40-cycle figure stays in CI because the held sweep costs about 28 CPU minutes a corner. Held 120 ns, the worst device peak is 1.4223 V, 78 mV inside the rating, and moved 0.2 mV over the last 15 ns (make p1db-hold, fast_hot, 2026-12-24).
    * - R35
      - Code 0's take held the follower's overshoot, about 4 mV above the settled level at typ.
      - margin of the trim rows
