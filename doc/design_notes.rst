@@ -184,6 +184,8 @@ Operating point of the RF benches
 
 sparam and p1db reached their operating points only through ngspice's dynamic gmin stepping, 33 rounds in the sparam log at typ, with warnings that bank resistors exceeded the rhigh model's vmax on the way (CI run, 2026-12-24). The schematic showed the same, so the extraction was not the cause. Two things stopped Newton from converging from zero. The detector's output det had no DC path outside trim: the follower and its sink are off, the track-and-hold's switch is open, and only leakage set its level. Removing either the detector or the track-and-hold from a copy of the sparam deck let the operating point converge, and so did a nodeset on det alone. The detector now has a clamp, a 1 um nMOS driven by its disable, that holds det at vss outside trim in the way that the preset holds the hold node, so both comparator inputs carry the same drain load. Newton still failed from zero whenever a bank bit was high, because it cannot cross the chain of buffer, inverters and rhigh-fed gates in one step, and a nodeset on that bit's pin alone let it converge. The RF benches therefore start every operating point with the control pins low and det at the clamp level, and release them to the levels that the deck sets. All 32 mode and code states of the sparam deck then converge without gmin stepping, and no vmax warning remains, on the schematic and on the extracted core (plain ngspice on copies of the typ run deck, and signoff sim sparam, typ, 2026-12-24). The extracted resistor bodies tied through 1e15 ohm were not the cause: with the same start, the extracted deck converges as directly as the schematic one.
 
+At slow_cold this is not enough. In the CI run of commit 44a20f1 every operating point of sparam and p1db at typ, slow_hot and fast_hot converged directly, while at slow_cold each still went through ngspice's dynamic gmin stepping, which completed every time, so no run fell back to a transient operating point and no vmax warning was printed (run logs of that CI run, 2026-12-24). On copies of the slow_cold sparam deck that solve the first operating point alone (plain ngspice, 2026-12-24), it converges directly with ss devices at 27 C or with tt devices at -40 C, and still steps gmin with ss devices at -40 C and 1.2 V. Neither rshunt=1e12, nor a limit of 1000 DC iterations, gmin of 1e-10, abstol of 1e-10, vntol of 1e-5, nor dropping the nodeset changed that, and neither did removing the detector and track-and-hold or the bank from the deck. The converged point holds no node outside the rails. The node that Newton cannot reach from the start at slow_cold was not found; signoff/pending lists it as rf_operating_point_slow_cold.
+
 Detector error after a carry
 ----------------------------
 

@@ -233,7 +233,7 @@ Review of the specification built
      - misleading figure
      - The detector's output had no DC path outside trim. A clamp now holds det at vss when the detector is disabled. Newton also could not cross a driver chain whose pin is high, so the RF benches start each operating point with the control pins low and release them. The extracted resistor bodies were not the cause, so no tool row is needed.
      - sparam and p1db logs
-     - No gmin stepping and no vmax warning in any of the 32 operating points of sparam (signoff sim sparam, typ, 2026-12-24).
+     - Partly fixed: no gmin stepping and no vmax warning in any operating point of sparam and p1db at typ, slow_hot and fast_hot, and no transient fallback at any corner; at slow_cold every operating point still passes through dynamic gmin stepping, which completes (CI run of commit 44a20f1, 2026-12-24). Still open and listed as rf_operating_point_slow_cold.
    * - R24
      - The macro's sign-off costs about 350 CPU minutes, so CI would not finish on two cores.
      - breaks CI on a two-core machine
