@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from p1db_post import RATING_V
+from p1db_post import RATING_V, StepsError, load_rows
 
 HOLD_FILE = "p1db_hold.txt"
 COLUMNS = ("held_ns", "ant_amplitude_v",
@@ -18,37 +18,9 @@ LEAST_WINDOWS = 2
 SETTLED_PEAK_V = 0.005
 
 
-class HoldError(Exception):
-    pass
-
-
 def load_windows(path):
     """Read the windows that the deck wrote, one row of eight numbers each, in time order."""
-    path = Path(path)
-    if not path.is_file():
-        raise HoldError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(COLUMNS):
-            raise HoldError(f"{path}:{number}: expected {len(COLUMNS)} numbers, found {len(fields)} (a failed measure?)")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise HoldError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise HoldError(f"{path}:{number}: value that is not finite")
-        rows.append(dict(zip(COLUMNS, values)))
-    if len(rows) < LEAST_WINDOWS:
-        raise HoldError(f"{path}: {len(rows)} windows, at least {LEAST_WINDOWS} needed")
-    times = [row["held_ns"] for row in rows]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise HoldError(f"{path}: window times do not rise")
-    if any(row["ant_amplitude_v"] <= 0 for row in rows):
-        raise HoldError(f"{path}: ANT amplitude not positive")
-    return rows
+    return load_rows(path, COLUMNS, LEAST_WINDOWS, "windows")
 
 
 def worst(row):
@@ -59,7 +31,7 @@ def figures(rows):
     first, before, last = rows[0], rows[-2], rows[-1]
     drift = max(abs(last[name] - before[name]) for name in PEAKS)
     if drift > SETTLED_PEAK_V:
-        raise HoldError(f"not settled: a device peak moved {drift:.4f} V between the last two windows, "
+        raise StepsError(f"not settled: a device peak moved {drift:.4f} V between the last two windows, "
                         f"against {SETTLED_PEAK_V} V")
     return {
         "hold_first_worst_v": worst(first),
@@ -79,7 +51,7 @@ def main():
     try:
         rows = load_windows(Path(folder) / HOLD_FILE)
         result = figures(rows)
-    except HoldError as error:
+    except StepsError as error:
         print(f"p1db_hold_post: {error}", file=sys.stderr)
         return 1
 

@@ -20,8 +20,10 @@ class StepsError(Exception):
     pass
 
 
-def load_steps(path):
-    """Read the power steps that the deck wrote, one row of eight numbers each."""
+def load_rows(path, columns, least, what):
+    """Read rows of numbers that a deck wrote, one per line, named by columns.
+
+    The first column must rise from row to row and the ANT amplitude must be positive."""
     path = Path(path)
     if not path.is_file():
         raise StepsError(f"{path}: missing")
@@ -30,23 +32,28 @@ def load_steps(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != len(COLUMNS):
-            raise StepsError(f"{path}:{number}: expected {len(COLUMNS)} numbers, found {len(fields)} (a failed measure?)")
+        if len(fields) != len(columns):
+            raise StepsError(f"{path}:{number}: expected {len(columns)} numbers, found {len(fields)} (a failed measure?)")
         try:
             values = [float(field) for field in fields]
         except ValueError:
             raise StepsError(f"{path}:{number}: not a number in '{line.strip()}'") from None
         if not all(math.isfinite(value) for value in values):
             raise StepsError(f"{path}:{number}: value that is not finite")
-        rows.append(dict(zip(COLUMNS, values)))
-    if len(rows) < LEAST_STEPS:
-        raise StepsError(f"{path}: {len(rows)} steps, at least {LEAST_STEPS} needed")
-    powers = [row["pin_dbm"] for row in rows]
-    if any(later <= earlier for earlier, later in zip(powers, powers[1:])):
-        raise StepsError(f"{path}: input powers do not rise")
+        rows.append(dict(zip(columns, values)))
+    if len(rows) < least:
+        raise StepsError(f"{path}: {len(rows)} {what}, at least {least} needed")
+    order = [row[columns[0]] for row in rows]
+    if any(later <= earlier for earlier, later in zip(order, order[1:])):
+        raise StepsError(f"{path}: {columns[0]} does not rise")
     if any(row["ant_amplitude_v"] <= 0 for row in rows):
         raise StepsError(f"{path}: ANT amplitude not positive")
     return rows
+
+
+def load_steps(path):
+    """Read the power steps that the deck wrote, one row of eight numbers each."""
+    return load_rows(path, COLUMNS, LEAST_STEPS, "steps")
 
 
 def gain_db(row):

@@ -89,7 +89,7 @@ def test_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("line, text", [("105 failed measure", "expected 8 numbers"),
                                         ("105 0.98 1.38 x 0.065 1.35 0.067 1.35", "not a number"),
-                                        ("10 0.98 1.38 1.42 0.065 1.35 0.067 1.35", "do not rise")])
+                                        ("10 0.98 1.38 1.42 0.065 1.35 0.067 1.35", "held_ns does not rise")])
 def test_garbled_file_fails(tmp_path, line, text):
     print(f"one window replaced by '{line}'")
     write(tmp_path, windows())
