@@ -1,9 +1,9 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+import post_run
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -23,15 +23,7 @@ def write(folder, table):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "p1db_hold_post.py")],
-                            capture_output=True, text=True, env=environment, cwd=ROOT)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return post_run.run_post("p1db_hold_post.py", folder)
 
 
 def assert_fails(result, figures, text):

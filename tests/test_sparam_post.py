@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import post_run
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
@@ -61,17 +63,7 @@ def excess_column(stdout):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "sparam_post.py")],
-        capture_output=True, text=True, env=environment, cwd=ROOT,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return result, figures
+    return post_run.run_post("sparam_post.py", folder)
 
 
 def flat_set(folder):
