@@ -123,5 +123,8 @@ foreach common 0.3 0.05 0.6
     echo "decide_ns_cm_high = $&decide_ns"
   end
 end
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

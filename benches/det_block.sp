@@ -79,5 +79,8 @@ echo "settle_down_mv = $&settle_down_mv"
 echo "ripple_mv = $&ripple_mv"
 echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_ua = $&idd_off_ua"
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -156,5 +156,8 @@ if failed = 0
   echo "carry7_err_mv = $&carry7_err_mv"
   echo "ring_mv = $&ring_mv"
 end
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

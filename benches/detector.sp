@@ -61,5 +61,8 @@ let slope = (level[2] - level[0]) / 2 * 1000
 let det_centre = level[1] * 1000
 echo "det_centre_mv = $&det_centre"
 echo "slope_mv_db = $&slope"
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -106,6 +106,8 @@ end
 * The macro's own detector, against the copy at the centre power
 meas tran det_macro avg v(xtop.det) from=14n to=16n
 echo "macro det at $&centre_dbm dBm: $&det_macro V"
-rusage time
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -97,5 +97,8 @@ foreach pin -5 -2 1 4 6 8 10 12 14 16 18 20 22 24 26
   echo "$pin $&aout $&m3vds $&m3vgd $&m4vds $&m4vgd $&bkvds $&bkvgd" >> p1db_steps.txt
   echo "step $pin dBm: ANT amplitude $&aout V"
 end
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -138,5 +138,8 @@ while to_time < hold_end + period/2
   echo "held $&held_ns ns: ANT amplitude $&aout V"
   let to_time = to_time + read_time
 end
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

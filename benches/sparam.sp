@@ -100,5 +100,8 @@ foreach mode tx rx
     end
   end
 end
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -28,5 +28,8 @@ let m3_coff_ff = -imag(i(VTXN))/(2*pi*60e9)*1e15
 let m3_goff_us = -real(i(VTXN))*1e6
 echo "m3_coff_ff = $&m3_coff_ff"
 echo "m3_goff_us = $&m3_goff_us"
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

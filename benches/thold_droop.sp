@@ -83,5 +83,8 @@ echo "droop_mv = $&droop_mv"
 echo "pull = $&pull"
 echo "live_fall_mv = $&live_fall_mv"
 echo "return_mv = $&return_mv"
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -32,5 +32,8 @@ meas tran held avg v(hold) from=52.3n to=52.5n
 meas tran live avg v(det) from=52.3n to=52.5n
 let step_mv_late = (held - live)*1000
 echo "step_mv_late = $&step_mv_late"
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -14,5 +14,8 @@ meas tran held avg v(hold) from=52.3n to=52.5n
 meas tran live avg v(det) from=52.3n to=52.5n
 let step_mv = (held - live)*1000
 echo "step_mv = $&step_mv"
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

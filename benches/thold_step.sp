@@ -70,5 +70,8 @@ tran 0.5p 39.6n 0 0.5p
 meas tran held avg v(hold) from=39.4n to=39.6n
 let first_take_err_mv = (held - $settled40)*1000
 echo "first_take_err_mv = $&first_take_err_mv"
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -142,7 +142,7 @@ dowhile n < 36
   let n = n + 1
 end
 
-* Report the CPU time of the transient
-rusage time
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import sys
 
 AVAILABLE_W = 1e-3
@@ -88,25 +87,10 @@ def evaluate(windows, mid_code=8):
     }
 
 
-def analysis_seconds(path):
-    """CPU seconds of the transient, from the deck's 'rusage time' line in its log."""
-    if not os.path.exists(path):
-        raise TrimError(f"{path} is missing: no simulator log to read the CPU time from")
-    with open(path, errors="replace") as handle:
-        found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", handle.read(), re.MULTILINE)
-    if len(found) != 1:
-        raise TrimError(f"{path}: expected one 'Total analysis time' line, found {len(found)}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise TrimError(f"{path}: analysis time '{found[0]}' is not a number")
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         result = evaluate(read_windows(os.path.join(folder, "windows.txt")))
-        cpu_s = analysis_seconds(os.path.join(folder, "run.log"))
     except TrimError as error:
         print(f"trim_post: {error}", file=sys.stderr)
         return 1
@@ -120,7 +104,6 @@ def main():
         print(f"{name} = {result[name]}")
     for name in ("il_best_db", "il_found_db", "il_gap_db", "il_code0_excess_db", "il_trimmed_db", "il_mid_db"):
         print(f"{name} = {result[name]:.4f}")
-    print(f"cpu_s = {cpu_s:.1f}")
     return 0
 
 

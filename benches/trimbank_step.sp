@@ -55,5 +55,8 @@ echo "c0_ff = $&c0"
 echo "c15_ff = $&c15"
 echo "step_ff = $&step"
 echo "weight_err_pct = $&weight_pct"
+
+* Report the CPU time of the run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

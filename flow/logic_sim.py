@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -105,6 +106,12 @@ def run_reset(gate_level=False):
     return run_icarus(name, "trim_fsm_reset_tb", design + [RESET] + cell_models(), defines)
 
 
+def child_cpu_seconds():
+    """User and system seconds of every simulator and compiler that this bench has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Run the trim logic bench (Verilator and Icarus, RTL and gate level) and the reset test.")
@@ -141,6 +148,7 @@ def main(argv=None):
     print(f"failures = {failures + powerup}")
     print(f"powerup_failures = {powerup}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_s = {child_cpu_seconds():.1f}")
     return 0
 
 

@@ -6,6 +6,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -256,6 +257,8 @@ def main(argv=None):
         print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.3f}")
     print(f"cells = {corners[0][1]['cells']:.0f}")
     print(f"core_area_um2 = {corners[0][1]['core_area_um2']:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -107,37 +107,13 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     losses = [2.5] * 16
     losses[6] = 2.1
     write(tmp_path / "windows.txt", windows_for(losses, found=6))
-    (tmp_path / "run.log").write_text("No. of Data Rows : 361501\nTotal analysis time (seconds) = 1234.5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert trim_post.main() == 0
     out = capsys.readouterr().out
     assert "found_code = 6" in out
     assert "il_gap_db = 0.0000" in out
-    assert "cpu_s = 1234.5" in out
     assert "il_code6_db = 2.1000" in out
     assert "il_code5_db = 2.5000" in out
-
-
-def test_analysis_seconds(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Total elapsed time (seconds) = 2000.1\nTotal analysis time (seconds) = 61.25\n")
-    assert trim_post.analysis_seconds(log) == pytest.approx(61.25)
-    log.write_text("Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n")
-    with pytest.raises(trim_post.TrimError, match="found 2"):
-        trim_post.analysis_seconds(log)
-    log.write_text("Total analysis time (seconds) = fast\n")
-    with pytest.raises(trim_post.TrimError, match="not a number"):
-        trim_post.analysis_seconds(log)
-    with pytest.raises(trim_post.TrimError, match="missing"):
-        trim_post.analysis_seconds(tmp_path / "none.log")
-
-
-def test_main_fails_without_cpu_time(tmp_path, monkeypatch):
-    losses = [2.5] * 16
-    write(tmp_path / "windows.txt", windows_for(losses, found=0))
-    (tmp_path / "run.log").write_text("no timing here\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert trim_post.main() == 1
 
 
 def test_main_fails_without_file(tmp_path, monkeypatch):

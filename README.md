@@ -117,7 +117,7 @@ Run the tests of the measurement scripts and the logic:
 
     make test
 
-`make build` synthesises the trim logic to sg13g2 cells, writes its transistor netlist and compiles its co-simulation image, and both targets above call it. flow/logic_spice.py writes that netlist, because Yosys's own write_spice gives the kit's cells no supply pins, while their SPICE subcircuits end with VDD and VSS. `make plots` runs the sparam, p1db, detector_transfer and model benches at the four corners and one trim at typ, and redraws the datasheet's plots from them (about 40 CPU minutes). `make flow` takes trim_fsm through the OpenROAD flow into build/flow and prints its routing violations and slacks, as the flow bench does. `make model-typ` reruns the model bench at typ and rewrites model/pohtrimswitch_typ.sv, the typical values that the logic bench compiles with the model. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (fast and hot at 1.08 V, slow transistors with bcs passives, fast with wcs, the inductors 5% low and high, the wiring estimates at half and one and a half times, and the detector 3 dB low at slow_cold) and writes doc/crossings.rst. `make inverted-sense` runs the detuned trim case on a copy whose search has its comparison inverted, and `make stuck-low` runs it with a 3 mV offset on a copy whose comparator output is tied low. `make p1db-hold` holds 12 dBm at TX for 120 ns at fast_hot and checks that the switch device voltages have settled within the kit's rating (benches/hold.toml). These take about 45, 20, 20 and 30 minutes and are not part of CI. `make layout` draws swcore and trimbank into build/gds with the kit's PCells, writes swcore's wiring estimates into build/gds/swcore_wiring.sp, and `make build` calls it. The layout scripts need a Python with KLayout's module, given as PYTHON_EXE. `make layout-plots` redraws doc/plots/swcore_layout.png and doc/plots/trimbank_layout.png from the GDS. `make signoff` runs `signoff run` on signoff/swcore.toml and signoff/trimbank.toml (DRC, LVS, extraction and one row on each drawn block) and on signoff/pohtrimswitch.toml (the macro). Only a last line of `SIGNOFF PASS` from each of those commands means the design is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. CI (.ci/run) installs what it needs, builds, runs the tests and the three sign-off runs, and prints signoff/pending.
+`make build` synthesises the trim logic to sg13g2 cells, writes its transistor netlist and compiles its co-simulation image, and both targets above call it. flow/logic_spice.py writes that netlist, because Yosys's own write_spice gives the kit's cells no supply pins, while their SPICE subcircuits end with VDD and VSS. `make plots` runs the sparam, p1db, detector_transfer and model benches at the four corners and one trim at typ, and redraws the datasheet's plots from them (about 40 CPU minutes). `make flow` takes trim_fsm through the OpenROAD flow into build/flow and prints its routing violations and slacks, as the flow bench does. `make model-typ` reruns the model bench at typ and rewrites model/pohtrimswitch_typ.sv, the typical values that the logic bench compiles with the model. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (fast and hot at 1.08 V, slow transistors with bcs passives, fast with wcs, the inductors 5% low and high, the wiring estimates at half and one and a half times, and the detector 3 dB low at slow_cold) and writes doc/crossings.rst. `make inverted-sense` runs the detuned trim case on a copy whose search has its comparison inverted, and `make stuck-low` runs it with a 3 mV offset on a copy whose comparator output is tied low. `make p1db-hold` holds 12 dBm at TX for 120 ns at fast_hot and checks that the switch device voltages have settled within the kit's rating (benches/hold.toml). These take about 45, 20, 20 and 30 minutes and are not part of CI. `make layout` draws swcore and trimbank into build/gds with the kit's PCells, writes swcore's wiring estimates into build/gds/swcore_wiring.sp, and `make build` calls it. The layout scripts need a Python with KLayout's module, given as PYTHON_EXE. `make layout-plots` redraws doc/plots/swcore_layout.png and doc/plots/trimbank_layout.png from the GDS. `make signoff` runs `signoff run` on signoff/swcore.toml and signoff/trimbank.toml (DRC, LVS, extraction and one row on each drawn block) and on signoff/pohtrimswitch.toml (the macro). Only a last line of `SIGNOFF PASS` from each of those commands means the design is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. CI (.ci/run) installs what it needs, builds, runs the tests and the three sign-off runs, prints the CPU seconds of every simulator run of each sign-off with each bench's sum and the total (benches/cpu_report.py, from the `cpu_s` line that every run writes into its log), and prints signoff/pending. A run that left no such line fails CI.
 
 Bench parameters that a row or a corner can set (the comparator offset vos, the inductor tolerances ltol and l4tol, the detector's tone power detector_dbm) take their defaults from benches/defaults.sp, which the configuration includes. A deck never sets them itself, because its own `.param` line would override the row's value.
 
