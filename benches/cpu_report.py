@@ -28,6 +28,18 @@ def run_seconds(log):
     return seconds
 
 
+def transistors(log):
+    """Transistor count of a run whose deck printed ngspice's inventory, or None."""
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if "Circuit Inventory" not in text:
+        return None
+    found = re.findall(r"^PSP103VA:\s*(\d+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ReportError(f"{log}: the inventory names PSP103VA {len(found)} times, expected once")
+    return int(found[0])
+
+
 def find_runs(folder):
     """Every simulator run under a sign-off folder, as (bench, run, log), the clean and planted copies too."""
     if not os.path.isdir(folder):
@@ -38,33 +50,42 @@ def find_runs(folder):
         parts = os.path.relpath(top, folder).split(os.sep)
 
         # A run folder is spec/BENCH/RUN, in the sign-off folder or in a fault's copy of it
-        if len(parts) < 3 or parts[-3] != "spec" or "run.log" not in files:
+        # A deck writes run.log and a command bench command.log.
+        if len(parts) < 3 or parts[-3] != "spec":
+            continue
+        logs = [name for name in ("run.log", "command.log") if name in files]
+        if len(logs) != 1:
             continue
         prefix = "/".join(parts[:-3])
         bench = parts[-2] if not prefix else f"{prefix}/{parts[-2]}"
-        runs.append((bench, parts[-1], os.path.join(top, "run.log")))
+        runs.append((bench, parts[-1], os.path.join(top, logs[0])))
     if not runs:
-        raise ReportError(f"{folder} holds no run folder spec/BENCH/RUN with a run.log")
+        raise ReportError(f"{folder} holds no run folder spec/BENCH/RUN with a run.log or command.log")
     return runs
 
 
 def tally(runs):
-    """Seconds of each run, and each bench's runs, sum and largest run; errors name every run without a figure."""
+    """Each bench's runs, sum, largest run and transistor counts; errors name every run without a figure."""
     benches = {}
+    devices = {}
     errors = []
     for bench, run, log in runs:
         try:
             seconds = run_seconds(log)
+            count = transistors(log)
         except ReportError as error:
             errors.append(str(error))
             continue
         benches.setdefault(bench, []).append((run, seconds))
+        if count is not None:
+            devices[(bench, run)] = count
     if errors:
         raise ReportError("runs without a CPU figure:\n  " + "\n  ".join(errors))
     summary = {}
     for bench, items in benches.items():
         largest = max(items, key=lambda item: item[1])
-        summary[bench] = {"runs": items, "sum": sum(s for _, s in items), "largest": largest}
+        summary[bench] = {"runs": items, "sum": sum(s for _, s in items), "largest": largest,
+                          "transistors": {run: devices[(bench, run)] for run, _ in items if (bench, run) in devices}}
     return summary
 
 
@@ -73,7 +94,9 @@ def report(folder, summary, per_run=True):
     if per_run:
         for bench in sorted(summary):
             for run, seconds in sorted(summary[bench]["runs"]):
-                lines.append(f"  {bench:<34} {run:<40} {seconds:9.1f}")
+                count = summary[bench]["transistors"].get(run)
+                devices = f"  {count} transistors" if count is not None else ""
+                lines.append(f"  {bench:<34} {run:<40} {seconds:9.1f}{devices}")
     lines.append(f"  {'bench':<34} {'runs':>5} {'sum':>10}   largest run")
     total = 0.0
     count = 0

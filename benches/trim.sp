@@ -8,8 +8,20 @@ Whole-circuit trim search at 0 dBm and 60 GHz
 VDD vdd 0 {vdd}
 VDDT vdd_trim 0 {vdd}
 
+* Tone and time step
+* Trapezoidal steps of a fixed length h show the network a tone at f as one at tan(pi f h)/(pi h).
+* The source is pre-warped so that 1.75 ps steps show it 60.72 GHz, as the former 1 ps steps showed
+* a 60 GHz tone. Steps of 2 ps moved code 15's loss by 0.024 dB. No multiple of the step may equal
+* the logic's 300 ps output delay, or a time point lands within rounding of an output event and the
+* run stops with a time step too small.
+.param tone_step=1.747778p
+.param tone_seen=60.719g
+.param half_turn=3.141592653589793
+.param tone_source={atan(half_turn*tone_seen*tone_step)/(half_turn*tone_step)}
+.csparam step_ctl={tone_step}
+
 * RF ports, 0 dBm available at TX
-VTX tx_src 0 sin(0 0.632456 60g)
+VTX tx_src 0 sin(0 0.632456 {tone_source})
 RTX tx_src tx 50
 RANT ant 0 50
 RRX rx 0 50
@@ -39,21 +51,10 @@ ATESTER [d_clk d_reset d_start] tester_vectors
 .model trim_logic d_cosim delay=300p simulation="ivlng" sim_args=["$ROOT/build/logic/trim_fsm_cosim.vvp"]
 ALOGIC [d_clk d_reset d_start d_mode d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_cmp]
 + [d_bank3 d_bank2 d_bank1 d_bank0 d_done d_code3 d_code2 d_code1 d_code0 d_en d_ph d_take] trim_logic
+* trim_done and code[3:0] are read at the bridge, because the tester pins load nothing that the search sees
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=150p t_fall=150p)
 AOUT [d_bank3 d_bank2 d_bank1 d_bank0 d_done d_code3 d_code2 d_code1 d_code0 d_en d_ph d_take]
-+ [bank3 bank2 bank1 bank0 a_done a_code3 a_code2 a_code1 a_code0 trim_en ph take] to_analog
-
-* Macro outputs through the kit's buffers
-XBUF_DONE trim_done a_done vdd_trim 0 sg13g2_buf_1
-XBUF_CODE3 code3 a_code3 vdd_trim 0 sg13g2_buf_1
-XBUF_CODE2 code2 a_code2 vdd_trim 0 sg13g2_buf_1
-XBUF_CODE1 code1 a_code1 vdd_trim 0 sg13g2_buf_1
-XBUF_CODE0 code0 a_code0 vdd_trim 0 sg13g2_buf_1
-CDONE trim_done 0 20f                            ; tester pin load
-CCODE3 code3 0 20f
-CCODE2 code2 0 20f
-CCODE1 code1 0 20f
-CCODE0 code0 0 20f
++ [bank3 bank2 bank1 bank0 trim_done code3 code2 code1 code0 trim_en ph take] to_analog
 
 * Macro
 XTOP tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim 0 pohtrimswitch
@@ -63,8 +64,7 @@ XLOAD_CMP cmp_load cmp vdd_trim 0 sg13g2_buf_1        ; logic input as the compa
 * Comparator offset, for the control section
 .csparam vos_ctl={vos}
 
-* Trapezoidal steps of at most 1 ps keep the 60 GHz reactances within about 1 percent. Relative
-* tolerance is relaxed to 1e-3 here because every code is compared within the same run.
+* Relative tolerance is relaxed to 1e-3 here because every code is compared within the same run.
 * The extracted blocks tie each resistor body's capacitance to ground through 1e15 ohm only, and
 * those nodes cost a third of the run. A 1e12 ohm shunt on every node removes that cost and drains
 * the hold capacitor by less than 1 uV over a comparison.
@@ -95,14 +95,13 @@ dowhile cycle < 37
 end
 
 * Keep trtol at its default
-* XSPICE lowers trtol to 1 whenever A devices are present, which splits the 1 ps steps and rejects
+* XSPICE lowers trtol to 1 whenever A devices are present, which splits the steps and rejects
 * about a quarter of them. With the default, the step limit alone sets the step.
 set xtrtol=7
 
-* Step limit just under 1 ps
-* No multiple of the limit may equal the logic's 300 ps output delay. At exactly 1 ps, a time point
-* can land within rounding of an output event, and the run stops with a time step too small.
-tran 1p 361.5n 0 0.99873p
+* Print the device count, then run the search at the fixed step
+inventory
+tran 1p 361.5n 0 $&step_ctl
 
 * Write one line a clock cycle: ANT level, codes, detector and held levels
 shell rm -f windows.txt

@@ -239,3 +239,14 @@ The p1db bench starts every input power from the operating point and reads the l
      - 1.422
 
 The worst device voltage rises by 6 mV from the 40-cycle figure and was still creeping by 0.2 mV in the last 15 ns; the gain falls by 0.03 dB. Between 12 and 14 dBm the worst voltage rises by about 0.15 V/dB, so the stress limit of 12.38 dBm at fast_hot lies about 0.04 dB lower in the steady state. The 40-cycle bench stays in CI, because the held run costs about 28 CPU minutes a corner. `make p1db-hold` runs the held case (benches/p1db_hold.sp) at fast_hot, the corner with the lowest stress limit, with its own row held_stress_12dbm: the worst device peak after 120 ns at 12 dBm, at most 1.5 V. Its post script fails if a device peak moved by more than 5 mV between the last two windows, 15 ns apart. It gives 1.4223 V after 120 ns, 78 mV inside the rating, 4.7 mV above its value 15 ns after the step, and 0.2 mV of movement over the last 15 ns, so held_stress_12dbm is met (make p1db-hold, fast_hot, 2026-12-24).
+
+Trim run at a longer step
+-------------------------
+
+A profile of the extracted trim deck at typ, cut to 10 ns and run under perf, put 55 percent of the time in the PSP model's code and 16 percent in the maths library that it calls, 2 percent in the resistor model and 19 percent in ngspice itself. The run holds 191 PSP transistors: swcore 15, trimbank 17, gatedrv 34, envdet 14, trackhold 15, sacomp 36, and 60 in the kit's cells, 24 of them in the bench's tester-pin buffers. Every time point takes 3.0 Newton iterations at 1 and at 2 ps, and still 3.0 with reltol at 2e-3 or with vntol at 10 uV and abstol at 1 nA, so the cost follows time points times transistors.
+
+Trapezoidal integration at a fixed step h shows the network a tone at f as one at tan(pi f h)/(pi h), 60.72 GHz for 60 GHz at the former 0.99873 ps. Doubling the step with the tone unchanged lowered the ANT level by 0.25 dB on a 40 ns copy of the deck. A source pre-warped to atan(pi f_seen h)/(pi h) shows the network the same frequency at any step. The deck now runs at 1.75 ps with the source set so that the network sees 60.72 GHz as before. Over the whole run at typ no code's loss moved by more than 0.0041 dB (signoff sim trim, typ, no offset, before and after the change, 2026-12-24). At 2 ps the steady ANT level of the fused code on the 40 ns copy held within 0.001 dB, but over the search the losses tilted by up to 0.024 dB at code 15, because the pre-warp holds for the linear network only, and the detector's harmonics then fall elsewhere. At 2.5 and 3 ps the 40 ns copy was 0.12 to 0.18 dB off, and the step control split steps, so those saved nothing.
+
+The pre-warp keeps what the former step showed, 1.2 percent above the tone. Against a 0.25 ps run of the 40 ns copy, which shows 60.04 GHz, the former 1 ps deck reads the fused code 0.040 dB and code 0 0.015 dB lower (plain ngspice on copies of the typ run deck, 2026-12-24). A 2 ps copy pre-warped to exactly 60 GHz lies within 0.002 and 0.007 dB of that reference. The trim rows compare codes within one run, so a shift that all codes share does not enter them.
+
+The bench's tester-pin buffers on trim_done and code[3:0] loaded nothing that the search sees, and the trim bench now reads those pins at the logic's output bridge. The front end's four code buffers repeated what the gate driver's first inverters do, and the logic's outputs now drive those inverters directly. Together these remove 36 of the 191 transistors, and they moved no code's loss by more than 0.0004 dB at typ (same runs).

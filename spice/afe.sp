@@ -23,13 +23,8 @@ RWRX rx_wire rx {wire_rx_r*wtol}
 
 * Trim bank and drivers
 XBANK antn k0 k1 k2 k3 n0 n1 n2 n3 vss trimbank
-XDRV mode code0 code1 code2 code3 g3 b3 g4 b4 k0 k1 k2 k3 n0 n1 n2 n3 vdd vss gatedrv
-
-* Logic outputs into the switch domain
-XBUF0 code0 bank0 vdd vss sg13g2_buf_1
-XBUF1 code1 bank1 vdd vss sg13g2_buf_1
-XBUF2 code2 bank2 vdd vss sg13g2_buf_1
-XBUF3 code3 bank3 vdd vss sg13g2_buf_1
+* The drivers' first inverters take the logic outputs into the switch domain
+XDRV mode bank0 bank1 bank2 bank3 g3 b3 g4 b4 k0 k1 k2 k3 n0 n1 n2 n3 vdd vss gatedrv
 
 * Detector and track-and-hold
 XBUFEN en trim_en vdd_trim vss sg13g2_buf_1

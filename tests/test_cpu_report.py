@@ -11,10 +11,10 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import cpu_report  # noqa: E402
 
 
-def write_run(folder, path, text):
+def write_run(folder, path, text, log="run.log"):
     run = folder.joinpath(*path.split("/"))
     run.mkdir(parents=True)
-    (run / "run.log").write_text(text)
+    (run / log).write_text(text)
 
 
 def test_run_seconds_reads_the_figure(tmp_path):
@@ -44,14 +44,30 @@ def test_tally_sums_each_bench_and_names_its_largest_run(tmp_path, typ, cold):
     write_run(tmp_path, "spec/trim/typ", f"cpu_s = {typ}\n")
     write_run(tmp_path, "spec/trim/slow_cold", f"cpu_s = {cold}\n")
     write_run(tmp_path, "spec/sparam/typ", "cpu_s = 20\n")
+    write_run(tmp_path, "spec/standby/typ_temp_85", "cpu_s = 100\n", log="command.log")
     write_run(tmp_path, "faults/clean-spec/run/spec/sparam/typ", "cpu_s = 30\n")
     summary = cpu_report.tally(cpu_report.find_runs(str(tmp_path)))
     assert summary["trim"]["sum"] == pytest.approx(1200.0)
     assert summary["trim"]["largest"] == (("slow_cold", 700.0) if cold > typ else ("typ", 700.0))
     assert summary["faults/clean-spec/run/sparam"]["sum"] == pytest.approx(30.0)
+    assert summary["standby"]["sum"] == pytest.approx(100.0)
     text, total = cpu_report.report(str(tmp_path), summary)
-    assert total == pytest.approx(1250.0)
-    assert "all" in text.splitlines()[-1] and "1250.0" in text.splitlines()[-1]
+    assert total == pytest.approx(1350.0)
+    assert "all" in text.splitlines()[-1] and "1350.0" in text.splitlines()[-1]
+
+
+def test_report_prints_the_transistor_count_of_a_run_with_an_inventory(tmp_path):
+    inventory = "Circuit Inventory\n\nCapacitor: 576\nPSP103VA: 171\nr3_cmc: 48\n\ncpu_s = 480.5\n"
+    write_run(tmp_path, "spec/trim/typ", inventory)
+    write_run(tmp_path, "spec/sparam/typ", "cpu_s = 3\n")
+    summary = cpu_report.tally(cpu_report.find_runs(str(tmp_path)))
+    assert summary["trim"]["transistors"] == {"typ": 171}
+    assert summary["sparam"]["transistors"] == {}
+    text, _ = cpu_report.report(str(tmp_path), summary)
+    assert "480.5  171 transistors" in text
+    write_run(tmp_path, "spec/trim/slow_cold", "Circuit Inventory\nCapacitor: 5\ncpu_s = 1\n")
+    with pytest.raises(cpu_report.ReportError, match="PSP103VA 0 times"):
+        cpu_report.tally(cpu_report.find_runs(str(tmp_path)))
 
 
 def test_tally_names_every_run_without_a_figure(tmp_path):
