@@ -1,6 +1,6 @@
 * Front end and comparator around one fixed logic state, 60 GHz tone at TX
 
-* The including command sets tone_dbm, first_code, trim_on (0 or 1), stop_ns and window_ns.
+* The including command sets tone_dbm, first_code, trim_on (0 or 1), stop_ns, window_ns and step_ps.
 * With trim_on, the bank steps through three codes from first_code, one every 20 ns, with the
 * strobe phase and take of a search slot.
 .func bitof(number, place) {floor(number/2^place) - 2*floor(number/2^(place+1))}
@@ -44,10 +44,14 @@ XTOP tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim
 .csparam stop_time={stop_ns*1e-9}
 .csparam window_start={(stop_ns - window_ns)*1e-9}
 
-* Trapezoidal steps of at most 1 ps, as in the trim bench, because only averaged currents are read
+* Trapezoidal steps of at most step_ps
+* Trapezoidal integration warps 60 GHz by 1.2% at 1 ps and by 5% at 2 ps. Only averaged currents
+* are read, and 2 ps rather than 1 ps lowers the trim-mode current by 1.2% (trimcur, typ, 2026-12-24).
+.csparam step_time={step_ps*1p}
 .options method=trap reltol=1e-3
 .control
-tran 1p $&stop_time $&window_start 1p
+save i(VDDT) i(VDD)
+tran $&step_time $&stop_time $&window_start $&step_time
 meas tran i_trim avg i(VDDT) from=$&window_start to=$&stop_time
 meas tran i_switch avg i(VDD) from=$&window_start to=$&stop_time
 let trim_ua = -i_trim*1e6

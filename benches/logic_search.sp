@@ -1,15 +1,16 @@
-* Synthesised trim logic on transistors over a whole search, clk running
+* Synthesised trim logic on transistors, clk running
 
-* The including command puts the logic netlist ahead of this file. Windows in ns: idle from 100
-* to 300 before trim_start at 300, the search from 380 to 620, idle from 800 to 1000 after trim_done.
+* The including command puts the logic netlist ahead of this file and sets reset_ns, start_ns,
+* from_ns, to_ns and stop_ns. With held=1, reset stays low and trim_start high from the start, and
+* the command sets the registers with .ic lines.
 
 * Supplies and inputs
 VDDT vdd_trim 0 {vdd}
 VCLK clk_src 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 RCLK clk_src clk 50
-VRESET reset_src 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
+VRESET reset_src 0 pwl(0 {vdd*(1 - held)} {reset_ns*1n} {vdd*(1 - held)} {reset_ns*1n + 0.1n} 0)
 RRESET reset_src reset 1k
-VSTART start_src 0 pwl(0 0 300n 0 300.1n {vdd})
+VSTART start_src 0 pwl(0 {vdd*held} {start_ns*1n} {vdd*held} {start_ns*1n + 0.1n} {vdd})
 RSTART start_src trim_start 1k
 VMODE mode_src 0 {vdd}
 RMODE mode_src mode 1k
@@ -37,19 +38,22 @@ XLOAD_EN load_en trim_en vdd_trim 0 sg13g2_buf_1
 XLOAD_PH load_ph ph vdd_trim 0 sg13g2_buf_1
 XLOAD_TAKE load_take take vdd_trim 0 sg13g2_buf_1
 
+* Window of the average
+.csparam stop_time={stop_ns*1n}
+.csparam window_start={from_ns*1n}
+.csparam window_end={to_ns*1n}
+
+* Steps of up to 1 ns between edges
+* ngspice averages from the first to the last saved point inside the window, so each end sits on a
+* clk edge, where the source always puts a point.
 .control
-tran 200p 1000n
-meas tran i_before avg i(VDDT) from=100n to=300n
-meas tran i_search avg i(VDDT) from=380n to=620n
-meas tran i_after avg i(VDDT) from=800n to=1000n
-meas tran done_v find v(trim_done) at=800n
-meas tran en_v find v(trim_en) at=800n
-let before_ua = -i_before*1e6
-let search_ua = -i_search*1e6
-let after_ua = -i_after*1e6
-echo "logic_before_ua = $&before_ua"
-echo "logic_search_ua = $&search_ua"
-echo "logic_after_ua = $&after_ua"
+save i(VDDT) v(trim_done) v(trim_en)
+tran 200p $&stop_time 0 1n
+meas tran i_logic avg i(VDDT) from=$&window_start to=$&window_end
+meas tran done_v find v(trim_done) at=$&stop_time
+meas tran en_v find v(trim_en) at=$&stop_time
+let logic_ua = -i_logic*1e6
+echo "logic_ua = $&logic_ua"
 echo "logic_done_v = $&done_v"
 echo "logic_en_v = $&en_v"
 .endc

@@ -9,6 +9,10 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# Flip-flop of the logic netlist, whose slave latch holds net5 (the output's level) and net2, and
+# whose master latch holds net4 (the same level) and net6
+FLOP = "sg13g2_dfrbpq_1"
+
 # Files that a body deck needs ahead of it
 EXTRA = {
     "frontend.sp": ["spice/afe.sp", "spice/pohtrimswitch.sp"],
@@ -84,6 +88,14 @@ def header_and_netlist():
     return f".include {paths[0]}\n.include {paths[1]}\n"
 
 
+def supply_volts():
+    value = os.environ.get("SIGNOFF_VDD")
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise RunError(f"SIGNOFF_VDD is unset or not a number ({value})")
+
+
 def prepare():
     """Run folder of a command bench, with its .spiceinit written, and the lines that load its models and cells."""
     folder = os.environ.get("SIGNOFF_DIR")
@@ -96,8 +108,8 @@ def prepare():
     return folder, header_and_netlist() + f".include {stdcells}\n"
 
 
-def deck(title, loads, body, params=None):
-    """A deck that loads models and cells, sets params, and includes a body deck of benches/."""
+def deck(title, loads, body, params=None, extra=None):
+    """A deck that loads models and cells, sets params, adds extra lines, and includes a body deck of benches/."""
     body_path = os.path.join(ROOT, "benches", body)
     for path in [body_path] + [os.path.join(ROOT, name) for name in EXTRA.get(body, [])]:
         if not os.path.exists(path):
@@ -105,5 +117,28 @@ def deck(title, loads, body, params=None):
     lines = [title, loads.rstrip("\n")]
     lines += [f".include {os.path.join(ROOT, name)}" for name in EXTRA.get(body, [])]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    lines += list(extra or [])
     lines += [f".include {body_path}", ".end", ""]
     return "\n".join(lines)
+
+
+def register_state(netlist, instance, state, vdd):
+    """.ic lines that put every flip-flop of a logic netlist into state, a value for each output net."""
+    if not os.path.exists(netlist):
+        raise RunError(f"{netlist} is missing")
+    flops = {}
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 2 and words[-1] == FLOP:
+                flops[words[1]] = words[0].lower()
+    if set(flops) != set(state):
+        raise RunError(f"the flip-flops of {netlist} hold {sorted(flops)}, not {sorted(state)}")
+
+    # Set both latches of each flip-flop, since either may be the transparent one at t = 0
+    lines = []
+    for net, name in flops.items():
+        high, low = (vdd, 0) if state[net] else (0, vdd)
+        node = f"{instance}.{name}"
+        lines.append(f".ic v({node}.net5)={high:g} v({node}.net2)={low:g} v({node}.net4)={high:g} v({node}.net6)={low:g}")
+    return lines
