@@ -36,7 +36,7 @@ Inverters left by flop mapping
 Logic on transistors too slow at a fine step
 --------------------------------------------
 
-The synthesised logic on kit-cell transistors ran far beyond the CPU budget over a whole search at a 20 ps step. The logic runs of the standby and trim-current benches have no 60 GHz tone, so they now allow a 200 ps step between edges, which brings one run to about 260 CPU seconds at tt.
+The synthesised logic on kit-cell transistors ran far beyond the CPU budget over a whole search at a 20 ps step. The logic runs of the standby and trim-current benches have no 60 GHz tone, so they allow steps of up to 1 ns between clock edges, where the source always puts a point. Each average spans whole periods of the comparator pattern, four clock cycles, because the idle current swings from 1.10 to 1.52 uA from one clock period to the next with the cmp input, and each window ends on a clock edge, because `meas avg` averages only between the first and the last point inside the window. The trim-current bench runs one whole search from reset and averages the slots of codes 3 to 14 (178 CPU seconds at typ with its front-end run). The standby bench reads the logic idle after reset, and idle from the state that a search leaves, set with `.ic` on the flip-flops, because a search run to its end settles slowly: 20 to 60 ns after trim_done it still read 4.6 percent above the level that it reaches some 250 ns later (standby logic, typ, plain ngspice, 2026-12-24). A standby run takes 53 to 67 CPU seconds a corner (signoff sim standby, every corner, 2026-12-24).
 
 Hold step below its target
 --------------------------
