@@ -29,6 +29,7 @@ COB outb 0 5f
 
 .control
 set num_threads=1
+save i(VDD) v(vdd) v(clk) v(out) v(xdut.xp) v(xdut.xn) v(xdut.pap) v(xdut.pan)
 op
 set supply = "$&v(vdd)"
 let level = $supply/2
@@ -48,34 +49,75 @@ let idd_off_ua = -idd_off*1e6
 echo "idd_off_ua = $&idd_off_ua"
 alter VEN dc = $supply
 
+* Find the preamplifier's zero at DC, where the first search starts
+let plus = 0.3 + 0.25m
+let minus = 0.3 - 0.25m
+alter VP dc = $&plus
+alter VN dc = $&minus
+op
+let split_plus = v(xdut.pap) - v(xdut.pan)
+set split_plus = "$&split_plus"
+let plus = 0.3 - 0.25m
+let minus = 0.3 + 0.25m
+alter VP dc = $&plus
+alter VN dc = $&minus
+op
+let split_minus = v(xdut.pap) - v(xdut.pan)
+let zero = 0.5m*(split_minus + $split_plus)/(split_minus - $split_plus)
+let grid = ceil((zero + 0.025)*1024/0.05)
+let grid = grid*(grid ge 1)*(grid le 1023) + (grid lt 1) + 1023*(grid gt 1023)
+set next = "$&grid"
+
 * Offset and decision time at three input levels
-* A bisection point left undecided at the end of the strobe lies within microvolts of the offset, so it counts as a low decision. The checks 5 mV either side still fail a comparator that never decides.
+* The offset is the step of the 48.8 uV grid, the points that a bisection of +-25 mV tests, where
+* the decision turns from low to high. Each search starts at the offset found before it, widens in
+* doubling steps until it brackets the turn, then halves the bracket. A comparator whose decision
+* rises with its input gives the bisection's offset in about a third of its transients.
+* A grid point left undecided at the end of the strobe lies within microvolts of the offset, so it
+* counts as a low decision. The checks 5 mV either side still fail a comparator that never decides.
 foreach common 0.3 0.05 0.6
-  set low = -0.025
-  set high = 0.025
-  repeat 10
-    let mid = ($low + $high)/2
-    set middle = "$&mid"
-    let plus = $common + $middle/2
-    let minus = $common - $middle/2
+  set low = 0
+  set high = 1024
+  set step = 0
+  while $high - $low > 1
+    let middle = -0.025 + $next*0.05/1024
+    let plus = $common + middle/2
+    let minus = $common - middle/2
     alter VP dc = $&plus
     alter VN dc = $&minus
-    tran 5p 5.5n 0 5p
+    tran 20p 5.5n 0 20p
     meas tran xp find v(xdut.xp) at=5.5n
     meas tran xn find v(xdut.xn) at=5.5n
     meas tran decision find v(out) at=5.5n
-    if (xn - xp > $valid) & (decision > $half)
-      set high = "$middle"
+    let high_side = (xn - xp gt $valid) & (decision gt $half)
+    if high_side
+      set high = $next
     else
-      set low = "$middle"
+      set low = $next
     end
+
+    * Widen while the decisions keep their side, then halve
+    if $step = 0
+      let widen = 1 - 2*high_side
+    else
+      let widen = 2*$step
+    end
+    let turned = ((widen lt 0) & (high_side eq 0)) | ((widen gt 0) & high_side)
+    let grid = $next + widen
+    if turned | ($step = 1024) | (grid <= $low) | (grid >= $high)
+      let grid = floor(($low + $high)/2)
+      let widen = 1024
+    end
+    set next = "$&grid"
+    set step = "$&widen"
   end
-  let level = ($low + $high)/2
+  let level = -0.025 + ($low + 0.5)*0.05/1024
   set offset = "$&level"
   if abs($offset) > 0.0249
     echo "comparator: offset outside +-25 mV at $common V"
     quit 1
   end
+  set next = $high
 
   * Clear decisions 5 mV either side
   foreach side 1 -1
@@ -83,7 +125,7 @@ foreach common 0.3 0.05 0.6
     let minus = $common - ($offset + $side*5m)/2
     alter VP dc = $&plus
     alter VN dc = $&minus
-    tran 5p 5.5n 0 5p
+    tran 20p 5.5n 0 20p
     meas tran xp find v(xdut.xp) at=5.5n
     meas tran xn find v(xdut.xn) at=5.5n
     meas tran decision find v(out) at=5.5n
@@ -100,7 +142,7 @@ foreach common 0.3 0.05 0.6
   let minus = $common - ($offset + 1m)/2
   alter VP dc = $&plus
   alter VN dc = $&minus
-  tran 5p 5.5n 0 5p
+  tran 20p 5.5n 0 20p
   let tdecide = -1
   meas tran tstrobe when v(clk)=$half rise=1
   meas tran tdecide when v(out)=$half rise=1
