@@ -10,11 +10,22 @@
 * Supplies
 VDD vdd 0 {vdd}
 
+* Tone and time step
+* Trapezoidal steps of a fixed length h show a tone at f as one at tan(pi f h)/(pi h). The sources
+* are pre-warped so that 1 ps steps show the detector 60.18 GHz, as 0.5 ps steps showed it a 60 GHz
+* tone, at half the time points.
+.param tone_step=1p
+.param tone_seen=60.178g
+.param half_turn=3.141592653589793
+.param tone_source={atan(half_turn*tone_seen*tone_step)/(half_turn*tone_step)}
+.param code0_phase={360*(tone_source*22.5n - floor(tone_source*22.5n))}
+.csparam step_ctl={tone_step}
+
 * ANT node, 60 GHz through 25 ohm
 * The amplitudes give the live levels of the fused code and of code 0 in the whole-circuit trim
-* run at typ. The second source starts on a whole period, so the tone keeps its phase.
-VRF rfa rfb sin(0 {ant_amp_fuse} 60g)
-VRF0 rfb 0 sin(0 {ant_amp - ant_amp_fuse} 60g 22.5n)
+* run at typ. The second source starts in the phase of the first, so the tone keeps its phase.
+VRF rfa rfb sin(0 {ant_amp_fuse} {tone_source})
+VRF0 rfb 0 sin(0 {ant_amp - ant_amp_fuse} {tone_source} 22.5n 0 {code0_phase})
 RRF rfa antn 25
 CANT antn 0 20f
 

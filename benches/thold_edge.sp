@@ -11,7 +11,7 @@ save v(hold) v(det)
 * Hold edge 300 ps early, on time and 300 ps late
 alterparam shift = -300p
 reset
-tran 0.5p 52.5n 0 0.5p
+tran 1p 52.5n 0 $&step_ctl
 meas tran held avg v(hold) from=52.3n to=52.5n
 meas tran live avg v(det) from=52.3n to=52.5n
 let step_mv_early = (held - live)*1000
@@ -19,7 +19,7 @@ echo "step_mv_early = $&step_mv_early"
 
 alterparam shift = 0
 reset
-tran 0.5p 52.5n 0 0.5p
+tran 1p 52.5n 0 $&step_ctl
 meas tran held avg v(hold) from=52.3n to=52.5n
 meas tran live avg v(det) from=52.3n to=52.5n
 let step_mv_nominal = (held - live)*1000
@@ -27,7 +27,7 @@ echo "step_mv_nominal = $&step_mv_nominal"
 
 alterparam shift = 300p
 reset
-tran 0.5p 52.5n 0 0.5p
+tran 1p 52.5n 0 $&step_ctl
 meas tran held avg v(hold) from=52.3n to=52.5n
 meas tran live avg v(det) from=52.3n to=52.5n
 let step_mv_late = (held - live)*1000

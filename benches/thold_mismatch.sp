@@ -7,7 +7,7 @@ Designed hold step under mismatch, one slot after code 0 is taken
 .control
 set num_threads=1
 save v(hold) v(det)
-tran 0.5p 52.5n 0 0.5p
+tran 1p 52.5n 0 $&step_ctl
 
 * Held minus live level just before code 1 is strobed, at code 0's live level
 meas tran held avg v(hold) from=52.3n to=52.5n
