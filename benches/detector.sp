@@ -8,8 +8,30 @@ Detector slope at 0 dBm into TX
 VDD vdd 0 {vdd}
 VDDT vdd_trim 0 {vdd}
 
-* RF ports
-VTX tx_src 0 dc 0 ac 1 sin(0 0.632456 60g)
+* Trapezoidal step and pre-warped tone
+* At a fixed step h the trapezoidal rule shows a tone at f as tan(pi f h)/(pi h). The source is set
+* so that the network sees 60.719 GHz, as the trim bench's 0.99873 ps steps show a 60 GHz tone.
+.param step_h=1.99746e-12
+.param f_seen=60.719e9
+.param f_src={atan(3.14159265358979*f_seen*step_h)/(3.14159265358979*step_h)}
+
+* Power steps, 1 dB apart about detector_dbm
+* A 1 dB step settled with the same 1.8 ns time constant as the start from no tone in a run at typ
+* on 2026-12-24, so each later power is held 12 ns against 16 ns for the first. Each step starts on
+* a whole period of the tone, so that the added sines stay in phase.
+.param first_ns=16
+.param step_ns=12
+.param step1_time={floor(first_ns*1e-9*f_src)/f_src}
+.param step2_time={floor((first_ns+step_ns)*1e-9*f_src)/f_src}
+.param stop_time={step2_time+step_ns*1e-9}
+.param amp_low={2*sqrt(0.1*exp(0.230258509*(detector_dbm-1)))}
+.param amp_mid={2*sqrt(0.1*exp(0.230258509*detector_dbm))}
+.param amp_high={2*sqrt(0.1*exp(0.230258509*(detector_dbm+1)))}
+
+* RF ports, the tone rising by 1 dB at each step
+VTX tx_src tx_step1 dc 0 ac 1 sin(0 {amp_low} {f_src})
+VSTEP1 tx_step1 tx_step2 dc 0 sin(0 {amp_mid-amp_low} {f_src} {step1_time})
+VSTEP2 tx_step2 0 dc 0 sin(0 {amp_high-amp_mid} {f_src} {step2_time})
 RTX tx_src tx 50
 RANT ant 0 50
 RRX rx 0 50
@@ -36,21 +58,35 @@ XTOP tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim
 + ltol={ltol} l4tol={l4tol}
 .csparam vdd_ctl={vdd}
 .csparam centre_dbm={detector_dbm}
+.csparam step_h={step_h}
+.csparam step1_time={step1_time}
+.csparam step2_time={step2_time}
+.csparam stop_time={stop_time}
 
-.options method=gear maxord=2
+* Relative tolerance is relaxed to 1e-3 so that the step limit alone sets the step. At 1e-4 the
+* truncation error control cut the step to about 0.66 ps at typ (run of 2026-12-24), where the tone
+* is no longer pre-warped. A 1e12 ohm shunt on every node removes the Newton cost of the extracted
+* resistor bodies' floating nodes, and it left det unchanged to 1 uV in the same run.
+.options method=trap reltol=1e-3 rshunt=1e12
 .include $ROOT/benches/worst_code.inc
 .control
-* Three input powers, 1 dB apart about detector_dbm
+* Run the three powers in one transient
 setplot const
 let level = vector(3)
+let ends = vector(3)
+let ends[0] = step1_time
+let ends[1] = step2_time
+let ends[2] = stop_time
+save xtop.det
+tran $&step_h $&stop_time 0 $&step_h
+
+* Average det over the last 2 ns at each power
 let index = 0
 foreach step -1 0 1
   let pin = centre_dbm + $step
-  let amp = 2*sqrt(0.1*exp(0.230258509*pin))
-  set amp = "$&amp"
-  alter @VTX[sin] = [ 0 $amp 60e9 ]
-  tran 0.5p 16n 12n 0.5p
-  meas tran det_avg avg v(xtop.det) from=14n to=16n
+  let window_to = ends[index]
+  let window_from = window_to - 2e-9
+  meas tran det_avg avg v(xtop.det) from=$&window_from to=$&window_to
   let level[index] = det_avg
   echo "det at $&pin dBm: $&det_avg V"
   let index = index + 1
