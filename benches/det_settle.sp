@@ -30,8 +30,15 @@ Detector error at the instant the search reads it, after the fuse step to code 0
 VDD vdd 0 {vdd}
 VDDT vdd_trim 0 {vdd}
 
+* Trapezoidal step and pre-warped tone
+* At a fixed step h the trapezoidal rule shows a tone at f as tan(pi f h)/(pi h). The source is set
+* so that the network sees 60.719 GHz, as in the trim bench.
+.param step_h=1.99746e-12
+.param f_seen=60.719e9
+.param f_src={atan(3.14159265358979*f_seen*step_h)/(3.14159265358979*step_h)}
+
 * RF ports, 0 dBm at TX from the start
-VTX tx_src 0 dc 0 sin(0 0.632456 60g)
+VTX tx_src 0 dc 0 sin(0 0.632456 {f_src})
 RTX tx_src tx 50
 RANT ant 0 50
 RRX rx 0 50
@@ -93,14 +100,17 @@ XTOP tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim
 .csparam hold_edge={hold_edge_ns*1e-9}
 .csparam strobe_delay={strobe_ns*1e-9}
 .csparam setup_time={setup_ns*1e-9}
+.csparam step_h={step_h}
 
-.options method=gear maxord=2 rshunt=1e12
+* Relative tolerance is relaxed to 1e-3 so that the step limit alone sets the step. Steps of 2.5 and
+* 3 ps were split by the truncation error control and moved the carry and startup errors.
+.options method=trap reltol=1e-3 rshunt=1e12
 .control
 * Run the sequence once, reading det alone
 setplot const
 save xtop.det
 let stop_time = fuse_time + first_extra + 2*(measure_time + setup_time) + measure_time
-tran 1p $&stop_time 0 1p
+tran $&step_h $&stop_time 0 $&step_h
 
 * Error at code 0's hold edge and at each carry's strobe, against the last 2 ns of its stage
 * Code 0 is read just before take falls, because the switch's opening kicks the live input.

@@ -10,7 +10,7 @@ VDDT vdd_trim 0 {vdd}
 
 * Trapezoidal step and pre-warped tone
 * At a fixed step h the trapezoidal rule shows a tone at f as tan(pi f h)/(pi h). The source is set
-* so that the network sees 60.719 GHz, as the trim bench's 0.99873 ps steps show a 60 GHz tone.
+* so that the network sees 60.719 GHz, as in the trim bench.
 .param step_h=1.99746e-12
 .param f_seen=60.719e9
 .param f_src={atan(3.14159265358979*f_seen*step_h)/(3.14159265358979*step_h)}
