@@ -40,8 +40,8 @@ package pohtrimswitch_corner;
     localparam real WIRE_RX_L = 9.081e-12, WIRE_RX_R = 0.13915;
 
     // Detector, V against antn amplitude in V, and the designed hold step
-    localparam real DET_K0 = 0.0488802, DET_K1 = 5.05833, DET_K2 = 22.4881, DET_K3 = -222.917;
-    localparam real DET_AMPLITUDE_MIN = 0.195522, DET_AMPLITUDE_MAX = 0.293275;
+    localparam real DET_K0 = 0.0478949, DET_K1 = 5.10123, DET_K2 = 21.6815, DET_K3 = -218.246;
+    localparam real DET_AMPLITUDE_MIN = 0.195532, DET_AMPLITUDE_MAX = 0.293292;
     localparam real HOLD_STEP = 0.006;
 
 endpackage
