@@ -257,7 +257,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 2.16
      - 2.11
      - extracted core
-     - sparam (19)
+     - sparam (20)
    * - Tx insertion loss, schematic core (dB)
      -
      - 1.65
@@ -273,7 +273,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 2.51
      - 2.49
      - extracted core
-     - sparam (19)
+     - sparam (20)
    * - Rx insertion loss, schematic core (dB)
      -
      - 2.41
@@ -289,7 +289,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 22.7
      - 24.4
      - extracted core
-     - sparam (19)
+     - sparam (20)
    * - Tx-mode isolation, schematic core (dB)
      -
      - 24.6
@@ -305,7 +305,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 14.6
      - 14.9
      - extracted core
-     - sparam (19)
+     - sparam (20)
    * - ANT return loss in Tx mode, schematic core (dB)
      -
      - 13.1
@@ -321,7 +321,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 15.0
      - 13.6
      - extracted core
-     - sparam (19)
+     - sparam (20)
    * - ANT return loss in Rx mode, schematic core (dB)
      -
      - 14.2
@@ -337,7 +337,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 0
      - 0
      - extracted core
-     - sparam (19)
+     - sparam (20)
    * - Input power at which a switch device first reaches 1.5 V (dBm)
      - at least 6
      - 12.5
@@ -345,7 +345,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 12.4
      - 12.4
      - extracted core
-     - p1db (19)
+     - p1db (20)
    * - Input 1 dB compression, Tx mode (dBm)
      -
      - 22.4
@@ -353,39 +353,39 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 21.9
      - 23.3
      - extracted core
-     - p1db (19)
+     - p1db (20)
    * - Detector slope at 0 dBm into TX (mV/dB)
      - at least 15
-     - 75.1
-     - 81.6
-     - 66.6
-     - 62.7
+     - 74.9
+     - 81.7
+     - 66.8
+     - 62.5
      - extracted core
-     - detector (19)
+     - detector (20)
    * - Detector level at 0 dBm (mV)
      -
-     - 398
-     - 199
-     - 257
-     - 607
+     - 399
+     - 200
+     - 258
+     - 608
      - extracted core
-     - detector (19)
+     - detector (20)
    * - Detector error at code 0's hold edge after the fuse code (mV)
      - within 0.3
-     - 0.289
-     - 0.095
-     - 0.270
-     - 0.246
+     - 0.294
+     - 0.081
+     - 0.178
+     - 0.244
      - extracted core
-     - det_settle (19)
+     - det_settle (20)
    * - Worst detector error where the search reads it, code 0 and the carries 3 to 4 and 7 to 8 (mV)
      - at most 0.3
-     - 0.289
-     - 0.586 (missed)
-     - 0.270
-     - 0.246
+     - 0.294
+     - 0.452 (missed)
+     - 0.199
+     - 0.244
      - extracted core
-     - det_settle (19)
+     - det_settle (20)
    * - Hold step one slot after code 0 is taken, hold edge moved by plus and minus 300 ps (mV)
      -
      - 5.58 to 5.61
@@ -401,7 +401,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - -0.039
      - 0.029
      - schematic
-     - thold_step (19)
+     - thold_step (20)
    * - Held level droop over the fifteen slots of a search (mV)
      -
      - 0.019
@@ -420,12 +420,12 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - thold_droop (17)
    * - Hold step under mismatch, 30 samples (mV)
      - at least 3
-     - 5.44 to 5.76
+     - 5.46 to 5.76
      -
      -
      -
      - schematic
-     - thold_mismatch (19)
+     - thold_mismatch (20)
    * - Comparator offset, 3-sigma bounds of 30 samples (mV)
      - within plus and minus 3
      - -1.95 to 2.06
@@ -433,23 +433,23 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      -
      -
      - schematic
-     - comparator (19)
+     - comparator (20)
    * - Trim circuitry current outside trim at 85 C, 12 dBm at TX, clock running (uA)
      - at most 10
      - 2.85
      - 2.57
      - 2.57
-     - 4.65
+     - 4.67
      - extracted core
-     - standby (19)
+     - standby (20)
    * - Trim-mode supply current (mA)
      - at most 1.0
-     - 0.399
+     - 0.395
      -
      -
      -
      - extracted core
-     - trimcur (19)
+     - trimcur (20)
    * - Searched code above the best code, no offset (dB)
      - at most 0.3
      - 0
@@ -457,7 +457,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      -
      -
      - extracted core
-     - trim (19)
+     - trim (20)
    * - Searched code above the best code, offset of -3 and +3 mV (dB)
      - at most 0.3
      - 0 and 0
@@ -465,39 +465,39 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 0 and 0
      - 0 and 0
      - extracted core
-     - trim (19)
+     - trim (20)
    * - Searched code above the best code, L4 at 0.47 of its value (dB)
      - at most 0.15
-     - 0.079
+     - 0.085
      -
      -
      -
      - extracted core
-     - trim (19)
+     - trim (20)
    * - Code 0 above the best code, L4 at 0.47 of its value (dB)
      - at least 0.2
-     - 0.230
+     - 0.228
      -
      -
      -
      - extracted core
-     - trim (19)
+     - trim (20)
    * - Searched code above the best code, L4 at 0.47, offset of -3 and +3 mV (dB)
      - at most 0.15
-     - 0.011 and 0.032
-     - 0.001 and 0.131
-     - 0.039 and 0.039
-     - 0.076 and 0.016
+     - 0.017 and 0.032
+     - 0 and 0.130
+     - 0.031 and 0.031
+     - 0.077 and 0.023
      - extracted core
-     - trim (19)
+     - trim (20)
    * - Tx loss at the mid code 8 before trim (dB)
      -
-     - 2.04
-     - 2.19
+     - 2.03
+     - 2.18
      - 2.32
      - 2.00
      - extracted core
-     - trim (19)
+     - trim (20)
    * - Searched code (best code with the detector on)
      -
      - 0 (0)
@@ -505,7 +505,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      -
      -
      - extracted core
-     - trim (19)
+     - trim (20)
    * - Model Tx loss against the transistors, worst of 16 codes (dB)
      - at most 0.4
      - 0.0063
@@ -513,7 +513,7 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 0.0090
      - 0.0089
      - model and extracted core
-     - model (19)
+     - model (20)
    * - Failed checks of the logic bench around the model
      - 0
      - 0
@@ -576,6 +576,7 @@ Runs:
 17. `signoff sim signoff/pohtrimswitch.toml thold_droop --corner typ`, 2026-12-24, with the step capacitor of 1.9 um.
 18. `signoff sim signoff/pohtrimswitch.toml det_settle` at the four corners, 2026-12-24, with take as in the search and code 0 read at its hold edge.
 19. The CI run on a clean clone of commit 44a20f1, 2026-12-24 (`.ci/run`, 70 minutes on eight cores with other runs alongside): every row of the macro's sign-off at the corners that its configuration names.
+20. The CI run on a clean clone of commit e0e4b92, 2026-12-24 (`.ci/run`, 27.5 minutes on eight cores, 11,645 CPU seconds in the macro's sign-off): every row of the macro's sign-off at the corners that its configuration names, with the trim run at 1.75 ps steps and the block benches cut for cost (Simulation cost).
 
 .. figure:: plots/p1db.png
 
@@ -686,20 +687,93 @@ Every switch device stays within the kit's 1.5 V rating between any two terminal
 
 Drive the trim tone at 0 dBm within plus and minus 3 dB. The detector slope stays above 15 mV/dB from -3 to +4 dBm at every corner, and at slow_cold it falls to 2.6 mV/dB at -5 dBm (detector_transfer plot).
 
-Simulation cost of the trim run
--------------------------------
+Simulation cost
+---------------
 
-One whole-circuit trim run simulates 361.5 ns with the 60 GHz tone, which needs a time step of at most 1 ps (16 points a period with trapezoidal integration keeps the reactances within about 1 percent). That is at least 361,500 time points, and each takes about three Newton iterations over the PSP transistors of the front end and the comparator.
+CI must finish within two hours on a machine with two cores, so the macro's sign-off has a budget of 12,000 CPU seconds summed over all of its simulator runs. Every deck ends by printing `cpu_s`, the user and system time of its ngspice process (benches/cpu_seconds.sh), and every command bench prints the time of the simulators that it ran. After the three sign-off runs, CI prints each run's figure, each bench's sum and the total, with the transistor count of each trim run (benches/cpu_report.py). A run that left no figure fails CI. The total is a figure to read and gates nothing.
 
-The run at typ took 1533.7 CPU seconds before and 866.6 after (the deck's `rusage`, `signoff sim trim` at typ with no offset on the first-cut netlists, 2026-12-23), with no code's Tx loss moving by more than 0.0061 dB and the same best and searched codes. The bench now does three things differently:
+.. list-table:: CPU seconds of the macro's sign-off
+   :header-rows: 1
 
-- It keeps ngspice's truncation tolerance at its default (`set xtrtol=7`). Whenever XSPICE devices are present, ngspice lowers trtol to 1, which split the 1 ps steps and rejected about a quarter of all points. A `.options trtol` line is ignored in that case. This alone gives the whole gain. Over the first 81.5 ns at typ it cut the points from 102,966 accepted and 36,869 rejected to 81,643 and 8, and the CPU time there from 333 to 208 s (plain ngspice on copies of the typ run deck).
-- Its step limit is 0.99873 ps. With a limit of exactly 1 ps, a time point can land within rounding of a logic output event 300 ps after a clock edge, and the run stops with a time step too small.
-- The logic's clock, reset and trim_start come from a digital vector source whose edges sit where the analog pins cross mid-rail, plus the 20 ps bridge delay. The analog clock still drives the track-and-hold and the strobe gate.
+   * - Bench
+     - Runs
+     - Before
+     - After
+   * - trim
+     - 18
+     - 17,900 to 20,700 (997 to 1149 a run)
+     - 7280 (396 to 419 a run)
+   * - thold_mismatch
+     - 30
+     - 2867
+     - 1573
+   * - det_settle
+     - 4
+     - 3243
+     - 433
+   * - detector
+     - 4
+     - 1778
+     - 194
+   * - standby
+     - 4
+     - 1091
+     - 243
+   * - thold_step
+     - 4
+     - 823
+     - 867
+   * - comparator
+     - 30
+     - 533
+     - 96
+   * - p1db
+     - 4
+     - 469
+     - 419
+   * - trimcur
+     - 1
+     - 447
+     - 196
+   * - model
+     - 4
+     - 283
+     - 86
+   * - flow, logic and sparam
+     - 6
+     - 162
+     - 107
+   * - planted faults
+     - 9
+     - not measured
+     - 150
+   * - all
+     -
+     - 29,600 to 32,400, without the faults
+     - 11,645
 
-What did not help: a smaller charge tolerance or looser voltage tolerances left the rejected points or stopped the run at the first logic event; the KLU solver saved about 2 percent; looser Newton tolerances left about three iterations a point, which is also what the circuit takes with no XSPICE device at all; starting the search sooner saves at most 3 percent, because the synchroniser cycles and the settled mid code before trim_start are fixed. A step limit of 1.5 ps cut the run to 553 s but moved code 15 by 0.036 dB and the best code from 6 to 5, so it was rejected. Ten CPU minutes, the aim, would need fewer Newton iterations a point (a build of ngspice with its predictor), fewer or cheaper transistor evaluations, or a shorter search, and none of these was done.
+The Before column comes from `signoff sim signoff/pohtrimswitch.toml` of every bench that a row uses, at the rows' corners and samples, on commit 5eb24bd, which adds only the CPU figures to the head of 2026-12-24, run three at a time on a shared machine. Its trim figures are the deck's analysis time in the CI run on a clean clone of commit 44a20f1 (run 19), with the same circuit. The After column comes from run 20 (the CI run on a clean clone of commit e0e4b92, 27.5 minutes on eight cores).
 
-On the drawn blocks one run takes 997 to 1149 CPU seconds over the eighteen trim runs of the CI run on a clean clone of commit 44a20f1 (the deck's `rusage`, 2026-12-24, run 19), against an aim of 18 CPU minutes; the eight runs of the detuned case took 1005 to 1031 s, and the whole CI took 70 minutes on eight cores with other runs alongside. The CI run of commit 4634ff7 gave 1153 to 1228 seconds over ten trim runs and 55 minutes, and the CI run of 2026-12-23 gave 1073 to 1163 seconds and 47 minutes, with the same circuit and a deck that read two levels fewer at each clock edge; the detuned run then had L4 at 0.76 of its value instead of 0.47. Extraction writes a device a finger, so the switch devices have five fingers and the bank switches one. Magic also ties the capacitance of every resistor body to ground through 1e15 ohm only, and those weakly tied nodes cost more than the extra transistors. The deck therefore sets rshunt=1e12, which took a 40 ns copy of the typ deck from 179 to 134 CPU seconds against 122 on the schematic (design notes, Device count of the extracted trim run).
+The trim run held 191 PSP transistors and took 3.0 Newton iterations at each of its 361,500 time points. It now holds 155, which CI prints beside each trim run's CPU seconds. A profile of a 10 ns copy of the typ deck under perf put 55 percent of the time in the PSP model's code and 16 percent in the maths library that it calls, 2 percent in the resistor model and 19 percent in ngspice itself. Looser Newton tolerances (reltol 2e-3, or vntol 10 uV with abstol 1 nA) left 3.0 iterations a point, so the cost follows time points times transistors. Two changes cut the run at typ from 938 CPU seconds (the deck's analysis time, `signoff sim` of the trim at typ with no offset before the change, 2026-12-24) to 409.5 (run 20):
+
+- The tone is pre-warped. Trapezoidal steps of a fixed length h show the network a tone at f as one at tan(pi f h)/(pi h), so a source at atan(pi f' h)/(pi h) shows it f' at any step. The deck runs at 1.75 ps, and the network sees 60.72 GHz as it did at the former 1 ps step. Alone this took a test run at typ from 820 to 461 CPU seconds.
+- The bench's buffers on the trim_done and code pins are gone, because they load nothing that the search reads, and the front end's four code buffers are gone, because the gate driver's first inverters do the same. That removed 36 of the 191 transistors. The first took 11 percent off a 40 ns copy of the deck and the second 12 percent off a whole run at 2 ps, and neither moved any code's loss by more than 0.0004 dB.
+
+Together they moved no code's loss at typ by more than 0.0041 dB against the run before the change, with the same best and searched codes (run 20 against the run named above). The detuned case's guard moved from 0.2295 to 0.2279 dB (`signoff sim signoff/pohtrimswitch.toml trim --corner typ --at l4tol=0.47`, 2026-12-24) and is 0.228 dB in run 20.
+
+Steps of 2 ps did not hold in the trim run. They tilted the losses by up to 0.024 dB at code 15, because the pre-warp holds only for the linear network and the detector's harmonics then fall elsewhere. Steps of 2.5 and 3 ps moved the ANT level of a 40 ns copy by 0.12 to 0.18 dB, and the step control split their steps, so they saved nothing. The pre-warp keeps the 1.2 percent frequency error of the former step. Against a 0.25 ps copy, which shows 60.04 GHz, the former deck reads the fused code 0.040 dB and code 0 0.015 dB low, and a 2 ps copy pre-warped to exactly 60 GHz lies within 0.007 dB of it. The trim rows compare codes within one run, so this shared error does not enter them, and it was kept so that no code's loss moves (design notes, Trim run at a longer step).
+
+The block benches:
+
+- det_settle and detector run trapezoidal steps of 2 ps with the tone pre-warped to what the trim run shows, in place of gear steps that the step control split to about 0.4 ps. The detector bench steps its three powers in one transient. At typ the detector's slope moved by 0.3 percent. Trapezoidal steps of 0.5, 1 and 2 ps agree within about 0.01 mV on every det_settle figure, while gear moved the slow_cold carry error from 0.586 to 0.517 mV when its step limit fell from 1 to 0.5 ps, so the old figure was an integration error. detector_ringing is now 0.45 mV at slow_cold and stays unmet (signoff/pending).
+- thold_mismatch runs 1 ps steps with its tone pre-warped to what 0.5 ps steps showed, which moved the hold step of three samples by 0.021 to 0.024 mV. Plain 1 ps steps had moved one by 0.069 mV.
+- The comparator bench starts its offset search at the preamplifier's zero and at the previous offset, widens and then halves its bracket on the same 48.8 uV grid, and runs 20 ps steps. Every one of the 30 offsets is unchanged.
+- standby and trimcur average over whole periods of the comparator pattern, with windows that end on clock edges, and save only the supply currents. standby reads the logic idle after reset and idle in the state that a search leaves, set with `.ic` on the flip-flops, in place of running a whole search; trimcur still runs one whole search on transistors. trimcur's front end runs at 2 ps, which moved its supply current by 1.2 percent.
+- The model's detector runs take 1 ps steps with the tone pre-warped to what 0.25 ps steps showed, which moved each detector level by at most 0.3 mV.
+
+Three cuts in the block benches did not hold. In thold_step, 1 ps steps moved the first-take error by 0.03 mV, a tenth of its limit, and its other errors by 10 to 15 percent. A 0.25 ps copy at typ gave acquisition errors of 0.1255, -0.0162 and -0.0200 mV, against 0.1274, -0.0135 and -0.0174 at 0.5 ps and 0.128, -0.0115 and -0.0155 at 1 ps, so the bench keeps 0.5 ps. In p1db, gear's truncation error sets the steps at high power, and a step limit of 0.5 ps in place of 0.25 ps saved nothing. Shorter windows in thold_mismatch and det_settle moved their figures, because the detector is still settling where they would start.
+
+History of the trim run. The first extracted trim run took 1617.7 CPU seconds at typ. The run at typ on the first-cut netlists took 1533.7 CPU seconds before and 866.6 after keeping the truncation tolerance at its default (`set xtrtol=7`), because ngspice lowers trtol to 1 whenever XSPICE devices are present and then splits the steps and rejects about a quarter of all points. The logic's clock, reset and trim_start come from a digital vector source whose edges sit where the analog pins cross mid-rail, plus the 20 ps bridge delay. Magic ties the capacitance of each resistor body to ground through 1e15 ohm only, and the deck sets rshunt=1e12, which took a 40 ns copy from 179 to 134 CPU seconds (design notes, Device count of the extracted trim run). The KLU solver saved about 2 percent, and starting the search sooner would save at most 3 percent, because the synchroniser cycles and the settled fused code before trim_start are fixed.
 
 What is not measured yet
 ------------------------
@@ -710,4 +784,4 @@ The following have not been run:
 - the held level's droop and pull (thold_droop) at corners other than typ; it is a bench with no row, which `signoff run` does not run;
 - the flow's timing with the slow and fast RC corners, because the flow extracts one RC corner and the script uses it at both Liberty corners.
 
-The crossings of the ranges were run once outside CI (`make crossings`). Crossings of the ranges holds every figure against its limit, and the failures are listed in signoff/pending with every other open item.
+The crossings of the ranges were run once outside CI (`make crossings`), before the detector, comparator and hold-step benches were cut for cost, and they have not been run since. At slow_cold_tone_low the stepped detector bench gives a level 5.5 percent and a slope 2.7 percent higher than the table, because the former bench had not settled there (`signoff sim benches/crossings.toml detector --corner slow_cold_tone_low`, before and after the change, 2026-12-24). Crossings of the ranges holds every figure against its limit, and the failures are listed in signoff/pending with every other open item.

@@ -199,6 +199,8 @@ On the extracted core the bench then gave 1.10 mV at slow_cold, 1.62 mV at slow_
 
 A detector whose filter node is twice as fast (the mirror output twice as wide into half the load resistance) left that error at 0.567 mV and moved the detector's level at slow_cold from 225 to 188 mV, so it was not kept (the same bench at slow_cold and slow_hot on a copy, 2026-12-24). The filter node is therefore not what is slow after a carry. detector_ringing stays missed at slow_cold and is listed in signoff/pending with the four attempts of this section. The miss is 0.586 mV, or about 0.007 dB at the detector's slope of 79.9 mV/dB at slow_cold (signoff sim detector, 2026-12-23), against the 0.3 dB that the trim rows allow.
 
+Those figures came from gear steps with a 1 ps limit, which the step control split to about 0.42 ps on average. With its limit at 0.5 ps, gear gave 0.517 mV for the same carry at slow_cold and 0.316 mV at code 0 at typ, so its figures had not converged. Trapezoidal steps of 0.5, 1 and 2 ps, with the tone pre-warped to what the trim run shows, agree within about 0.01 mV on every error (0.466, 0.475 and 0.472 mV for the carry at slow_cold; plain ngspice copies of the deck, 2026-12-24). The bench now runs trapezoidal steps of 2 ps. The carry 7 to 8 at slow_cold is then 0.45 mV short and code 0 at typ 0.294 mV (signoff sim det_settle, every corner, 2026-12-24, with the front end's code buffers removed), so detector_ringing stays missed at slow_cold and detector_startup is met with little margin at typ.
+
 Hold step read with the follower's overshoot
 --------------------------------------------
 

@@ -239,7 +239,7 @@ Review of the specification built
      - breaks CI on a two-core machine
      - A CPU budget for the sign-off, printed by CI, and cuts of the trim run and the block benches.
      - CI log of CPU seconds per run
-     - Open, with the work on simulation cost. The detuned trim runs took 1001 to 1016 CPU seconds each at typ (signoff sim trim, typ, 2026-12-24). signoff/pending keeps trim_run_cost.
+     - Fixed: CI prints the CPU seconds of every run, each bench's sum and the total. The macro's sign-off took 11,645 CPU seconds against 12,000, each trim run 396 to 419 against the aim of 600, and the whole CI 27.5 minutes on eight cores (CI run of commit e0e4b92, 2026-12-24). What was cut and what was not is in the datasheet (Simulation cost).
    * - R25
      - The datasheet did not say what the trim can correct, while the bank's own loss keeps the lowest loss at code 0 and the ANT resonator's loss does not depend on the bank.
      - misleading to the user
@@ -277,7 +277,7 @@ Review of the plan for the drawn, costed macro
      - breaks the CPU budget
      - Drawn finger counts chosen from the budget, a lever on evaluations per point, and the device count printed beside each trim run's CPU seconds.
      - CI log
-     - Open, with the work on simulation cost and the drawn trim path.
+     - Partly fixed: the trim run's time points were halved with a pre-warped tone, 36 transistors that switch nothing were removed, and CI prints each trim run's transistor count (155) beside its CPU seconds (CI run of commit e0e4b92, 2026-12-24). The finger counts of the drawn trim path wait for its layout.
    * - R29
      - A macro LVS cannot match a top with ideal inductors and wiring elements, and the routes from swcore to the macro edge have no estimate.
      - breaks the macro's LVS and margin
@@ -315,7 +315,7 @@ Review of the built macro
      - the row's figure misled
      - The bench steps fuse code 15 to code 0 and the carries 3 to 4 and 7 to 8, drives take as the search does, and reads code 0 at its hold edge and each carry at its strobe. The bank bit drivers are four times wider.
      - detector_startup, detector_ringing
-     - Still open and listed: every figure is within 0.3 mV except the carry 7 to 8 at slow_cold, 0.586 mV (signoff sim det_settle, every corner, 2026-12-24). signoff/pending lists detector_ringing with four attempts.
+     - Still open and listed: every figure is within 0.3 mV except the carry 7 to 8 at slow_cold, 0.452 mV with trapezoidal steps that agree from 0.5 to 2 ps (0.586 mV before with gear steps that had not converged; CI run of commit e0e4b92, 2026-12-24). signoff/pending lists detector_ringing with four attempts.
    * - R33
      - At nominal L4 every strobe is 8 mV or more negative, so a comparator stuck low passes trim_typ and trim_offset.
      - a check that cannot fail
