@@ -23,19 +23,16 @@ def test_run_seconds_reads_the_figure(tmp_path):
     assert cpu_report.run_seconds(log) == pytest.approx(512.3)
 
 
-def test_run_seconds_fails_on_a_missing_or_garbled_figure(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("Total elapsed time (seconds) = 40\n", "found 0"),
+    ("cpu_s = 1\ncpu_s = 2\n", "found 2"),
+    ("cpu_s = fast\n", "not a number"),
+    ("cpu_s = -3\n", "not a time"),
+])
+def test_run_seconds_fails_on_a_missing_or_garbled_figure(tmp_path, text, message):
     log = tmp_path / "run.log"
-    log.write_text("Total elapsed time (seconds) = 40\n")
-    with pytest.raises(cpu_report.ReportError, match="found 0"):
-        cpu_report.run_seconds(log)
-    log.write_text("cpu_s = 1\ncpu_s = 2\n")
-    with pytest.raises(cpu_report.ReportError, match="found 2"):
-        cpu_report.run_seconds(log)
-    log.write_text("cpu_s = fast\n")
-    with pytest.raises(cpu_report.ReportError, match="not a number"):
-        cpu_report.run_seconds(log)
-    log.write_text("cpu_s = -3\n")
-    with pytest.raises(cpu_report.ReportError, match="not a time"):
+    log.write_text(text)
+    with pytest.raises(cpu_report.ReportError, match=message):
         cpu_report.run_seconds(log)
 
 
