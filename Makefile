@@ -1,8 +1,8 @@
 # pohtrimswitch
 # make build   synthesise the trim logic, prepare its transistor netlist and co-simulation, and draw the layouts
 # make test    run the tests of the scripts and the logic
-# make layout  draw swcore and trimbank into build/gds, with swcore's wiring estimates
-# make layout-plots  draw doc/plots/swcore_layout.png and doc/plots/trimbank_layout.png from the GDS
+# make layout  draw the six analog blocks into build/gds, with swcore's wiring estimates
+# make layout-plots  draw doc/plots/BLOCK_layout.png of each drawn block from its GDS
 # make trim    trim the macro at the typical corner and print the found code and losses
 # make signoff run every check of the three sign-off configurations
 # make plots   run the sparam, p1db, detector_transfer and model benches at every corner and the trim at typ, and draw their plots
@@ -17,7 +17,8 @@ PYTHON ?= python3
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC = build/logic
 PYTHON_EXE ?= python3
-LAYOUTS = build/gds/swcore.gds build/gds/trimbank.gds build/gds/swcore_wiring.sp
+BLOCKS = swcore trimbank gatedrv envdet trackhold sacomp
+LAYOUTS = $(foreach block,$(BLOCKS),build/gds/$(block).gds) build/gds/swcore_wiring.sp
 
 .PHONY: build test trim signoff plots crossings inverted-sense stuck-low p1db-hold layout layout-plots model-typ flow clean
 
@@ -44,8 +45,9 @@ build/gds/%.gds: layout/%.py layout/kit.py
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/$*.py $@; status=$$?; rm -rf $$scratch; exit $$status
 
 layout-plots: $(LAYOUTS)
-	$(PYTHON_EXE) layout/plot_layout.py build/gds/swcore.gds doc/plots/swcore_layout.png 900
-	$(PYTHON_EXE) layout/plot_layout.py build/gds/trimbank.gds doc/plots/trimbank_layout.png 900
+	for block in $(BLOCKS); do \
+		$(PYTHON_EXE) layout/plot_layout.py build/gds/$$block.gds doc/plots/$${block}_layout.png 900 || exit 1; \
+	done
 
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -54,7 +56,7 @@ trim: build
 	signoff sim signoff/pohtrimswitch.toml trim --corner typ
 	cat build/signoff/pohtrimswitch.sim.trim/spec/trim/typ/post.log
 
-CONFIGS = signoff/swcore.toml signoff/trimbank.toml signoff/pohtrimswitch.toml
+CONFIGS = $(foreach block,$(BLOCKS),signoff/$(block).toml) signoff/pohtrimswitch.toml
 
 # Every configuration runs, and the target fails if any of them fails
 signoff: build

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LAYER, Drawing  # noqa: E402
+from kit import LAYER, Drawing, Frame, snap  # noqa: E402
 from wiring import ITF, parameter_file, read_stack  # noqa: E402
 
 # Finger count of M3 and of each M4 unit. Each finger's own gate resistance
@@ -27,79 +27,6 @@ DECK = PLATE + 2 * RING + 1.0
 
 CAP = dict(w="22u", l="22u", wfeed="20u")
 RHIGH = dict(w="0.5u", l="7.2u")
-
-# Via size, space and metal margin
-VIAS = {
-    "Via1": (19, 0.19, 0.29, 0.06),
-    "Via2": (29, 0.19, 0.29, 0.06),
-    "Via3": (49, 0.19, 0.29, 0.06),
-    "Via4": (66, 0.19, 0.29, 0.06),
-    "TopVia1": (125, 0.42, 0.58, 0.42),
-    "TopVia2": (133, 0.90, 1.10, 0.50),
-}
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUT = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-
-
-class Frame:
-    def __init__(self, drawing, trans=db.DTrans()):
-        self.drawing = drawing
-        self.trans = trans
-
-    def sub(self, x=0.0, y=0.0, rotation=0, mirror=False):
-        return Frame(self.drawing, self.trans * db.DTrans(rotation, mirror, db.DVector(x, y)))
-
-    def point(self, x, y):
-        return self.trans * db.DPoint(x, y)
-
-    def device(self, pcell, x, y, rotation=0, mirror=False, **params):
-        cell = self.drawing.layout.create_cell(pcell, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"kit PCell {pcell} not found")
-        trans = self.trans * db.DTrans(rotation, mirror, db.DVector(x, y))
-        self.drawing.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        return cell
-
-    def box(self, layer, x1, y1, x2, y2):
-        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.drawing.shapes(layer).insert(shape.transformed(self.trans))
-
-    def cut(self, name, x1, y1, x2, y2):
-        # Centred array of square cuts inside the box less its margin
-        number, size, space, margin = VIAS[name]
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        shapes = self.drawing.top.shapes(self.drawing.layout.layer(number, 0))
-        columns = int((x2 - x1 - 2 * margin + space) / (size + space) + 1e-6)
-        rows = int((y2 - y1 - 2 * margin + space) / (size + space) + 1e-6)
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no room for {name} in {x1},{y1},{x2},{y2}")
-        span_x = columns * size + (columns - 1) * space
-        span_y = rows * size + (rows - 1) * space
-        left = snap(x1 + (x2 - x1 - span_x) / 2)
-        bottom = snap(y1 + (y2 - y1 - span_y) / 2)
-        for i in range(columns):
-            for j in range(rows):
-                x = left + i * (size + space)
-                y = bottom + j * (size + space)
-                shapes.insert(db.DBox(x, y, x + size, y + size).transformed(self.trans))
-
-    def stack(self, bottom, top, x1, y1, x2, y2):
-        # Metals from bottom to top over one box, with every via between them
-        first, last = STACK.index(bottom), STACK.index(top)
-        for metal in STACK[first:last + 1]:
-            self.box(metal, x1, y1, x2, y2)
-        for via in CUT[first:last]:
-            self.cut(via, x1, y1, x2, y2)
-
-    def label(self, metal, text, x, y):
-        point = self.point(x, y)
-        self.drawing.label(metal, text, point.x, point.y)
-
-
-def snap(value):
-    return round(value * 200) / 200
-
 
 def rhigh_ends(frame, x, y):
     # Cut from each Metal1 pad of an upright rhigh to a Metal2 landing

@@ -21,7 +21,6 @@ XMOFFS vbs enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * Coupling and gate bias
 XCC antn gdet cap_cmim w=2.1u l=2.1u            ; 7 fF, the RF core allows 8 fF
 XRB vb gdet vss rhigh w=0.5u l=3u
-CWG gdet vss 1f                                 ; wire estimate
 
 * Square-law device
 XMDET dd gdet vss vss sg13_lv_nmos w=1u l=0.13u    ; small gate keeps the coupling divider near 0.7
@@ -33,7 +32,6 @@ XMPD dd dd vsup vdd sg13_lv_pmos w=2u l=0.5u
 XCD dd vdd cap_cmim w=4u l=4u                   ; strips 60 GHz before the mirror
 XMPM vf dd vsup vdd sg13_lv_pmos w=8u l=0.5u
 XRL vf vss vss rppd w=0.5u l=43u
-CWF vf vss 2f                                   ; wire estimate
 
 * Follower
 * Low current density keeps its gate-source drop small, so that det stays above the sink's saturation

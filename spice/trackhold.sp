@@ -33,8 +33,6 @@ XCSTEP sp hold cap_cmim w=1.9u l=1.9u
 * Hold capacitor and its twin on the live input
 XCH hold vss cap_cmim w=25u l=25u
 XCLIVE in vss cap_cmim w=25u l=25u                  ; equal load on both comparator inputs
-CWH hold vss 2f                                     ; wire estimate
-CWI in vss 2f                                       ; wire estimate
 
 * Preset low
 XMPRE hold pre vss vss sg13_lv_nmos w=1u l=0.13u
