@@ -71,10 +71,14 @@ XLOAD_CMP cmp_load cmp vdd_trim 0 sg13g2_buf_1        ; logic input as the compa
 .options method=trap reltol=1e-3 rshunt=1e12
 .save v(ant) v(vdd) v(xtop.xafe.k0) v(xtop.xafe.k1) v(xtop.xafe.k2) v(xtop.xafe.k3) v(code0) v(code1) v(code2) v(code3) v(trim_done) v(trim_start) v(xtop.det) v(xtop.hold) v(cmp)
 .control
-* Apply the offset as a threshold shift of the first input device
-* A shift of d on this pMOS acts as d added to the live input, so -vos gives live minus vos.
+* Apply the offset as a threshold shift of every finger of the first input device
+* A shift of d on this pMOS acts as d added to the live input, so -vos gives live minus vos. The script
+* writes no file when the simulated comparator has another finger count on inp than its schematic,
+* and the source line then stops the run.
 let shift = -vos_ctl
-alter @n.xtop.xcmp.xmpp1.nsg13_lv_pmos[delvto] = $&shift
+shell rm -f offset.ngs
+shell python3 $ROOT/benches/offset_fingers.py cells.spice $ROOT/spice/sacomp.sp sacomp xtop.xcmp offset.ngs
+source offset.ngs
 let vos_mv = vos_ctl*1000
 echo "vos_applied_mv = $&vos_mv"
 
