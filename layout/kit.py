@@ -15,7 +15,8 @@ METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
 VIA = {"Metal1": 19, "Metal2": 29, "Metal3": 49, "Metal4": 66, "Metal5": 125,
        "TopMetal1": 133}
 LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
-         "MIM": (36, 0), "Vmim": (129, 0), "PWellBlock": (46, 21), "EXTBlock": (111, 0)}
+         "MIM": (36, 0), "Vmim": (129, 0), "PWellBlock": (46, 21), "EXTBlock": (111, 0),
+         "NWell": (31, 0)}
 for _name, _number in METAL.items():
     LAYER[_name] = (_number, 0)
 
@@ -113,6 +114,17 @@ class Frame:
                 x = left + i * (size + space)
                 y = bottom + j * (size + space)
                 shapes.insert(db.DBox(x, y, x + size, y + size).transformed(self.trans))
+
+    def cut_at(self, name, x, y):
+        # One cut centred on a point
+        half = VIAS[name][1] / 2 + VIAS[name][3]
+        self.cut(name, x - half, y - half, x + half, y + half)
+
+    def extent(self, placed, layer=None):
+        # Box of a placed cell, or of one of its layers, in this frame
+        cell, trans = placed
+        box = cell.dbbox_per_layer(self.drawing.layout.layer(*LAYER[layer])) if layer else cell.dbbox()
+        return box.transformed(self.trans.inverted() * trans)
 
     def stack(self, bottom, top, x1, y1, x2, y2):
         # Metals from bottom to top over one box, with every via between them
