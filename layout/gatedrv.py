@@ -3,10 +3,7 @@ import sys
 
 import klayout.db as db
 
-from kit import LAYER, VIA, Drawing
-
-# The kit helpers know no well layer
-LAYER.setdefault("NWell", (31, 0))
+from kit import Drawing, Frame
 
 PITCH = 3.0          # inverter column pitch
 WELL_GAP = 3.0       # between the vdd and vmid nwells, above NW.b1
@@ -41,96 +38,73 @@ VMID_Y = 11.2
 CAP = (60.0, -12.0)
 CAP_SIDE = 20.0
 
-VIA_SIZE = {"Metal1": 0.19, "Metal2": 0.19, "Metal3": 0.19, "Metal4": 0.19, "Metal5": 0.42}
-PAD = {"Metal1": 0.4, "Metal2": 0.4, "Metal3": 0.4, "Metal4": 0.4, "Metal5": 0.62,
-       "TopMetal1": 1.64}
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-
-
-def cut(drawing, number, x, y, size):
-    # Whole database units, because float sums land a nanometre off the 5 nm grid
-    dbu = drawing.layout.dbu
-    half = round(size / 2 / dbu)
-    x, y = round(x / dbu), round(y / dbu)
-    drawing.top.shapes(drawing.layout.layer(number, 0)).insert(
-        db.Box(x - half, y - half, x + half, y + half))
-
-
-def via(drawing, x, y, bottom, top):
-    # One cut on each level with a square landing on every metal
-    first, last = STACK.index(bottom), STACK.index(top)
-    for index in range(first, last + 1):
-        half = PAD[STACK[index]] / 2
-        drawing.box(STACK[index], x - half, y - half, x + half, y + half)
-    for index in range(first, last):
-        cut(drawing, VIA[STACK[index]], x, y, VIA_SIZE[STACK[index]])
-
-
 def track_y(net):
     return TRACK_TOP - TRACKS.index(net) * TRACK_PITCH
 
 
-def inverter(drawing, x0, wp, wn, pins):
+def inverter(frame, x0, wp, wn, pins):
     # Devices, sources out to the rails
-    drawing.device("nmos", x0, 0.0, w=f"{wn}u", l="0.13u", ng=1)
-    drawing.device("pmos", x0, PMOS_Y, w=f"{wp}u", l="0.13u", ng=1)
-    drawing.box("Metal1", x0 + 0.07, RAIL_VSS[0], x0 + 0.23, 0.0)
-    drawing.box("Metal1", x0 + 0.07, PMOS_Y + wp, x0 + 0.23, RAIL_SUPPLY[1])
+    frame.device("nmos", x0, 0.0, w=f"{wn}u", l="0.13u", ng=1)
+    frame.device("pmos", x0, PMOS_Y, w=f"{wp}u", l="0.13u", ng=1)
+    frame.box("Metal1", x0 + 0.07, RAIL_VSS[0], x0 + 0.23, 0.0)
+    frame.box("Metal1", x0 + 0.07, PMOS_Y + wp, x0 + 0.23, RAIL_SUPPLY[1])
 
     # Gate poly joined across the gap and contacted to its left
-    drawing.box("GatPoly", x0 + 0.34, wn, x0 + 0.47, PMOS_Y)
-    drawing.box("GatPoly", x0 - 0.8, GATE_Y - 0.2, x0 + 0.47, GATE_Y + 0.2)
-    drawing.device("via_stack", x0 - 0.5, GATE_Y, b_layer="GatPoly", t_layer="Metal1",
+    frame.box("GatPoly", x0 + 0.34, wn, x0 + 0.47, PMOS_Y)
+    frame.box("GatPoly", x0 - 0.8, GATE_Y - 0.2, x0 + 0.47, GATE_Y + 0.2)
+    frame.device("via_stack", x0 - 0.5, GATE_Y, b_layer="GatPoly", t_layer="Metal1",
                    vn_columns=1, vn_rows=1)
-    via(drawing, x0 - 0.5, GATE_Y, "Metal1", "Metal2")
+    frame.via(x0 - 0.5, GATE_Y, "Metal1", "Metal2")
 
     # Drains joined, with a landing for the output
-    drawing.box("Metal1", x0 + 0.58, 0.0, x0 + 0.74, PMOS_Y + wp)
-    via(drawing, x0 + 0.78, GATE_Y, "Metal1", "Metal2")
+    frame.box("Metal1", x0 + 0.58, 0.0, x0 + 0.74, PMOS_Y + wp)
+    frame.via(x0 + 0.78, GATE_Y, "Metal1", "Metal2")
 
     # Substrate and well ties beside the column
-    drawing.device("ptap1", x0 + 1.3, RAIL_VSS[0] - 0.09)
-    drawing.device("ntap1", x0 + 1.3, RAIL_SUPPLY[0], w="1u", l="1u")
+    frame.device("ptap1", x0 + 1.3, RAIL_VSS[0] - 0.09)
+    frame.device("ntap1", x0 + 1.3, RAIL_SUPPLY[0], w="1u", l="1u")
 
     # Input and output down to their tracks, or to the bottom edge as ports
     for net, x in zip(pins, (x0 - 0.5, x0 + 0.78)):
         end = track_y(net) if net in TRACKS else BOTTOM
-        drawing.box("Metal2", x - WIRE / 2, end, x + WIRE / 2, GATE_Y)
+        frame.box("Metal2", x - WIRE / 2, end, x + WIRE / 2, GATE_Y)
         if net in TRACKS:
-            via(drawing, x, end, "Metal2", "Metal3")
+            frame.via(x, end, "Metal2", "Metal3")
         else:
-            drawing.label("Metal2", net, x, BOTTOM + 0.2)
+            frame.label("Metal2", net, x, BOTTOM + 0.2)
 
 
-def row(drawing, x0, cells, supply):
+def row(frame, x0, cells, supply):
     spans = {}
     for index, (name, source, sink, wp, wn) in enumerate(cells):
         x = x0 + index * PITCH
-        inverter(drawing, x, wp, wn, (source, sink))
+        inverter(frame, x, wp, wn, (source, sink))
         for net, pin in ((source, x - 0.5), (sink, x + 0.78)):
             spans.setdefault(net, []).append(pin)
     # The deck grows nBuLay 1 um inside a wide nwell, so the well reaches 1 um past the last tie's own
     left, right = x0 - 1.2, x0 + (len(cells) - 1) * PITCH + 3.6
-    drawing.box("NWell", left, WELL_Y, right, RAIL_SUPPLY[1] + 0.3)
-    drawing.box("Metal1", left, RAIL_SUPPLY[0], right, RAIL_SUPPLY[1])
-    drawing.label("Metal1", supply, left + 0.4, sum(RAIL_SUPPLY) / 2)
+    frame.box("NWell", left, WELL_Y, right, RAIL_SUPPLY[1] + 0.3)
+    frame.box("Metal1", left, RAIL_SUPPLY[0], right, RAIL_SUPPLY[1])
+    frame.label("Metal1", supply, left + 0.4, sum(RAIL_SUPPLY) / 2)
     return left, right, spans
 
 
-def resistor(drawing, y):
+def resistor(frame, y):
     # Laid along x, body from RESISTOR_X rightward
-    cell, trans = drawing.device("rhigh", RESISTOR_X, y, rotation=3, w="0.5u", l="72u")
+    frame.device("rhigh", RESISTOR_X, y, rotation=3, w="0.5u", l="72u")
+    trans = db.DTrans(3, False, db.DVector(RESISTOR_X, y))
     pads = [db.DBox(0.02, -0.41, 0.48, -0.15), db.DBox(0.02, 72.15, 0.48, 72.41)]
     return [trans * pad for pad in pads]
 
 
 def main(path):
     drawing = Drawing("gatedrv")
+    frame = Frame(drawing)
 
     # Inverter rows, the vmid row on its own nwell right of the vdd row
-    vdd_left, vdd_right, spans = row(drawing, 0.0, VDD_ROW, "vdd")
+    vdd_left, vdd_right, spans = row(frame, 0.0, VDD_ROW, "vdd")
     vmid_x = vdd_right + WELL_GAP + 1.2
-    vmid_left, vmid_right, more = row(drawing, vmid_x, VMID_ROW, "vmid")
+    vmid_left, vmid_right, more = row(frame, vmid_x, VMID_ROW, "vmid")
     for net, pins in more.items():
         spans.setdefault(net, []).extend(pins)
     print(f"gatedrv: {len(VDD_ROW)} inverters on vdd, {len(VMID_ROW)} on vmid, pitch {PITCH} um")
@@ -139,54 +113,54 @@ def main(path):
     for net in TRACKS:
         y = track_y(net)
         low, high = min(spans[net]), max(spans[net])
-        drawing.box("Metal3", low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
+        frame.box("Metal3", low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
         if net in ("mode", "g3", "g4", "k0", "k1", "k2", "k3"):
-            drawing.label("Metal3", net, low, y)
+            frame.label("Metal3", net, low, y)
 
     # Substrate rail under both rows, out to the capacitor's bottom plate
     rail_left, rail_right = -3.5, CAP[0] - 1.2
-    drawing.box("Metal1", rail_left, RAIL_VSS[0], rail_right, RAIL_VSS[1])
-    drawing.label("Metal1", "vss", rail_left + 0.4, sum(RAIL_VSS) / 2)
+    frame.box("Metal1", rail_left, RAIL_VSS[0], rail_right, RAIL_VSS[1])
+    frame.label("Metal1", "vss", rail_left + 0.4, sum(RAIL_VSS) / 2)
     rail_mid = sum(RAIL_VSS) / 2
-    via(drawing, rail_right - 0.4, rail_mid, "Metal1", "Metal5")
-    drawing.box("Metal5", rail_right - 0.71, rail_mid - 0.31, CAP[0], rail_mid + 0.31)
+    frame.via(rail_right - 0.4, rail_mid, "Metal1", "Metal5")
+    frame.box("Metal5", rail_right - 0.71, rail_mid - 0.31, CAP[0], rail_mid + 0.31)
 
     # Mid-rail capacitor
-    drawing.device("cmim", CAP[0], CAP[1], w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
+    frame.device("cmim", CAP[0], CAP[1], w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
     plate_x = CAP[0] + CAP_SIDE / 2
-    via(drawing, plate_x, VMID_Y, "Metal2", "TopMetal1")
-    drawing.box("TopMetal1", plate_x - 0.82, CAP[1] + CAP_SIDE - 1.0, plate_x + 0.82, VMID_Y)
+    frame.via(plate_x, VMID_Y, "Metal2", "TopMetal1")
+    frame.box("TopMetal1", plate_x - 0.82, CAP[1] + CAP_SIDE - 1.0, plate_x + 0.82, VMID_Y)
 
     # Divider, each resistor's left end at x = RESISTOR_X
-    bottom = resistor(drawing, RBOT_Y)
-    top = resistor(drawing, RTOP_Y)
+    bottom = resistor(frame, RBOT_Y)
+    top = resistor(frame, RTOP_Y)
 
     # Lower resistor's left end to vss at the left edge
     left_pad = bottom[0]
     y = left_pad.center().y
-    drawing.box("Metal1", -3.2, left_pad.bottom, left_pad.right, left_pad.top)
-    via(drawing, -3.0, y, "Metal1", "Metal2")
-    drawing.box("Metal2", -3.0 - WIRE / 2, rail_mid, -3.0 + WIRE / 2, y)
-    via(drawing, -3.0, rail_mid, "Metal1", "Metal2")
+    frame.box("Metal1", -3.2, left_pad.bottom, left_pad.right, left_pad.top)
+    frame.via(-3.0, y, "Metal1", "Metal2")
+    frame.box("Metal2", -3.0 - WIRE / 2, rail_mid, -3.0 + WIRE / 2, y)
+    frame.via(-3.0, rail_mid, "Metal1", "Metal2")
 
     # Upper resistor's left end down to the vdd rail
     left_pad = top[0]
     y = left_pad.center().y
     x = RESISTOR_X - 1.0
-    drawing.box("Metal1", x - 0.2, left_pad.bottom, left_pad.right, left_pad.top)
-    via(drawing, x, y, "Metal1", "Metal2")
-    drawing.box("Metal2", x - WIRE / 2, sum(RAIL_SUPPLY) / 2, x + WIRE / 2, y)
-    via(drawing, x, sum(RAIL_SUPPLY) / 2, "Metal1", "Metal2")
+    frame.box("Metal1", x - 0.2, left_pad.bottom, left_pad.right, left_pad.top)
+    frame.via(x, y, "Metal1", "Metal2")
+    frame.box("Metal2", x - WIRE / 2, sum(RAIL_SUPPLY) / 2, x + WIRE / 2, y)
+    frame.via(x, sum(RAIL_SUPPLY) / 2, "Metal1", "Metal2")
 
     # Right ends joined and taken to vmid along Metal2
     x = bottom[1].right + 0.6
     for pad in (bottom[1], top[1]):
-        drawing.box("Metal1", pad.left, pad.bottom, x + 0.2, pad.top)
-    drawing.box("Metal1", x - 0.2, VMID_Y, x + 0.2, top[1].top)
-    via(drawing, x, VMID_Y, "Metal1", "Metal2")
-    drawing.box("Metal2", vmid_right - 1.0, VMID_Y - WIRE / 2, x, VMID_Y + WIRE / 2)
-    drawing.box("Metal1", vmid_right - 1.2, RAIL_SUPPLY[1], vmid_right - 0.8, VMID_Y)
-    via(drawing, vmid_right - 1.0, VMID_Y, "Metal1", "Metal2")
+        frame.box("Metal1", pad.left, pad.bottom, x + 0.2, pad.top)
+    frame.box("Metal1", x - 0.2, VMID_Y, x + 0.2, top[1].top)
+    frame.via(x, VMID_Y, "Metal1", "Metal2")
+    frame.box("Metal2", vmid_right - 1.0, VMID_Y - WIRE / 2, x, VMID_Y + WIRE / 2)
+    frame.box("Metal1", vmid_right - 1.2, RAIL_SUPPLY[1], vmid_right - 0.8, VMID_Y)
+    frame.via(vmid_right - 1.0, VMID_Y, "Metal1", "Metal2")
 
     drawing.write(path)
 
