@@ -1,9 +1,7 @@
 # Track-and-hold
 import sys
 
-import klayout.db as db
-
-from kit import LAYER, VIA, Drawing
+from kit import Drawing, Frame
 
 PITCH = 0.51         # source and drain stripe pitch of the kit's MOS at l=0.13u
 GAP = 2.0            # between device blocks
@@ -39,107 +37,83 @@ CORE = [
 ]
 PRESET = [("xmpre", "nmos", "hold", "pre", "vss", 1.0, 1)]
 
-VIA_SIZE = {"Metal1": 0.19, "Metal2": 0.19, "Metal3": 0.19, "Metal4": 0.19, "Metal5": 0.42}
-PAD = {"Metal1": 0.4, "Metal2": 0.4, "Metal3": 0.4, "Metal4": 0.4, "Metal5": 0.62,
-       "TopMetal1": 1.64}
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-
-
-def cut(drawing, number, x, y, size):
-    # Whole database units, because float sums land a nanometre off the 5 nm grid
-    dbu = drawing.layout.dbu
-    half = round(size / 2 / dbu)
-    x, y = round(x / dbu), round(y / dbu)
-    drawing.top.shapes(drawing.layout.layer(number, 0)).insert(
-        db.Box(x - half, y - half, x + half, y + half))
-
-
-def via(drawing, x, y, bottom, top):
-    first, last = STACK.index(bottom), STACK.index(top)
-    for index in range(first, last + 1):
-        half = PAD[STACK[index]] / 2
-        drawing.box(STACK[index], x - half, y - half, x + half, y + half)
-    for index in range(first, last):
-        cut(drawing, VIA[STACK[index]], x, y, VIA_SIZE[STACK[index]])
-
-
 def track_y(net):
     return TRACK_Y + TRACKS.index(net) * TRACK_PITCH
 
 
-def riser(drawing, x, y, net):
+def riser(frame, x, y, net):
     # Metal1 pad, Via1, Metal2 up to the net's track and Via2 onto it
-    drawing.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    cut(drawing, VIA["Metal1"], x, y, 0.19)
+    frame.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    frame.cut_at("Via1", x, y)
     top = track_y(net)
-    drawing.box("Metal2", x - 0.105, y - 0.145, x + 0.105, top + 0.145)
-    cut(drawing, VIA["Metal2"], x, top, 0.19)
+    frame.box("Metal2", x - 0.105, y - 0.145, x + 0.105, top + 0.145)
+    frame.cut_at("Via2", x, top)
 
 
-def transistor(drawing, x0, kind, drain, gate, source, width, fingers):
+def transistor(frame, x0, kind, drain, gate, source, width, fingers):
     finger = width / fingers
     tap_width = 1.0 if kind == "pmos" else 0.78
 
     # Body tap on the left, tied to its rail
     tap_y = max(finger, 0.78) - 0.78
     if kind == "pmos":
-        drawing.device("ntap1", x0, tap_y, w="1u", l="0.78u")
-        riser(drawing, x0 + 0.5, tap_y + 0.39, "vdd")
+        frame.device("ntap1", x0, tap_y, w="1u", l="0.78u")
+        riser(frame, x0 + 0.5, tap_y + 0.39, "vdd")
     else:
-        drawing.device("ptap1", x0, tap_y)
-        riser(drawing, x0 + 0.39, tap_y + 0.39, "vss")
+        frame.device("ptap1", x0, tap_y)
+        riser(frame, x0 + 0.39, tap_y + 0.39, "vss")
 
     # Device
     active = x0 + tap_width + TAP_GAP
-    drawing.device(kind, active, 0.0, w=f"{width:g}u", l="0.13u", ng=fingers)
+    frame.device(kind, active, 0.0, w=f"{width:g}u", l="0.13u", ng=fingers)
     active_right = active + fingers * PITCH + 0.3
 
     # Drain and source stripes, alternating
     for stripe in range(fingers + 1):
         net = drain if stripe % 2 == 0 else source
-        riser(drawing, active + 0.15 + stripe * PITCH, finger - 0.25, net)
+        riser(frame, active + 0.15 + stripe * PITCH, finger - 0.25, net)
 
     # Gate strap in poly above the Activ, contacted on every finger
     first = active + 0.405
     last = first + (fingers - 1) * PITCH
-    drawing.box("GatPoly", first - 0.065, finger + 0.18, last + 0.065, finger + 0.48)
+    frame.box("GatPoly", first - 0.065, finger + 0.18, last + 0.065, finger + 0.48)
     for index in range(fingers):
-        drawing.device("via_stack", first + index * PITCH, finger + 0.33, b_layer="GatPoly",
+        frame.device("via_stack", first + index * PITCH, finger + 0.33, b_layer="GatPoly",
                        t_layer="Metal1", vn_columns=1, vn_rows=1)
     gate_x = active + 0.15 + (fingers + 1) * PITCH
-    drawing.box("Metal1", first - 0.13, finger + 0.25, gate_x, finger + 0.41)
-    riser(drawing, gate_x, finger + 0.33, gate)
+    frame.box("Metal1", first - 0.13, finger + 0.25, gate_x, finger + 0.41)
+    riser(frame, gate_x, finger + 0.33, gate)
 
     # One well over the pMOS and its tap
     if kind == "pmos":
-        drawing.box("NWell", x0 - 0.31, min(tap_y - 0.31, -0.31), active_right + 0.31,
+        frame.box("NWell", x0 - 0.31, min(tap_y - 0.31, -0.31), active_right + 0.31,
                     finger + 0.6)
     return gate_x + 0.15
 
 
-def row(drawing, x, devices):
+def row(frame, x, devices):
     spans = {}
     for name, *params in devices:
         left = x
-        x = transistor(drawing, x, *params) + GAP
+        x = transistor(frame, x, *params) + GAP
         spans[name] = (left, x - GAP)
     return x, spans
 
 
-def tab_stack(drawing, x, net, top):
+def tab_stack(frame, x, net, top):
     # Plate tab down to the channel, stacked onto the net's track
-    via(drawing, x, track_y(net), "Metal3", top)
+    frame.via(x, track_y(net), "Metal3", top)
 
 
 def main(path):
     drawing = Drawing("trackhold")
-    LAYER.setdefault("NWell", (31, 0))
+    frame = Frame(drawing)
 
     # Devices in one row
-    x, _ = row(drawing, 0.0, LOGIC)
-    x, spans = row(drawing, x, CORE)
+    x, _ = row(frame, 0.0, LOGIC)
+    x, spans = row(frame, x, CORE)
     centre = (spans["xmswn"][1] + spans["xmswp"][0]) / 2
-    x, _ = row(drawing, x, PRESET)
+    x, _ = row(frame, x, PRESET)
     print(f"trackhold: {len(LOGIC) + len(CORE) + len(PRESET)} devices in one row, "
           f"switch centre at {centre:.2f} um")
 
@@ -147,36 +121,36 @@ def main(path):
     live_left = centre - CAP_GAP / 2 - CAP_SIDE
     hold_left = centre + CAP_GAP / 2
     side = f"{CAP_SIDE:g}u"
-    drawing.device("cmim", live_left, CAP_Y, w=side, l=side)
-    drawing.device("cmim", hold_left, CAP_Y, w=side, l=side)
+    frame.device("cmim", live_left, CAP_Y, w=side, l=side)
+    frame.device("cmim", hold_left, CAP_Y, w=side, l=side)
 
     # Bottom plates to vss, top plates to in and hold, at mirrored places
     plate_bottom = CAP_Y - 0.6
     for left, net, vss_x, top_x in ((live_left, "in", live_left + 18.0, live_left + 3.0),
                                     (hold_left, "hold", hold_left + 7.0, hold_left + 22.0)):
-        drawing.box("Metal5", vss_x - 0.5, track_y("vss") - 0.31, vss_x + 0.5, plate_bottom)
-        tab_stack(drawing, vss_x, "vss", "Metal5")
-        drawing.box("TopMetal1", top_x - 0.82, track_y(net) - 0.82, top_x + 0.82, CAP_Y + 2.0)
-        tab_stack(drawing, top_x, net, "TopMetal1")
+        frame.box("Metal5", vss_x - 0.5, track_y("vss") - 0.31, vss_x + 0.5, plate_bottom)
+        tab_stack(frame, vss_x, "vss", "Metal5")
+        frame.box("TopMetal1", top_x - 0.82, track_y(net) - 0.82, top_x + 0.82, CAP_Y + 2.0)
+        tab_stack(frame, top_x, net, "TopMetal1")
 
     # Step capacitor beyond the hold capacitor, bottom plate on hold and top plate on sp
     step_left = hold_left + CAP_SIDE + 4.0
     step_x = step_left + STEP_SIDE / 2
-    drawing.device("cmim", step_left, CAP_Y, w=f"{STEP_SIDE:g}u", l=f"{STEP_SIDE:g}u")
-    drawing.box("TopMetal1", step_x - 0.82, track_y("sp") - 0.82, step_x + 0.82,
+    frame.device("cmim", step_left, CAP_Y, w=f"{STEP_SIDE:g}u", l=f"{STEP_SIDE:g}u")
+    frame.box("TopMetal1", step_x - 0.82, track_y("sp") - 0.82, step_x + 0.82,
                 CAP_Y + STEP_SIDE / 2 + 0.82)
-    tab_stack(drawing, step_x, "sp", "TopMetal1")
+    tab_stack(frame, step_x, "sp", "TopMetal1")
     tab_x = step_left - 0.6 + 0.31
-    drawing.box("Metal5", tab_x - 0.31, track_y("hold") - 0.31, tab_x + 0.31, plate_bottom)
-    tab_stack(drawing, tab_x, "hold", "Metal5")
+    frame.box("Metal5", tab_x - 0.31, track_y("hold") - 0.31, tab_x + 0.31, plate_bottom)
+    tab_stack(frame, tab_x, "hold", "Metal5")
 
     # Channel tracks across the block, ports labelled at the left end
     right = max(x, step_left + STEP_SIDE + 1.0)
     for net in TRACKS:
         y = track_y(net)
-        drawing.box("Metal3", -1.0, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        frame.box("Metal3", -1.0, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         if net in ("in", "hold", "take", "clk", "pre", "vdd", "vss"):
-            drawing.label("Metal3", net, -0.5, y)
+            frame.label("Metal3", net, -0.5, y)
 
     drawing.write(path)
 
