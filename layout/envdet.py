@@ -2,12 +2,8 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LAYER, VIA, Drawing  # noqa: E402
-
-LAYER.setdefault("NWell", (31, 0))
+from kit import Drawing, Frame  # noqa: E402
 
 # Routing channel above the device row, one Metal3 track a net
 TRACKS = ["vss", "vdd", "en", "enb", "reftop", "vb", "vbs", "gdet", "dd", "vsup", "vf", "det"]
@@ -16,7 +12,6 @@ TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
 CHANNEL_TOP = CHANNEL + TRACK_PITCH * len(TRACKS)
 RISE = 0.26          # Metal2 riser width
-CUT = 0.19
 FINGER_PITCH = {0.13: 0.51, 0.5: 0.88}
 
 # Substrate and well ties below the row
@@ -47,63 +42,44 @@ RESISTORS = [("rppd", 70, "reftop", "vb"), ("rppd", 70, "reftop", "vbs"), ("rppd
 RESISTOR_PITCH = 2.5
 
 
-def snap(value):
-    return round(value * 200) / 200
-
-
 class Envdet:
     def __init__(self):
         self.drawing = Drawing("envdet")
+        self.frame = Frame(self.drawing)
         self.taps = {name: [] for name in TRACKS}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.drawing.box(layer, snap(x1), snap(y1), snap(x2), snap(y2))
-
-    def cut(self, metal, x, y, size=CUT):
-        half = size / 2
-        self.drawing.top.shapes(self.drawing.layout.layer(VIA[metal], 0)).insert(
-            db.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
 
     def via1(self, x, y, pad=0.21, height=0.39):
         # Metal1 patch with end caps along the stripe, Metal2 landing above
-        self.box("Metal1", x - pad / 2, y - height / 2, x + pad / 2, y + height / 2)
-        self.box("Metal2", x - RISE / 2, y - 0.15, x + RISE / 2, y + 0.15)
-        self.cut("Metal1", x, y)
-
-    def stack(self, x, y, top):
-        # Metal2 up to top, with a pad on every level
-        levels = ["Metal2", "Metal3", "Metal4", "Metal5"]
-        for metal in levels[:levels.index(top) + 1]:
-            self.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        for metal in levels[:levels.index(top)]:
-            self.cut(metal, x, y)
+        self.frame.box("Metal1", x - pad / 2, y - height / 2, x + pad / 2, y + height / 2)
+        self.frame.box("Metal2", x - RISE / 2, y - 0.15, x + RISE / 2, y + 0.15)
+        self.frame.cut_at("Via1", x, y)
 
     def rise(self, net, x, y):
         # Metal2 from a pin below the channel up to its track
         track = track_y(net)
-        self.box("Metal2", x - RISE / 2, y - 0.15, x + RISE / 2, track + 0.15)
+        self.frame.box("Metal2", x - RISE / 2, y - 0.15, x + RISE / 2, track + 0.15)
         self.taps[net].append(x)
 
     def drop(self, net, x, y):
         # Metal2 from a pin above the channel down to its track
         track = track_y(net)
-        self.box("Metal2", x - RISE / 2, track - 0.15, x + RISE / 2, y + 0.15)
+        self.frame.box("Metal2", x - RISE / 2, track - 0.15, x + RISE / 2, y + 0.15)
         self.taps[net].append(x)
 
     def transistor(self, x0, kind, w, l, fingers, gate, drain, source):
         pitch = FINGER_PITCH[l]
         activ = pitch * fingers + 0.3
         finger = w / fingers
-        self.drawing.device(kind, x0, 0.0, w=f"{w:g}u", l=f"{l:g}u", ng=fingers)
+        self.frame.device(kind, x0, 0.0, w=f"{w:g}u", l=f"{l:g}u", ng=fingers)
         stripes = [x0 + 0.15 + pitch * k for k in range(fingers + 1)]
         drains, sources = stripes[1::2], stripes[0::2]
         supply = source in ("vss", "vdd")
 
         # Gate bar above the fingers, contact on the left
         top = finger + 0.18
-        self.box("GatPoly", x0 - 1.3, top, x0 + activ - 0.34, top + 0.7)
-        self.box("Cont", x0 - 1.03, top + 0.27, x0 - 0.87, top + 0.43)
-        self.box("Metal1", x0 - 1.25, top + 0.05, x0 - 0.65, top + 0.65)
+        self.frame.box("GatPoly", x0 - 1.3, top, x0 + activ - 0.34, top + 0.7)
+        self.frame.box("Cont", x0 - 1.03, top + 0.27, x0 - 0.87, top + 0.43)
+        self.frame.box("Metal1", x0 - 1.25, top + 0.05, x0 - 0.65, top + 0.65)
         self.via1(x0 - 0.95, top + 0.35, pad=0.6, height=0.6)
         self.rise(gate, x0 - 0.95, top + 0.35)
 
@@ -112,29 +88,30 @@ class Envdet:
         for x in drains:
             self.via1(x, middle)
         if len(drains) > 1:
-            self.box("Metal2", drains[0] - RISE / 2, middle - 0.15, drains[-1] + RISE / 2, middle + 0.15)
+            self.frame.box("Metal2", drains[0] - RISE / 2, middle - 0.15, drains[-1] + RISE / 2,
+                           middle + 0.15)
         self.rise(drain, drains[-1], middle)
 
         # Sources down to the tie strip, or to a comb below the fingers
         if supply:
             tie = PTAP_Y + 0.78 if kind == "nmos" else NTAP_Y + 1.0
             for x in sources:
-                self.box("Metal1", x - 0.08, tie - 0.1, x + 0.08, 0.0)
+                self.frame.box("Metal1", x - 0.08, tie - 0.1, x + 0.08, 0.0)
         elif fingers == 1:
             self.via1(sources[0], middle)
             self.rise(source, sources[0], middle)
         else:
             side = x0 + activ + 0.6
             for x in sources:
-                self.box("Metal1", x - 0.08, -0.5, x + 0.08, 0.0)
-            self.box("Metal1", sources[0] - 0.08, -0.9, side + 0.3, -0.5)
+                self.frame.box("Metal1", x - 0.08, -0.5, x + 0.08, 0.0)
+            self.frame.box("Metal1", sources[0] - 0.08, -0.9, side + 0.3, -0.5)
             self.via1(side, -0.7, pad=0.4, height=0.4)
             self.rise(source, side, -0.7)
             activ += 1.0
         return x0 + activ
 
     def resistor(self, x, y, kind, length, top_net, bottom_net):
-        self.drawing.device(kind, x, y, w="0.5u", l=f"{length:g}u")
+        self.frame.device(kind, x, y, w="0.5u", l=f"{length:g}u")
         centre = x + 0.25
         self.via1(centre, y - 0.28, pad=0.46, height=0.26)
         self.drop(bottom_net, centre, y - 0.28)
@@ -143,27 +120,27 @@ class Envdet:
         high = y + length + 0.28
         self.via1(centre, high, pad=0.46, height=0.26)
         side = centre + 0.95
-        self.box("Metal2", centre - RISE / 2, high - 0.15, side + RISE / 2, high + 0.15)
-        self.box("Metal2", side - RISE / 2, track_y(top_net) - 0.15, side + RISE / 2, high + 0.15)
+        self.frame.box("Metal2", centre - RISE / 2, high - 0.15, side + RISE / 2, high + 0.15)
+        self.frame.box("Metal2", side - RISE / 2, track_y(top_net) - 0.15, side + RISE / 2,
+                       high + 0.15)
         self.taps[top_net].append(side)
 
     def capacitor(self, x, y, side, top_net, bottom_net):
-        self.drawing.device("cmim", x, y, w=f"{side:g}u", l=f"{side:g}u")
+        self.frame.device("cmim", x, y, w=f"{side:g}u", l=f"{side:g}u")
 
         # Bottom plate down through a stack to its drop
         bottom = x + side + 0.2
-        self.box("Metal5", bottom - 0.4, y - 2.0, bottom + 0.4, y - 0.5)
-        self.stack(bottom, y - 1.6, "Metal5")
+        self.frame.box("Metal5", bottom - 0.4, y - 2.0, bottom + 0.4, y - 0.5)
+        self.frame.via(bottom, y - 1.6, "Metal2", "Metal5")
         self.drop(bottom_net, bottom, y - 1.6)
         if top_net is None:
             return
 
         # Top plate out past the bottom plate, then TopVia1 and a stack
         top = x + 1.2
-        self.box("TopMetal1", top - 0.82, y - 3.62, top + 0.82, y + 1.0)
-        self.box("Metal5", top - 0.82, y - 3.62, top + 0.82, y - 1.98)
-        self.cut("Metal5", top, y - 2.8, size=0.42)
-        self.stack(top, y - 2.8, "Metal5")
+        self.frame.box("TopMetal1", top - 0.82, y - 3.62, top + 0.82, y + 1.0)
+        self.frame.box("Metal5", top - 0.82, y - 3.62, top + 0.82, y - 1.98)
+        self.frame.via(top, y - 2.8, "Metal2", "TopMetal1")
         self.drop(top_net, top, y - 2.8)
 
     def tracks(self):
@@ -172,9 +149,9 @@ class Envdet:
                 continue
             y = track_y(net)
             left, right = min(self.taps[net]) - 0.3, max(self.taps[net]) + 0.3
-            self.box("Metal3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+            self.frame.box("Metal3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
             for x in self.taps[net]:
-                self.cut("Metal2", x, y)
+                self.frame.cut_at("Via2", x, y)
 
 
 def track_y(net):
@@ -183,13 +160,13 @@ def track_y(net):
 
 def main(path):
     block = Envdet()
-    drawing = block.drawing
+    frame = block.frame
 
     # Coupling capacitor at the antn edge, its top plate on a stub to the edge
     above = CHANNEL_TOP + 4.3
     block.capacitor(0.0, above, 2.1, None, "gdet")
-    block.box("TopMetal1", -3.0, above + 0.23, 1.87, above + 1.87)
-    drawing.label("TopMetal1", "antn", -2.2, above + 1.05)
+    frame.box("TopMetal1", -3.0, above + 0.23, 1.87, above + 1.87)
+    frame.label("TopMetal1", "antn", -2.2, above + 1.05)
 
     # Gate bias resistor beside it, then the reference and mirror capacitors
     block.resistor(5.0, CHANNEL_TOP + 1.2, "rhigh", 3, "gdet", "vb")
@@ -202,11 +179,11 @@ def main(path):
     for _, kind, w, l, fingers, gate, drain, source in NMOS:
         x = block.transistor(x + 1.4, kind, w, l, fingers, gate, drain, source) + 1.0
     nmos_end = x
-    drawing.device("ptap1", start - 1.5, PTAP_Y, w=f"{nmos_end - start + 1.5:.2f}u", l="0.78u")
-    block.box("Metal1", start - 1.5, PTAP_Y - 0.1, nmos_end, PTAP_Y + 0.88)
+    frame.device("ptap1", start - 1.5, PTAP_Y, w=f"{nmos_end - start + 1.5:.2f}u", l="0.78u")
+    frame.box("Metal1", start - 1.5, PTAP_Y - 0.1, nmos_end, PTAP_Y + 0.88)
     block.via1(start - 1.0, PTAP_Y + 0.39, pad=0.4, height=0.4)
     block.rise("vss", start - 1.0, PTAP_Y + 0.39)
-    drawing.label("Metal1", "vss", start - 1.0, PTAP_Y + 0.2)
+    frame.label("Metal1", "vss", start - 1.0, PTAP_Y + 0.2)
 
     # pmos row in one well over its tap strip
     start = nmos_end + 3.0
@@ -214,11 +191,11 @@ def main(path):
     for _, kind, w, l, fingers, gate, drain, source in PMOS:
         x = block.transistor(x + 1.4, kind, w, l, fingers, gate, drain, source) + 1.0
     pmos_end = x
-    drawing.device("ntap1", start - 1.2, NTAP_Y, w=f"{pmos_end - start + 1.2:.2f}u", l="1u")
+    frame.device("ntap1", start - 1.2, NTAP_Y, w=f"{pmos_end - start + 1.2:.2f}u", l="1u")
     block.via1(start - 0.6, NTAP_Y + 0.5, pad=0.4, height=0.4)
     block.rise("vdd", start - 0.6, NTAP_Y + 0.5)
-    drawing.label("Metal1", "vdd", start - 0.6, NTAP_Y + 0.3)
-    block.box("NWell", start - 1.7, NTAP_Y - 0.5, pmos_end + 0.5, 8.6)
+    frame.label("Metal1", "vdd", start - 0.6, NTAP_Y + 0.3)
+    frame.box("NWell", start - 1.7, NTAP_Y - 0.5, pmos_end + 0.5, 8.6)
 
     # Reference and load resistors
     x = pmos_end + 3.0
@@ -228,11 +205,11 @@ def main(path):
 
     # Tracks and their taps
     block.tracks()
-    drawing.label("Metal3", "en", min(block.taps["en"]), track_y("en"))
-    drawing.label("Metal3", "det", max(block.taps["det"]), track_y("det"))
+    frame.label("Metal3", "en", min(block.taps["en"]), track_y("en"))
+    frame.label("Metal3", "det", max(block.taps["det"]), track_y("det"))
     print(f"envdet: {len(NMOS)} nmos, {len(PMOS)} pmos, {len(TRACKS)} tracks, "
           f"row to x = {pmos_end:.2f} um")
-    drawing.write(path)
+    block.drawing.write(path)
 
 
 if __name__ == "__main__":

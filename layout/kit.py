@@ -123,7 +123,9 @@ class Frame:
     def extent(self, placed, layer=None):
         # Box of a placed cell, or of one of its layers, in this frame
         cell, trans = placed
-        box = cell.dbbox_per_layer(self.drawing.layout.layer(*LAYER[layer])) if layer else cell.dbbox()
+        box = cell.dbbox()
+        if layer:
+            box = cell.dbbox_per_layer(self.drawing.layout.layer(*LAYER[layer]))
         return box.transformed(self.trans.inverted() * trans)
 
     def stack(self, bottom, top, x1, y1, x2, y2):
