@@ -28,22 +28,6 @@ class Drawing:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
 
-    def device(self, pcell, x, y, rotation=0, mirror=False, **params):
-        # DVector keeps x and y in um; integer arguments would be database units
-        cell = self.layout.create_cell(pcell, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"kit PCell {pcell} not found")
-        trans = db.DTrans(rotation, mirror, db.DVector(x, y))
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        return cell, trans
-
-    def bbox(self, cell, trans):
-        return cell.dbbox().transformed(trans)
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layout.layer(*LAYER[layer])).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
     def label(self, metal, text, x, y):
         # Purpose 25 on a metal names the net for LVS
         self.top.shapes(self.layout.layer(METAL[metal], 25)).insert(db.DText(text, x, y))
@@ -84,6 +68,7 @@ class Frame:
         return self.trans * db.DPoint(x, y)
 
     def device(self, pcell, x, y, rotation=0, mirror=False, **params):
+        # DVector keeps x and y in um; integer arguments would be database units
         cell = self.drawing.layout.create_cell(pcell, "SG13_dev", params)
         if cell is None:
             raise RuntimeError(f"kit PCell {pcell} not found")
