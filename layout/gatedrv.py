@@ -17,12 +17,12 @@ TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3
 WIRE = 0.3
 
-# Inverters of each row as (name, input, output, wp, wn)
+# Inverters of each row as (name, input, output, wp, wn). The k drivers sit side by
+# side at the pitch of the n drivers, so every bit's c_b and k wires come out equal.
 VDD_ROW = [("xmode_b", "mode", "gmode_b", 1, 0.5), ("xg3", "mode", "g3", 1, 0.5),
            ("xg4", "gmode_b", "g4", 1, 0.5)]
-for _bit in range(4):
-    VDD_ROW += [(f"xc{_bit}_b", f"c{_bit}", f"c{_bit}_b", 1, 0.5),
-                (f"xk{_bit}", f"c{_bit}_b", f"k{_bit}", 4, 2)]
+VDD_ROW += [(f"xc{_bit}_b", f"c{_bit}", f"c{_bit}_b", 1, 0.5) for _bit in range(4)]
+VDD_ROW += [(f"xk{_bit}", f"c{_bit}_b", f"k{_bit}", 4, 2) for _bit in range(4)]
 VMID_ROW = [("xb3", "g3", "b3", 1, 0.5), ("xb4", "g4", "b4", 1, 0.5)]
 VMID_ROW += [(f"xn{_bit}", f"k{_bit}", f"n{_bit}", 1, 0.5) for _bit in range(4)]
 
