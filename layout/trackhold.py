@@ -26,14 +26,19 @@ LOGIC = [
     ("xmspn", "nmos", "sp", "sn", "vss", 3.0, 2),
     ("xmspp", "pmos", "sp", "sn", "vdd", 6.0, 3),
 ]
-# Switch in the middle, input dummies on the twin's side and hold dummies on the hold side
-CORE = [
+# Input dummies on the twin's side, then the switch. The hold dummies, listed from the
+# outer end like the input dummies, are drawn as their mirror image about the switch centre.
+INPUT_DUMMIES = [
     ("xmdip", "pmos", "in", "sn", "in", 4.0, 2),
     ("xmdin", "nmos", "in", "sp", "in", 8.0, 4),
+]
+SWITCH = [
     ("xmswn", "nmos", "in", "sn", "hold", 16.0, 8),
     ("xmswp", "pmos", "in", "sp", "hold", 8.0, 4),
-    ("xmdmn", "nmos", "hold", "sp", "hold", 8.0, 4),
+]
+HOLD_DUMMIES = [
     ("xmdmp", "pmos", "hold", "sn", "hold", 4.0, 2),
+    ("xmdmn", "nmos", "hold", "sp", "hold", 8.0, 4),
 ]
 PRESET = [("xmpre", "nmos", "hold", "pre", "vss", 1.0, 1)]
 
@@ -111,13 +116,17 @@ def main(path):
 
     # Devices in one row
     x, _ = row(frame, 0.0, LOGIC)
-    x, spans = row(frame, x, CORE)
-    centre = (spans["xmswn"][1] + spans["xmswp"][0]) / 2
+    core_left = x
+    x, _ = row(frame, x, INPUT_DUMMIES)
+    x, spans = row(frame, x, SWITCH)
+    centre = (spans["xmswn"][0] + spans["xmswp"][1]) / 2
+    row(frame.sub(2 * centre, 0.0, rotation=2, mirror=True), core_left, HOLD_DUMMIES)
+    x = 2 * centre - core_left + GAP
     x, _ = row(frame, x, PRESET)
-    print(f"trackhold: {len(LOGIC) + len(CORE) + len(PRESET)} devices in one row, "
+    print(f"trackhold: {len(LOGIC + INPUT_DUMMIES + SWITCH + HOLD_DUMMIES + PRESET)} devices in one row, "
           f"switch centre at {centre:.2f} um")
 
-    # Hold capacitor and its twin, mirrored about the switch
+    # Hold capacitor and its twin, side by side about the switch centre
     live_left = centre - CAP_GAP / 2 - CAP_SIDE
     hold_left = centre + CAP_GAP / 2
     side = f"{CAP_SIDE:g}u"
