@@ -123,8 +123,8 @@ def main(path):
     row(frame.sub(2 * centre, 0.0, rotation=2, mirror=True), core_left, HOLD_DUMMIES)
     x = 2 * centre - core_left + GAP
     x, _ = row(frame, x, PRESET)
-    print(f"trackhold: {len(LOGIC + INPUT_DUMMIES + SWITCH + HOLD_DUMMIES + PRESET)} devices in one row, "
-          f"switch centre at {centre:.2f} um")
+    count = len(LOGIC + INPUT_DUMMIES + SWITCH + HOLD_DUMMIES + PRESET)
+    print(f"trackhold: {count} devices in one row, switch centre at {centre:.2f} um")
 
     # Hold capacitor and its twin, side by side about the switch centre
     live_left = centre - CAP_GAP / 2 - CAP_SIDE
