@@ -168,13 +168,15 @@ def main(path):
     frame.box("TopMetal1", -3.0, above + 0.23, 1.87, above + 1.87)
     frame.label("TopMetal1", "antn", -2.2, above + 1.05)
 
-    # Gate bias resistor beside it, then the reference and mirror capacitors
-    block.resistor(5.0, CHANNEL_TOP + 1.2, "rhigh", 3, "gdet", "vb")
-    block.capacitor(9.0, above, 10.0, "vb", "vss")
+    # Gate bias resistor beside it, then the reference and mirror capacitors. The resistor's
+    # foot and the reference capacitor's top-plate drop are placed in line with the vb risers
+    # of mref and moff, so that each pair joins as one straight wire.
+    block.resistor(5.26, CHANNEL_TOP + 1.2, "rhigh", 3, "gdet", "vb")
+    block.capacitor(9.13, above, 10.0, "vb", "vss")
     block.capacitor(23.0, above, 4.0, "dd", "vdd")
 
-    # nmos row over its substrate strap
-    start = 31.0
+    # nmos row over its substrate strap, the detector's gate in line with the coupling drop
+    start = 1.85
     x = start
     for _, kind, w, l, fingers, gate, drain, source in NMOS:
         x = block.transistor(x + 1.4, kind, w, l, fingers, gate, drain, source) + 1.0
