@@ -33,12 +33,14 @@ def main():
         vdd = spicerun.supply_volts()
 
         # Run the front end idle under the rated tone
-        # A limit above 1 ps saves nothing here, because the 12 dBm tone keeps the steps near 1 ps.
+        # A limit above 1 ps saves nothing here, because the 12 dBm tone keeps the steps near 1 ps. The
+        # window from 7 to 17 ns is one whole clock period, so the charge that a falling clock edge couples
+        # into vdd_trim is returned by the rising one within it.
         print(f"standby: front end, trim idle, {RATED_TX_DBM} dBm at TX", flush=True)
         front = spicerun.run_deck(
             folder, "standby_frontend",
             spicerun.deck(f"Front end idle at {RATED_TX_DBM} dBm", loads, "frontend.sp",
-                          dict(tone_dbm=RATED_TX_DBM, first_code=8, trim_on=0, stop_ns=12, window_ns=6, step_ps=1)),
+                          dict(tone_dbm=RATED_TX_DBM, first_code=8, trim_on=0, stop_ns=17, window_ns=10, step_ps=1)),
             ["frontend_trim_ua"])
 
         # Run the logic idle after reset, clk running
