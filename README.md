@@ -2,7 +2,7 @@
 
 pohtrimswitch is a 57 to 66 GHz single-pole double-throw transmit/receive switch hard macro for IHP SG13G2, with a one-time production trim of its antenna-node resonator. Two shunt nMOS devices (M3 on the Tx side, M4 twice its size on the Rx side) and three lumped inductors form two C-L-C pi networks that share ANT. A 4-bit cap_cmim bank at ANT sets the resonator. At test, a 0 dBm 60 GHz tone drives TX, a square-law detector at ANT reads the delivered power for each of the 16 codes, and a SystemVerilog state machine keeps the code with the largest level, using one track-and-hold and one StrongARM comparator behind a preamplifier. The tester reads the found code and blows it into fuses.
 
-The circuits are hand-written SPICE on the kit's sg13_lv devices (one block a file in spice/), and the trim logic is synthesisable SystemVerilog (rtl/) that goes through the kit's stock OpenROAD flow (flow/). swcore and trimbank are drawn by klayout.db scripts (layout/) and simulated as extracted. A real-number SystemVerilog model of the macro (model/) takes its values from block runs at each corner and agrees with the transistors on Tx loss.
+The circuits are hand-written SPICE on the kit's sg13_lv devices (one block a file in spice/), and the trim logic is synthesisable SystemVerilog (rtl/) that goes through the kit's stock OpenROAD flow (flow/). All six analog blocks are drawn by klayout.db scripts (layout/) and simulated as extracted, beside the kit's own layouts of its buffer and gate cells. A real-number SystemVerilog model of the macro (model/) takes its values from block runs at each corner and agrees with the transistors on Tx loss.
 
 ## Block diagram
 
@@ -26,11 +26,11 @@ The circuits are hand-written SPICE on the kit's sg13_lv devices (one block a fi
 |---|---|---|
 | swcore | spice/swcore.sp, layout/swcore.py, layout/wiring.py | M3, M4 as two repeated M3, rhigh gate and island bias, source bypasses, DC blocks, L5 return capacitor; drawn, with the wiring estimates of its RF trunks |
 | trimbank | spice/trimbank.sp, layout/trimbank.py | 15 repeated units (cap_cmim and nMOS switch) grouped 1, 2, 4, 8, with a dummy at each end of the row; drawn |
-| ind_q15 | spice/ind_q15.sp | lumped inductor with Q = 15 at 60 GHz, used for L3, L4 and L5 |
-| gatedrv | spice/gatedrv.sp | complementary drivers for mode and the bank bits, and the mid rail for off islands |
-| envdet | spice/envdet.sp | cap_cmim coupling at ANT, square-law nMOS, mirror and filter, one source follower, enable, output clamp outside trim |
-| trackhold | spice/trackhold.sp | transmission gate, hold capacitor with a designed positive hold step, preset |
-| sacomp | spice/sacomp.sp | two-stage preamplifier and StrongARM latch with SR latch, enable |
+| ind_q15 | spice/ind_q15.sp | lumped inductor with Q = 15 at 60 GHz, used for L3, L4 and L5; a model that the macro's configuration includes, not drawn |
+| gatedrv | spice/gatedrv.sp, layout/gatedrv.py | complementary drivers for mode and the bank bits, and the mid rail for off islands; drawn |
+| envdet | spice/envdet.sp, layout/envdet.py | cap_cmim coupling at ANT, square-law nMOS, mirror and filter, one source follower, enable, output clamp outside trim; drawn |
+| trackhold | spice/trackhold.sp, layout/trackhold.py | transmission gate, hold capacitor with a designed positive hold step, preset; drawn |
+| sacomp | spice/sacomp.sp, layout/sacomp.py | two-stage preamplifier and StrongARM latch with SR latch, enable; drawn |
 | afe | spice/afe.sp | the front end: swcore, trimbank, inductors, gatedrv, envdet, trackhold and kit buffers, with swcore's wiring estimates at its tx and rx pins |
 | pohtrimswitch | spice/pohtrimswitch.sp | afe beside sacomp and its strobe gate |
 | trim_fsm | rtl/trim_fsm.sv, flow/trim_fsm | search logic with gated clock, start synchroniser, fuse multiplexer; OpenROAD configuration |
@@ -104,7 +104,7 @@ Runs:
 19. The CI run on a clean clone of commit 44a20f1, 2026-12-24 (`.ci/run`, 70 minutes on eight cores with other runs alongside): every row of the macro's sign-off at the corners that its configuration names.
 20. The CI run on a clean clone of commit e0e4b92, 2026-12-24 (`.ci/run`, 27.5 minutes on eight cores, 11,645 CPU seconds in the macro's sign-off): every row of the macro's sign-off at the corners that its configuration names, with the trim run at 1.75 ps steps and the block benches cut for cost (pohtrimswitch datasheet, Simulation cost).
 
-On the drawn core the lowest Tx loss lies at code 0 at every corner, because each on unit of the bank adds more loss than the match that it restores (Design notes, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range is missed and listed in signoff/pending with its three recorded attempts. The detuned case now runs with L4 at 0.47 of its value, where the lowest loss moves to code 15 and the search must move. The planted faults are caught: the M4 gate driver fed from mode fails isolation, L5 joined to antn instead of rxn fails model_agreement (2.08 dB at typ), the CBR feed without its via fails LVS of swcore, and a search that skips code 15 fails the logic bench. signoff/pending lists every open item.
+On the drawn core the lowest Tx loss lies at code 0 at every corner, because each on unit of the bank adds more loss than the match that it restores (Design notes, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range is missed and listed in signoff/pending with its three recorded attempts. The detuned case now runs with L4 at 0.47 of its value, where the lowest loss moves to code 15 and the search must move. The planted faults are caught: the core's M4 gate pin wired to g3, M3's driver output, in the front end fails isolation, L5 joined to antn instead of rxn fails model_agreement (2.08 dB at typ), the CBR feed without its via fails LVS of swcore, and a search that skips code 15 fails the logic bench. signoff/pending lists every open item.
 
 ## Commands
 
@@ -118,7 +118,7 @@ Run the tests of the measurement scripts and the logic:
 
     make test
 
-`make build` synthesises the trim logic to sg13g2 cells, writes its transistor netlist and compiles its co-simulation image, and both targets above call it. flow/logic_spice.py writes that netlist, because Yosys's own write_spice gives the kit's cells no supply pins, while their SPICE subcircuits end with VDD and VSS. `make plots` runs the sparam, p1db, detector_transfer and model benches at the four corners and one trim at typ, and redraws the datasheet's plots from them (about 40 CPU minutes). `make flow` takes trim_fsm through the OpenROAD flow into build/flow and prints its routing violations and slacks, as the flow bench does. `make model-typ` reruns the model bench at typ and rewrites model/pohtrimswitch_typ.sv, the typical values that the logic bench compiles with the model. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (fast and hot at 1.08 V, slow transistors with bcs passives, fast with wcs, the inductors 5% low and high, the wiring estimates at half and one and a half times, and the detector 3 dB low at slow_cold) and writes doc/crossings.rst. `make inverted-sense` runs the detuned trim case on a copy whose search has its comparison inverted, and `make stuck-low` runs it with a 3 mV offset on a copy whose comparator output is tied low. `make p1db-hold` holds 12 dBm at TX for 120 ns at fast_hot and checks that the switch device voltages have settled within the kit's rating (benches/hold.toml). These take about 45, 20, 20 and 30 minutes and are not part of CI. `make layout` draws swcore and trimbank into build/gds with the kit's PCells, writes swcore's wiring estimates into build/gds/swcore_wiring.sp, and `make build` calls it. The layout scripts need a Python with KLayout's module, given as PYTHON_EXE. `make layout-plots` redraws doc/plots/swcore_layout.png and doc/plots/trimbank_layout.png from the GDS. `make signoff` runs `signoff run` on signoff/swcore.toml and signoff/trimbank.toml (DRC, LVS, extraction and one row on each drawn block) and on signoff/pohtrimswitch.toml (the macro). Only a last line of `SIGNOFF PASS` from each of those commands means the design is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. CI (.ci/run) installs what it needs, builds, runs the tests and the three sign-off runs, prints the CPU seconds of every simulator run of each sign-off with each bench's sum and the total (benches/cpu_report.py, from the `cpu_s` line that every run writes into its log), and prints signoff/pending. A run that left no such line fails CI.
+`make build` synthesises the trim logic to sg13g2 cells, writes its transistor netlist and compiles its co-simulation image, and both targets above call it. flow/logic_spice.py writes that netlist, because Yosys's own write_spice gives the kit's cells no supply pins, while their SPICE subcircuits end with VDD and VSS. `make plots` runs the sparam, p1db, detector_transfer and model benches at the four corners and one trim at typ, and redraws the datasheet's plots from them (about 40 CPU minutes). `make flow` takes trim_fsm through the OpenROAD flow into build/flow and prints its routing violations and slacks, as the flow bench does. `make model-typ` reruns the model bench at typ and rewrites model/pohtrimswitch_typ.sv, the typical values that the logic bench compiles with the model. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (fast and hot at 1.08 V, slow transistors with bcs passives, fast with wcs, the inductors 5% low and high, the wiring estimates at half and one and a half times, and the detector 3 dB low at slow_cold) and writes doc/crossings.rst. `make inverted-sense` runs the detuned trim case on a copy whose search has its comparison inverted, and `make stuck-low` runs it with a 3 mV offset on a copy whose comparator output is tied low. `make p1db-hold` holds 12 dBm at TX for 120 ns at fast_hot and checks that the switch device voltages have settled within the kit's rating (benches/hold.toml). These take about 45, 20, 20 and 30 minutes and are not part of CI. `make layout` draws the six analog blocks into build/gds with the kit's PCells, writes swcore's wiring estimates into build/gds/swcore_wiring.sp, and `make build` calls it. The scripts share the drawing and via helpers of layout/kit.py and need a Python with KLayout's module, given as PYTHON_EXE. `make layout-plots` redraws doc/plots/BLOCK_layout.png of each block from the GDS. `make signoff` runs `signoff run` on the six block configurations signoff/swcore.toml, trimbank.toml, gatedrv.toml, envdet.toml, trackhold.toml and sacomp.toml (DRC, LVS, extraction and one row on each drawn block) and on signoff/pohtrimswitch.toml (the macro). Only a last line of `SIGNOFF PASS` from each of those commands means the design is signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason. CI (.ci/run) installs what it needs, builds, runs the tests and the seven sign-off runs, prints the CPU seconds of every simulator run of each sign-off with each bench's sum and the total (benches/cpu_report.py, from the `cpu_s` line that every run writes into its log), and prints signoff/pending. A run that left no such line fails CI.
 
 Bench parameters that a row or a corner can set (the comparator offset vos, the inductor tolerances ltol and l4tol, the detector's tone power detector_dbm) take their defaults from benches/defaults.sp, which the configuration includes. A deck never sets them itself, because its own `.param` line would override the row's value.
 
