@@ -47,8 +47,10 @@ XTOP tx ant rx mode clk bank0 bank1 bank2 bank3 trim_en take ph cmp vdd vdd_trim
 * Trapezoidal steps of at most step_ps
 * Trapezoidal integration warps 60 GHz by 1.2% at 1 ps and by 5% at 2 ps. Only averaged currents
 * are read, and 2 ps rather than 1 ps lowers the trim-mode current by 1.2% (trimcur, typ, 2026-12-24).
+* The 1e12 ohm shunt on every node removes the cost of the extracted resistor-body nets, which Magic
+* ties to ground through 1e15 ohm only.
 .csparam step_time={step_ps*1p}
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 rshunt=1e12
 .control
 save i(VDDT) i(VDD)
 tran $&step_time $&stop_time $&window_start $&step_time

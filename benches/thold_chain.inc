@@ -7,6 +7,11 @@
 
 .include $ROOT/benches/thold_drive.inc
 
+* Shunt every node with 1e12 ohm
+* The extracted detector ties each resistor body's capacitance to ground through 1e15 ohm only, and
+* those nodes slow the run. 1e12 ohm removes that cost and moves the held level by under 1 uV a slot.
+.options rshunt=1e12
+
 * Supplies
 VDD vdd 0 {vdd}
 

@@ -5,6 +5,11 @@ Track-and-hold acquisition error at the end of a track window and of code 0's ta
 .param hold0=0
 .param tracking=1
 
+* Shunt every node with 1e12 ohm
+* The extracted detector ties each resistor body's capacitance to ground through 1e15 ohm only, and
+* those nodes slow the run. 1e12 ohm removes that cost and moves the held level by under 1 uV a slot.
+.options rshunt=1e12
+
 * Supplies
 VDD vdd 0 {vdd}
 VEN ens 0 {vdd}
