@@ -1,4 +1,4 @@
-Track-and-hold designed step, held minus live level one slot after the hold edge
+Track-and-hold designed step, held minus live level at the strobe 10 ns after the hold edge
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/sacomp.sp
