@@ -8,7 +8,7 @@ VEN en_src 0 pwl(0 0 0.2n 0 0.35n {vdd})
 REN en_src en 200
 
 * Tone at antn
-* 0 dBm into TX less the 2 dB Tx loss of the extracted core leaves 0.25 V peak across the antenna's
+* 0 dBm into TX less the extracted core's Tx loss of about 2 dB leaves 0.25 V peak across the antenna's
 * 50 ohm. The antenna and the matched Tx path in parallel drive ANT from 25 ohm, and L4 resonates out
 * the node's capacitance at 60 GHz, so the source is that amplitude behind 25 ohm alone.
 .param tx_loss_db=2
