@@ -6,8 +6,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import Drawing, Frame  # noqa: E402
 
 # Routing channel above the device row, one Metal3 track a net
-TRACKS = ["vss", "vdd", "en", "enb", "reftop", "vb", "vbs", "gdet", "dd", "vsup", "vf", "det"]
-CHANNEL = 10.0
+TRACKS = ["vss", "vdd", "en", "enb", "reftop", "vb", "vbs", "dd", "vsup", "vf", "det"]
+# Every device hangs from ROW_TOP, so that each gate sits just under the channel
+ROW_TOP = 12.0
+CHANNEL = ROW_TOP + 2.0
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
 CHANNEL_TOP = CHANNEL + TRACK_PITCH * len(TRACKS)
@@ -18,17 +20,21 @@ FINGER_PITCH = {0.13: 0.51, 0.5: 0.88}
 PTAP_Y = -2.0
 NTAP_Y = -2.2
 
+# Detector device, drawn above the channel under the coupling capacitor's plate stack. Its
+# slot in the nmos row is kept empty, so that the row's risers stay in line with the parts above.
+DETECTOR = ("mdet", "nmos", 1, 0.13, 1, "gdet", "dd", "vss")
+
 # Devices left to right as (name, kind, w, l, fingers, gate, drain, source)
 NMOS = [
-    ("mdet", "nmos", 1, 0.13, 1, "gdet", "dd", "vss"),
+    DETECTOR,
     ("mref", "nmos", 4, 0.13, 1, "vb", "vb", "vss"),
     ("moff", "nmos", 0.5, 0.13, 1, "enb", "vb", "vss"),
     ("mrefs", "nmos", 4, 0.13, 1, "vbs", "vbs", "vss"),
     ("moffs", "nmos", 0.5, 0.13, 1, "enb", "vbs", "vss"),
     ("menn", "nmos", 0.5, 0.13, 1, "en", "enb", "vss"),
     ("mdoff", "nmos", 1, 0.13, 1, "enb", "det", "vss"),
-    ("msnk", "nmos", 20, 0.13, 5, "vbs", "det", "vss"),
-    ("mfol", "nmos", 96, 0.13, 24, "vf", "vdd", "det"),
+    ("msnk", "nmos", 20, 0.13, 2, "vbs", "det", "vss"),
+    ("mfol", "nmos", 96, 0.13, 8, "vf", "vdd", "det"),
 ]
 PMOS = [
     ("menp", "pmos", 0.5, 0.13, 1, "en", "enb", "vdd"),
@@ -55,9 +61,10 @@ class Envdet:
         self.frame.cut_at("Via1", x, y)
 
     def rise(self, net, x, y):
-        # Metal2 from a pin below the channel up to its track
+        # Metal2 from a pin on either side of the channel to its track
         track = track_y(net)
-        self.frame.box("Metal2", x - RISE / 2, y - 0.15, x + RISE / 2, track + 0.15)
+        self.frame.box("Metal2", x - RISE / 2, min(y, track) - 0.15, x + RISE / 2,
+                       max(y, track) + 0.15)
         self.taps[net].append(x)
 
     def drop(self, net, x, y):
@@ -66,25 +73,28 @@ class Envdet:
         self.frame.box("Metal2", x - RISE / 2, track - 0.15, x + RISE / 2, y + 0.15)
         self.taps[net].append(x)
 
-    def transistor(self, x0, kind, w, l, fingers, gate, drain, source):
+    def transistor(self, x0, kind, w, l, fingers, gate, drain, source, row_top=ROW_TOP,
+                   tie=None):
         pitch = FINGER_PITCH[l]
         activ = pitch * fingers + 0.3
         finger = w / fingers
-        self.frame.device(kind, x0, 0.0, w=f"{w:g}u", l=f"{l:g}u", ng=fingers)
+        bottom = row_top - finger
+        self.frame.device(kind, x0, bottom, w=f"{w:g}u", l=f"{l:g}u", ng=fingers)
         stripes = [x0 + 0.15 + pitch * k for k in range(fingers + 1)]
         drains, sources = stripes[1::2], stripes[0::2]
         supply = source in ("vss", "vdd")
 
         # Gate bar above the fingers, contact on the left
-        top = finger + 0.18
+        top = row_top + 0.18
         self.frame.box("GatPoly", x0 - 1.3, top, x0 + activ - 0.34, top + 0.7)
         self.frame.box("Cont", x0 - 1.03, top + 0.27, x0 - 0.87, top + 0.43)
         self.frame.box("Metal1", x0 - 1.25, top + 0.05, x0 - 0.65, top + 0.65)
         self.via1(x0 - 0.95, top + 0.35, pad=0.6, height=0.6)
-        self.rise(gate, x0 - 0.95, top + 0.35)
+        if gate in TRACKS:
+            self.rise(gate, x0 - 0.95, top + 0.35)
 
         # Drain stripes joined on Metal2 across the middle
-        middle = finger / 2
+        middle = bottom + finger / 2
         for x in drains:
             self.via1(x, middle)
         if len(drains) > 1:
@@ -94,23 +104,25 @@ class Envdet:
 
         # Sources down to the tie strip, or to a comb below the fingers
         if supply:
-            tie = PTAP_Y + 0.78 if kind == "nmos" else NTAP_Y + 1.0
+            if tie is None:
+                tie = PTAP_Y + 0.78 if kind == "nmos" else NTAP_Y + 1.0
             for x in sources:
-                self.frame.box("Metal1", x - 0.08, tie - 0.1, x + 0.08, 0.0)
+                self.frame.box("Metal1", x - 0.08, tie - 0.1, x + 0.08, bottom)
         elif fingers == 1:
             self.via1(sources[0], middle)
             self.rise(source, sources[0], middle)
         else:
             side = x0 + activ + 0.6
             for x in sources:
-                self.frame.box("Metal1", x - 0.08, -0.5, x + 0.08, 0.0)
-            self.frame.box("Metal1", sources[0] - 0.08, -0.9, side + 0.3, -0.5)
-            self.via1(side, -0.7, pad=0.4, height=0.4)
-            self.rise(source, side, -0.7)
+                self.frame.box("Metal1", x - 0.08, bottom - 0.5, x + 0.08, bottom)
+            self.frame.box("Metal1", sources[0] - 0.08, bottom - 0.9, side + 0.3, bottom - 0.5)
+            self.via1(side, bottom - 0.7, pad=0.4, height=0.4)
+            self.rise(source, side, bottom - 0.7)
             activ += 1.0
         return x0 + activ
 
     def resistor(self, x, y, kind, length, top_net, bottom_net):
+        # A top net off the channel is left at its Via1 for the caller to wire
         self.frame.device(kind, x, y, w="0.5u", l=f"{length:g}u")
         centre = x + 0.25
         self.via1(centre, y - 0.28, pad=0.46, height=0.26)
@@ -119,6 +131,8 @@ class Envdet:
         # Top end sideways, clear of the bottom pad's drop
         high = y + length + 0.28
         self.via1(centre, high, pad=0.46, height=0.26)
+        if top_net not in TRACKS:
+            return centre, high
         side = centre + 0.95
         self.frame.box("Metal2", centre - RISE / 2, high - 0.15, side + RISE / 2, high + 0.15)
         self.frame.box("Metal2", side - RISE / 2, track_y(top_net) - 0.15, side + RISE / 2,
@@ -132,9 +146,10 @@ class Envdet:
         bottom = x + side + 0.2
         self.frame.box("Metal5", bottom - 0.4, y - 2.0, bottom + 0.4, y - 0.5)
         self.frame.via(bottom, y - 1.6, "Metal2", "Metal5")
-        self.drop(bottom_net, bottom, y - 1.6)
+        if bottom_net in TRACKS:
+            self.drop(bottom_net, bottom, y - 1.6)
         if top_net is None:
-            return
+            return bottom, y - 1.6
 
         # Top plate out past the bottom plate, then TopVia1 and a stack
         top = x + 1.2
@@ -164,21 +179,30 @@ def main(path):
 
     # Coupling capacitor at the antn edge, its top plate on a stub to the edge
     above = CHANNEL_TOP + 4.3
-    block.capacitor(0.0, above, 2.1, None, "gdet")
+    stack_x, stack_y = block.capacitor(0.0, above, 2.1, None, "gdet")
     frame.box("TopMetal1", -3.0, above + 0.23, 1.87, above + 1.87)
     frame.label("TopMetal1", "antn", -2.2, above + 1.05)
 
     # Gate bias resistor beside it, then the reference and mirror capacitors. The resistor's
     # foot and the reference capacitor's top-plate drop are placed in line with the vb risers
     # of mref and moff, so that each pair joins as one straight wire.
-    block.resistor(5.26, CHANNEL_TOP + 1.2, "rhigh", 3, "gdet", "vb")
+    bias_x, bias_y = block.resistor(5.26, CHANNEL_TOP + 1.2, "rhigh", 3, "gdet", "vb")
     block.capacitor(9.13, above, 10.0, "vb", "vss")
     block.capacitor(23.0, above, 4.0, "dd", "vdd")
 
-    # nmos row over its substrate strap, the detector's gate in line with the coupling drop
+    # Join the bias resistor to the coupling capacitor's stack
+    frame.box("Metal2", stack_x - RISE / 2, stack_y - 0.15, stack_x + RISE / 2, bias_y + 0.15)
+    frame.box("Metal2", stack_x - RISE / 2, bias_y - 0.15, bias_x + RISE / 2, bias_y + 0.15)
+
+    # nmos row over its substrate strap, with the detector's slot left empty
     start = 1.85
     x = start
-    for _, kind, w, l, fingers, gate, drain, source in NMOS:
+    for device in NMOS:
+        _, kind, w, l, fingers, gate, drain, source = device
+        if device is DETECTOR:
+            detector_x = x + 1.4
+            x = detector_x + FINGER_PITCH[l] * fingers + 0.3 + 1.0
+            continue
         x = block.transistor(x + 1.4, kind, w, l, fingers, gate, drain, source) + 1.0
     nmos_end = x
     frame.device("ptap1", start - 1.5, PTAP_Y, w=f"{nmos_end - start + 1.5:.2f}u", l="0.78u")
@@ -186,6 +210,17 @@ def main(path):
     block.via1(start - 1.0, PTAP_Y + 0.39, pad=0.4, height=0.4)
     block.rise("vss", start - 1.0, PTAP_Y + 0.39)
     frame.label("Metal1", "vss", start - 1.0, PTAP_Y + 0.2)
+
+    # Detector under the stack, its gate contact on the stack and its own substrate tie below
+    _, kind, w, l, fingers, gate, drain, source = DETECTOR
+    detector_top = stack_y - 0.53
+    tap_y = detector_top - w / fingers - 0.8 - 0.78
+    block.transistor(detector_x, kind, w, l, fingers, gate, drain, source,
+                     row_top=detector_top, tie=tap_y + 0.78)
+    frame.device("ptap1", detector_x - 0.45, tap_y, w="1.2u", l="0.78u")
+    frame.box("Metal1", detector_x - 0.45, tap_y - 0.1, detector_x + 0.75, tap_y + 0.88)
+    block.via1(detector_x - 0.15, tap_y + 0.39, pad=0.4, height=0.4)
+    block.rise("vss", detector_x - 0.15, tap_y + 0.39)
 
     # pmos row in one well over its tap strip
     start = nmos_end + 3.0
@@ -197,7 +232,7 @@ def main(path):
     block.via1(start - 0.6, NTAP_Y + 0.5, pad=0.4, height=0.4)
     block.rise("vdd", start - 0.6, NTAP_Y + 0.5)
     frame.label("Metal1", "vdd", start - 0.6, NTAP_Y + 0.3)
-    frame.box("NWell", start - 1.7, NTAP_Y - 0.5, pmos_end + 0.5, 8.6)
+    frame.box("NWell", start - 1.7, NTAP_Y - 0.5, pmos_end + 0.5, ROW_TOP + 0.6)
 
     # Reference and load resistors
     x = pmos_end + 3.0

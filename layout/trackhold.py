@@ -6,11 +6,9 @@ from kit import Drawing, Frame
 PITCH = 0.51         # source and drain stripe pitch of the kit's MOS at l=0.13u
 GAP = 2.0            # between device blocks
 TAP_GAP = 0.8        # tap to device Activ
-TRACK_Y = 3.0        # lowest channel track
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 TRACKS = ["vss", "pre", "take", "takeb", "clk", "nr1", "sn", "sp", "in", "hold", "vdd"]
-CAP_Y = 12.0         # MIM bottom edge of the hold capacitor and its twin
 CAP_SIDE = 25.0
 CAP_GAP = 3.0        # between the two MIM edges
 STEP_SIDE = 1.9
@@ -19,28 +17,37 @@ STEP_SIDE = 1.9
 LOGIC = [
     ("xmtkn", "nmos", "takeb", "take", "vss", 0.5, 1),
     ("xmtkp", "pmos", "takeb", "take", "vdd", 1.0, 1),
-    ("xmnr1n", "nmos", "sn", "clk", "vss", 6.0, 3),
-    ("xmnr2n", "nmos", "sn", "takeb", "vss", 6.0, 3),
-    ("xmnr2p", "pmos", "nr1", "takeb", "vdd", 12.0, 6),
-    ("xmnr1p", "pmos", "sn", "clk", "nr1", 12.0, 6),
-    ("xmspn", "nmos", "sp", "sn", "vss", 3.0, 2),
-    ("xmspp", "pmos", "sp", "sn", "vdd", 6.0, 3),
+    ("xmnr1n", "nmos", "sn", "clk", "vss", 6.0, 1),
+    ("xmnr2n", "nmos", "sn", "takeb", "vss", 6.0, 1),
+    ("xmnr2p", "pmos", "nr1", "takeb", "vdd", 12.0, 2),
+    ("xmnr1p", "pmos", "sn", "clk", "nr1", 12.0, 2),
+    ("xmspn", "nmos", "sp", "sn", "vss", 3.0, 1),
+    ("xmspp", "pmos", "sp", "sn", "vdd", 6.0, 1),
 ]
 # Input dummies on the twin's side, then the switch. The hold dummies, listed from the
 # outer end like the input dummies, are drawn as their mirror image about the switch centre.
+# Every dummy has the switch's finger width and half its finger count, so that it takes up
+# the half of the channel charge that leaves on its side.
 INPUT_DUMMIES = [
-    ("xmdip", "pmos", "in", "sn", "in", 4.0, 2),
-    ("xmdin", "nmos", "in", "sp", "in", 8.0, 4),
+    ("xmdip", "pmos", "in", "sn", "in", 4.0, 1),
+    ("xmdin", "nmos", "in", "sp", "in", 8.0, 1),
 ]
 SWITCH = [
-    ("xmswn", "nmos", "in", "sn", "hold", 16.0, 8),
-    ("xmswp", "pmos", "in", "sp", "hold", 8.0, 4),
+    ("xmswn", "nmos", "in", "sn", "hold", 16.0, 2),
+    ("xmswp", "pmos", "in", "sp", "hold", 8.0, 2),
 ]
 HOLD_DUMMIES = [
-    ("xmdmp", "pmos", "hold", "sn", "hold", 4.0, 2),
-    ("xmdmn", "nmos", "hold", "sp", "hold", 8.0, 4),
+    ("xmdmp", "pmos", "hold", "sn", "hold", 4.0, 1),
+    ("xmdmn", "nmos", "hold", "sp", "hold", 8.0, 1),
 ]
 PRESET = [("xmpre", "nmos", "hold", "pre", "vss", 1.0, 1)]
+
+# Channel above the tallest finger, capacitors above the channel
+DEVICES = LOGIC + INPUT_DUMMIES + SWITCH + HOLD_DUMMIES + PRESET
+ROW_HEIGHT = max(width / fingers for *_, width, fingers in DEVICES)
+TRACK_Y = ROW_HEIGHT + 1.0
+CAP_Y = TRACK_Y + 9.0
+
 
 def track_y(net):
     return TRACK_Y + TRACKS.index(net) * TRACK_PITCH
@@ -59,10 +66,12 @@ def transistor(frame, x0, kind, drain, gate, source, width, fingers):
     finger = width / fingers
     tap_width = 1.0 if kind == "pmos" else 0.78
 
-    # Body tap on the left, tied to its rail
+    # Body tap on the left, tied to its rail. A well over 3 um each way gets a generated
+    # nBuLay, so the well tap runs the full finger height to merge its own nBuLay with it
+    # and leave no neck narrower than 1 um.
     tap_y = max(finger, 0.78) - 0.78
     if kind == "pmos":
-        frame.device("ntap1", x0, tap_y, w="1u", l="0.78u")
+        frame.device("ntap1", x0, 0.0, w="1u", l=f"{max(finger, 0.78):g}u")
         riser(frame, x0 + 0.5, tap_y + 0.39, "vdd")
     else:
         frame.device("ptap1", x0, tap_y)
@@ -91,8 +100,7 @@ def transistor(frame, x0, kind, drain, gate, source, width, fingers):
 
     # One well over the pMOS and its tap
     if kind == "pmos":
-        frame.box("NWell", x0 - 0.31, min(tap_y - 0.31, -0.31), active_right + 0.31,
-                    finger + 0.6)
+        frame.box("NWell", x0 - 0.31, -0.31, active_right + 0.31, finger + 0.6)
     return gate_x + 0.15
 
 
@@ -123,8 +131,10 @@ def main(path):
     row(frame.sub(2 * centre, 0.0, rotation=2, mirror=True), core_left, HOLD_DUMMIES)
     x = 2 * centre - core_left + GAP
     x, _ = row(frame, x, PRESET)
-    count = len(LOGIC + INPUT_DUMMIES + SWITCH + HOLD_DUMMIES + PRESET)
-    print(f"trackhold: {count} devices in one row, switch centre at {centre:.2f} um")
+    count = len(DEVICES)
+    fingers = sum(params[-1] for params in DEVICES)
+    print(f"trackhold: {count} devices, {fingers} fingers in one row, switch centre at "
+          f"{centre:.2f} um")
 
     # Hold capacitor and its twin, side by side about the switch centre
     live_left = centre - CAP_GAP / 2 - CAP_SIDE
