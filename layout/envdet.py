@@ -7,8 +7,7 @@ from kit import Drawing, Frame  # noqa: E402
 
 # Routing channel above the device row, one Metal3 track a net
 TRACKS = ["vss", "vdd", "en", "enb", "reftop", "vb", "vbs", "dd", "vsup", "vf", "det"]
-# Every device hangs from ROW_TOP, so that each gate sits just under the channel
-ROW_TOP = 12.0
+ROW_TOP = 12.0       # every device hangs from here, so that its gate sits under the channel
 CHANNEL = ROW_TOP + 2.0
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
@@ -244,8 +243,9 @@ def main(path):
     block.tracks()
     frame.label("Metal3", "en", min(block.taps["en"]), track_y("en"))
     frame.label("Metal3", "det", max(block.taps["det"]), track_y("det"))
-    print(f"envdet: {len(NMOS)} nmos, {len(PMOS)} pmos, {len(TRACKS)} tracks, "
-          f"row to x = {pmos_end:.2f} um")
+    fingers = sum(device[4] for device in NMOS + PMOS)
+    print(f"envdet: {len(NMOS)} nmos, {len(PMOS)} pmos, {fingers} fingers, "
+          f"{len(TRACKS)} tracks, row to x = {pmos_end:.2f} um")
     block.drawing.write(path)
 
 
