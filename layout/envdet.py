@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import Drawing, Frame  # noqa: E402
 
 # Routing channel above the device row, one Metal3 track a net
-TRACKS = ["vss", "vdd", "en", "enb", "reftop", "vb", "vbs", "dd", "vsup", "vf", "det"]
+TRACKS = ["vdd", "en", "enb", "reftop", "vb", "vbs", "vss", "dd", "vsup", "vf", "det"]
 ROW_TOP = 12.0       # every device hangs from here, so that its gate sits under the channel
 CHANNEL = ROW_TOP + 2.0
 TRACK_PITCH = 0.7
