@@ -252,3 +252,28 @@ Trapezoidal integration at a fixed step h shows the network a tone at f as one a
 The pre-warp keeps what the former step showed, 1.2 percent above the tone. Against a 0.25 ps run of the 40 ns copy, which shows 60.04 GHz, the former 1 ps deck reads the fused code 0.040 dB and code 0 0.015 dB lower (plain ngspice on copies of the typ run deck, 2026-12-24). A 2 ps copy pre-warped to exactly 60 GHz lies within 0.002 and 0.007 dB of that reference. The trim rows compare codes within one run, so a shift that all codes share does not enter them.
 
 The bench's tester-pin buffers on trim_done and code[3:0] loaded nothing that the search sees, and the trim bench now reads those pins at the logic's output bridge. The front end's four code buffers repeated what the gate driver's first inverters do, and the logic's outputs now drive those inverters directly. Together these remove 36 of the 191 transistors, and they moved no code's loss by more than 0.0004 dB at typ (same runs).
+
+Wire estimates in the drawn schematics
+--------------------------------------
+
+LVS refused the first track-and-hold and detector drawings because their schematics still held the capacitors that stood for wire loads (CWH and CWI on the hold and live nodes, CWG and CWF on the detector gate and filter node). No layout can draw an ideal element. The estimates were removed from the schematics, because the extracted netlists now carry the drawn loads.
+
+Detector gate on a routing track
+--------------------------------
+
+The first detector drawing placed the square-law device in the nMOS row some 30 um from the coupling capacitor, and gdet ran along the shared Metal3 channel between the vb and dd tracks. Extraction gave gdet about 7 fF (3.8 fF to vss, 1.5 fF to vb and 1.3 fF to dd) against the 1 fF that the schematic had estimated, and the coupling divider fell from about 0.7 to 0.42. The block's own slope row read 35.8, 8.4 and 31.8 mV/dB at typ, slow_cold and fast_hot, with the follower cut off at slow_cold (signoff run of the detector configuration on the first drawing, 2026-12-25). Moving the row under the capacitor gave 49.4 mV/dB at typ in the macro, because about 20 um of Metal2 still crossed the channel (signoff sim detector, typ, 2026-12-25). The square-law device now sits directly under the capacitor's via stack with its own substrate tap, the bias resistor joins the stack by about 5 um of Metal2, and gdet has no track. Its wiring is 1.84 fF, and the macro's detector slope is 72.3 mV/dB at typ against 74.9 on the schematic (signoff sim detector, typ, 2026-12-25). With the gdet track gone, dd sat next to vbs with 4.4 fF between them, so the vss track now runs between the two.
+
+Well taps beside wide pMOS fingers
+----------------------------------
+
+When the track-and-hold's fingers were widened from 2 um to 4 to 8 um, DRC reported NBL.a twelve times. A pMOS well wider than 3 um in both directions gets a generated nBuLay, which met the small well tap's own nBuLay in a neck under 1 um wide. The well tap is now drawn over the whole finger height, so the two merge with no neck.
+
+Finger count of the drawn trim path
+-----------------------------------
+
+The extractor writes one PSP device for each drawn finger, and the whole-circuit benches cost about as much more as they have devices. The first drawings of the track-and-hold and the detector had 50 and 41 fingers, against 18 and 21 devices in their schematics, and the hold-step bench rose from 217 to 367 CPU seconds at typ (signoff sim thold_step, typ, 2026-12-25). They now have 19 and 22 fingers of 3 to 12 um. The switch's dummies keep the switch's finger width and half its finger count, so they still cancel its channel charge, and thold_edge fell from 273.9 to 187.8 CPU seconds at typ (signoff sim thold_edge, typ, 2026-12-25).
+
+Standby current read over half a clock period
+---------------------------------------------
+
+With the drawn track-and-hold, the front end's current outside trim read 5.21 uA at typ against 1.47 uA with its schematic (signoff sim standby, typ, 2026-12-25). The clock wiring couples into nodes held by vdd_trim, and the 6 to 12 ns window held a falling clock edge and no rising one, so the coupled charge was counted in one direction only. The window now runs from 7 to 17 ns, one whole clock period, and the front end reads 1.28 uA, with 2.60 uA in all outside trim at typ and 3.70 uA at fast_hot (signoff sim standby, typ and fast_hot, 2026-12-25).

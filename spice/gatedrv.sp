@@ -3,7 +3,7 @@
 .subckt gatedrv mode c0 c1 c2 c3 g3 b3 g4 b4 k0 k1 k2 k3 n0 n1 n2 n3 vdd vss
 * Mid rail for off-state islands
 * Off islands sit near vdd/2 so that the gate-drain stress of an off switch stays inside 1.5 V at 6 dBm.
-XRTOP vdd vmid vss rhigh w=0.5u l=72u        ; 200 kohm, 3 uA at 1.32 V
+XRTOP vdd vmid vss rhigh w=0.5u l=72u        ; about 230 kohm, 2.8 uA at 1.32 V, 4.4 uA with bcs resistors
 XRBOT vmid vss vss rhigh w=0.5u l=72u
 XCMID vmid vss cap_cmim w=20u l=20u          ; holds vmid through island recharge
 
