@@ -10,17 +10,17 @@ XMREFU bias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * First stage
 * Stage currents are set by recovery from a 30 mV input step within one 10 ns clock cycle, not by gain.
-XMPT1 ptail1 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=8    ; 38 uA
-XMPP1 qn inp ptail1 ptail1 sg13_lv_pmos w=80u l=0.5u ng=16    ; area sets sigma(Vt) at 0.35 mV
-XMPN1 qp inn ptail1 ptail1 sg13_lv_pmos w=80u l=0.5u ng=16
+XMPT1 ptail1 bias vdd vdd sg13_lv_pmos w=16u l=1u    ; 38 uA
+XMPP1 qn inp ptail1 ptail1 sg13_lv_pmos w=80u l=0.5u ng=4    ; area sets sigma(Vt) at 0.35 mV
+XMPN1 qp inn ptail1 ptail1 sg13_lv_pmos w=80u l=0.5u ng=4
 XRLP1 qp vss vss rppd w=1u l=48u                ; output near 0.24 V keeps the pair saturated at 0.05 V input
 XRLN1 qn vss vss rppd w=1u l=48u
 
 * Second stage
 * No capacitor on pap and pan: the latch kick lifts them by about 0.25 V, which this stage has headroom for.
-XMPT2 ptail2 bias vdd vdd sg13_lv_pmos w=8u l=1u ng=4     ; 19 uA
-XMPP2 pan qp ptail2 ptail2 sg13_lv_pmos w=20u l=0.5u ng=4
-XMPN2 pap qn ptail2 ptail2 sg13_lv_pmos w=20u l=0.5u ng=4
+XMPT2 ptail2 bias vdd vdd sg13_lv_pmos w=8u l=1u     ; 19 uA
+XMPP2 pan qp ptail2 ptail2 sg13_lv_pmos w=20u l=0.5u ng=2
+XMPN2 pap qn ptail2 ptail2 sg13_lv_pmos w=20u l=0.5u ng=2
 XRLP2 pap vss vss rppd w=1u l=96u
 XRLN2 pan vss vss rppd w=1u l=96u
 
