@@ -91,39 +91,44 @@ class Sacomp:
                          vn_columns=1, vn_rows=1)
         return bar
 
-    def single(self, frame, x0, device, channel, mode, supply, strip_top):
+    def single(self, frame, x0, device, channel, mode, supply, strip_y, line):
+        # Activ top on the row's common line, so that every pin sits next to the channel
         kind, drain, gate, source, w, l = device
         pitch = l + 0.38
-        frame.device(kind, x0, 0.0, w=f"{w:g}u", l=f"{l:g}u", ng=1)
+        y0 = line - w
+        frame.device(kind, x0, y0, w=f"{w:g}u", l=f"{l:g}u", ng=1)
 
         # Source on the left, drain on the right, supply stripes straight to the tie strip
         for net, x in ((source, x0 + 0.15), (drain, x0 + 0.15 + pitch)):
             if net == supply:
-                frame.box("Metal1", x - 0.08, strip_top, x + 0.08, 0.0)
+                frame.box("Metal1", x - 0.08, strip_y, x + 0.08, y0)
             else:
-                self.pin(frame, net, channel, x, w - 0.3, mode)
+                self.pin(frame, net, channel, x, line - 0.3, mode)
 
         # Gate taken out beyond the drain
         centre = x0 + 0.34 + l / 2
         gate_x = x0 + 0.15 + 2 * pitch
-        bar = self.gate_strap(frame, l, [centre], w, 1)
+        bar = self.gate_strap(frame, l, [centre], line, 1)
         frame.box("Metal1", centre - 0.13, bar[0], gate_x + 0.105, bar[1])
-        self.pin(frame, gate, channel, gate_x, w + 0.33, mode)
+        self.pin(frame, gate, channel, gate_x, line + 0.33, mode)
         return gate_x + 0.1
 
-    def half(self, frame, x, devices, channel, mode, supply, strip_top):
+    def half(self, frame, x, devices, channel, mode, supply, strip_y, line):
         for device in devices:
-            x = self.single(frame, x, device, channel, mode, supply, strip_top) + DEVICE_GAP + 0.15
+            x = self.single(frame, x, device, channel, mode, supply, strip_y, line) + DEVICE_GAP + 0.15
         return x
 
     def device_row(self, frame, centre, left, right, channel, mode, supply):
         # Centre device on the axis, each half outward, the left half mirrored
         strip = (-2.0, -1.22) if supply == "vss" else (-2.2, -1.2)
-        kind, _, _, _, w, l = centre
+        line = max(device[4] for device in [centre] + left + right)
+        l = centre[5]
         x0 = -(l + 0.38 + 0.3) / 2
-        start = self.single(frame, x0, centre, channel, mode, supply, sum(strip) / 2) + DEVICE_GAP + 0.15
-        right_end = self.half(frame, start, right, channel, mode, supply, sum(strip) / 2)
-        left_end = self.half(frame.sub(0, 0, 2, True), start, left, channel, mode, supply, sum(strip) / 2)
+        start = self.single(frame, x0, centre, channel, mode, supply, sum(strip) / 2, line)
+        start += DEVICE_GAP + 0.15
+        right_end = self.half(frame, start, right, channel, mode, supply, sum(strip) / 2, line)
+        left_end = self.half(frame.sub(0, 0, 2, True), start, left, channel, mode, supply,
+                             sum(strip) / 2, line)
         return -left_end, right_end, strip
 
     def pair(self, frame, stripes, fingers, width, channel, mode, well, gate_pins, tap_y):
