@@ -7,13 +7,15 @@ from kit import LAYER, Drawing, Frame  # noqa: E402
 
 LAYER.setdefault("NWell", (31, 0))
 
-# Rows bottom to top: each row faces a channel of Metal3 tracks, one track a net.
+# Rows bottom to top: each row faces a channel of Metal3 tracks, one track a net. A net of one side
+# shares its track with its twin of the other, so that both rise alike; nets that cross the axis lie in
+# mirrored order about a shared net between two vss shields, and the clock lies away from the latch nodes.
 # A row below its channel rises on Metal2 and a row above it drops on Metal4, so the two never meet.
 CHANNELS = {
-    "a": ["en", "rbot", "r2", "r1", "s1", "outb", "out", "xnb", "xpb", "xn", "xp", "dn", "dp",
-          "clk", "clkb", "tail", "bias", "ptail2", "ptail1"],
-    "b": ["tail", "dp", "dn", "pap", "pan", "ptail2", "qn", "qp"],
-    "c": ["ptail1", "inp", "inn", "qn", "qp", "pap", "pan", "vss", "bias", "rbot"],
+    "a": ["clk", "clkb", "en", "s1", "r2", "r1", "outb", "out", ("xpb", "xnb"), "vss", "xp", "xn", "vss",
+          ("dp", "dn"), "rbot", "tail", "bias", "ptail2", "ptail1"],
+    "b": ["tail", ("qn", "qp"), ("pap", "pan"), ("dp", "dn"), "ptail2"],
+    "c": ["bias", "rbot", ("pap", "pan"), "vss", "qn", "inp", "ptail1", "inn", "qp", "vss"],
 }
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
@@ -21,11 +23,21 @@ WIRE = 0.2           # risers and drops at the minimum width, so a gate riser fi
 PAD = 0.76           # Metal2 and Metal3 landings long enough for the area rule
 DEVICE_GAP = 0.6
 
-# Nets between channels run on Metal4 spines beyond the rows, the two sides' nets at mirrored places
-SPINES_LEFT = ["vss", "dp", "pap", "qn", "tail", "ptail2", "ptail1", "bias", "rbot"]
-SPINES_RIGHT = ["vss", "dn", "pan", "qp"]
-SPINE_PITCH = 0.9
+# vss runs on a Metal4 spine beyond the rows at each side, through every substrate strip
 SPINE_WIDTH = 0.3
+
+# Other nets between channels rise straight over the rows on Metal5, which nothing else uses, from a
+# place on the upper channel's track that clears the Metal4 drops; the two sides' nets at mirrored places.
+# Those between the second and third channel pass beside the first-stage pair, not over it, where both
+# would run over qn's stripes.
+# Long spines put 15 to 25 fF on each latch node, which slowed the decision by a third.
+# The tails rise at both sides, so that each couples to the two sides' nets alike.
+LIFT_PAIRS = [("dp", "dn", 3.0), ("pap", "pan", 8.5), ("qn", "qp", 9.5), ("tail", "tail", 0.5),
+              ("ptail2", "ptail2", 3.0), ("ptail1", "ptail1", 4.0)]
+LIFT_SINGLES = [("bias", -17.0), ("rbot", -18.0)]
+CENTRE_CLEAR = 2.5   # row 2 halves from its centre device
+LIFT_CLEAR = 0.51    # Metal4 landing to a drop
+LIFT_SPACE = 0.9     # between two Metal5 landings
 
 # Devices as (kind, drain, gate, source, w, l), centre device then each half from the centre out
 NMOS_CENTRE = ("nmos", "clkb", "clk", "vss", 1, 0.13)
@@ -118,14 +130,14 @@ class Sacomp:
             x = self.single(frame, x, device, channel, mode, supply, strip_y, line) + DEVICE_GAP + 0.15
         return x
 
-    def device_row(self, frame, centre, left, right, channel, mode, supply):
+    def device_row(self, frame, centre, left, right, channel, mode, supply, clear=0.0):
         # Centre device on the axis, each half outward, the left half mirrored
         strip = (-2.0, -1.22) if supply == "vss" else (-2.2, -1.2)
         line = max(device[4] for device in [centre] + left + right)
         l = centre[5]
         x0 = -(l + 0.38 + 0.3) / 2
         start = self.single(frame, x0, centre, channel, mode, supply, sum(strip) / 2, line)
-        start += DEVICE_GAP + 0.15
+        start += DEVICE_GAP + 0.15 + clear
         right_end = self.half(frame, start, right, channel, mode, supply, sum(strip) / 2, line)
         left_end = self.half(frame.sub(0, 0, 2, True), start, left, channel, mode, supply,
                              sum(strip) / 2, line)
@@ -189,6 +201,32 @@ class Sacomp:
         frame.box("NWell", x0 - 3.2, -1.1, right + 3.2, width + 0.6)
         return x0 - 3.2, right + 3.2
 
+    def track(self, net, channel, y, spine_x, lift_x, lift_channels, spans):
+        # One net's Metal3 track over its pins, with its risers, drops, lifts and spines
+        top = self.frame
+        xs = [x for n, c, x, _, _ in self.pins if n == net and c == channel]
+        xs += spine_x.get(net, [])
+        if net in lift_x and channel in lift_channels[net]:
+            xs += lift_x[net]
+        if not xs:
+            raise RuntimeError(f"sacomp: no pin of {net} in channel {channel}")
+        top.box("Metal3", min(xs) - 0.2, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
+        for n, c, x, y_pin, mode in self.pins:
+            if n != net or c != channel:
+                continue
+            metal, via = ("Metal2", "Via2") if mode == "rise" else ("Metal4", "Via3")
+            top.box(metal, x - WIRE / 2, min(y_pin, y) - 0.16, x + WIRE / 2, max(y_pin, y) + 0.16)
+            top.cut(via, x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+        if net in lift_x and channel in lift_channels[net]:
+            for x in lift_x[net]:
+                spans.setdefault((net, x, "lift"), []).append(y)
+        for x in spine_x.get(net, []):
+            top.cut("Via3", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+            spans.setdefault((net, x), []).append(y)
+        if net in ("inp", "inn", "clk", "en", "out", "outb"):
+            top.label("Metal3", net, min(xs), y)
+        return min(xs) - 0.2, max(xs) + 0.2
+
     def resistor(self, frame, centre, w, l, bottom, channel):
         frame.device("rppd", centre - w / 2, 0.0, w=f"{w:g}u", l=f"{l:g}u")
         if bottom:
@@ -207,6 +245,12 @@ class Sacomp:
             frame.via(x, top, "Metal1", "Metal2")
         frame.box("Metal2", b_left - 0.2, top - 0.15, b_right + 0.2, top + 0.15)
 
+    def paired(self, frame, centres, w, l, nets, channel):
+        # Two segments side by side joined at the top, for a load that is mirrored rather than interleaved
+        for x, net in zip(centres, nets):
+            self.resistor(frame, x, w, l, net, channel)
+        frame.box("Metal1", centres[0] - w / 2 + 0.02, l + 0.13, centres[1] + w / 2 - 0.02, l + 0.43)
+
     def dummy_resistor(self, frame, centre, w, l, side, channel):
         # Both ends on vss through a Metal1 strap on the outer side
         self.resistor(frame, centre, w, l, "vss", channel)
@@ -214,6 +258,43 @@ class Sacomp:
         frame.box("Metal1", x - 0.15, -0.43, x + 0.15, l + 0.43)
         for y in (-0.43, l + 0.13):
             frame.box("Metal1", min(x, centre), y, max(x, centre), y + 0.3)
+
+
+def place_lifts(pins):
+    # Nearest places to each wanted x that clear every drop in the channels that the net joins
+    channels = {}
+    for net, channel, *_ in pins:
+        channels.setdefault(net, set()).add(channel)
+    drops = {}
+    for net, channel, x, _, mode in pins:
+        if mode == "drop":
+            drops.setdefault(channel, []).append(x)
+    taken = []
+
+    def free(x, net):
+        if any(abs(x - other) < LIFT_SPACE for other in taken):
+            return False
+        return all(abs(x - drop) >= LIFT_CLEAR for channel in channels[net]
+                   for drop in drops.get(channel, []))
+
+    lifts = {}
+    for left, right, want in LIFT_PAIRS:
+        offset = want
+        while not (free(-offset, left) and free(offset, right)):
+            offset += 0.005
+        taken += [-offset, offset]
+        lifts.setdefault(left, []).append(round(-offset, 3))
+        lifts.setdefault(right, []).append(round(offset, 3))
+    for net, want in LIFT_SINGLES:
+        for step in range(8000):
+            x = want + (step // 2) * 0.005 * (1 if step % 2 else -1)
+            if free(x, net):
+                break
+        else:
+            raise RuntimeError(f"sacomp: no place for the lift of {net}")
+        taken.append(x)
+        lifts[net] = [round(x, 3)]
+    return lifts, channels
 
 
 def main(path):
@@ -227,7 +308,9 @@ def main(path):
     # Row 2: pMOS on vdd, turned over to face the same channel
     y2 = channel_a + TRACK_PITCH * len(CHANNELS["a"]) + 1.0 + 16.71
     row2 = top.sub(0, y2, 0, True)
-    p_left, p_right, p_strip = block.device_row(row2, PMOS_CENTRE, PMOS_LEFT, PMOS_RIGHT, "a", "drop", "vdd")
+    # The tail switch's gate and drain drop on one side of the axis, so the halves stand clear of them
+    p_left, p_right, p_strip = block.device_row(row2, PMOS_CENTRE, PMOS_LEFT, PMOS_RIGHT, "a", "drop", "vdd",
+                                                clear=CENTRE_CLEAR)
     well_top = y2 + 3.2
     row2.box("NWell", p_left - 1.0, -3.2, p_right + 1.0, 16.6)
 
@@ -263,7 +346,8 @@ def main(path):
     block.dummy_resistor(row6, -5.0, 1, RL1_L, -1, "c")
     block.dummy_resistor(row6, 5.0, 1, RL1_L, 1, "c")
     block.interleaved(row6, [-3.0, -1.0, 1.0, 3.0], 1, RL1_L, ["qn", "vss", "qp", "vss"], "c")
-    block.interleaved(row6, [-10.0, -8.0, 8.0, 10.0], 1, RL2_L, ["pap", "vss", "pan", "vss"], "c")
+    block.paired(row6, [-10.0, -8.0], 1, RL2_L, ["vss", "pap"], "c")
+    block.paired(row6, [8.0, 10.0], 1, RL2_L, ["pan", "vss"], "c")
     ref = [-13.5 - 1.5 * j for j in range(6)]
     for j, x in enumerate(ref):
         block.resistor(row6, x, 0.5, RREF_L, {0: "bias", 5: "rbot"}.get(j), "c")
@@ -273,11 +357,8 @@ def main(path):
 
     # Spines beyond every row
     edge = max(-n_left, n_right, -p_left, p_right, 22.0) + 1.5
-    spine_x = {}
-    for index, net in enumerate(SPINES_LEFT):
-        spine_x.setdefault(net, []).append(-edge - index * SPINE_PITCH)
-    for index, net in enumerate(SPINES_RIGHT):
-        spine_x.setdefault(net, []).append(edge + index * SPINE_PITCH)
+    spine_x = {"vss": [-edge, edge]}
+    lift_x, lift_channels = place_lifts(block.pins)
 
     # Substrate strips, out to both vss spines
     for low, high in (n_strip, strip_b, strip_c):
@@ -295,32 +376,28 @@ def main(path):
     # Channels: tracks, risers and drops
     bases = {"a": channel_a, "b": channel_b, "c": channel_c}
     spans = {}
-    for channel, nets in CHANNELS.items():
-        for index, net in enumerate(nets):
+    for channel, rows in CHANNELS.items():
+        for index, row in enumerate(rows):
             y = bases[channel] + TRACK_PITCH * (index + 0.5)
-            xs = [x for n, c, x, _, _ in block.pins if n == net and c == channel]
-            xs += spine_x.get(net, [])
-            if not xs:
-                raise RuntimeError(f"sacomp: no pin of {net} in channel {channel}")
-            top.box("Metal3", min(xs) - 0.2, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
-            for n, c, x, y_pin, mode in block.pins:
-                if n != net or c != channel:
-                    continue
-                metal, via = ("Metal2", "Via2") if mode == "rise" else ("Metal4", "Via3")
-                top.box(metal, x - WIRE / 2, min(y_pin, y) - 0.16, x + WIRE / 2, max(y_pin, y) + 0.16)
-                top.cut(via, x - 0.155, y - 0.155, x + 0.155, y + 0.155)
-            for x in spine_x.get(net, []):
-                top.cut("Via3", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
-                spans.setdefault((net, x), []).append(y)
-            if net in ("inp", "inn", "clk", "en", "out", "outb"):
-                top.label("Metal3", net, min(xs), y)
-    stray = {(n, c) for n, c, *_ in block.pins if n not in CHANNELS[c]}
+            extents = []
+            for net in row if isinstance(row, tuple) else (row,):
+                extents.append(block.track(net, channel, y, spine_x, lift_x, lift_channels, spans))
+            if len(extents) == 2 and extents[0][1] + 0.3 > extents[1][0]:
+                raise RuntimeError(f"sacomp: the two halves of track {row} meet")
+    flat = {c: {n for row in rows for n in (row if isinstance(row, tuple) else (row,))}
+            for c, rows in CHANNELS.items()}
+    stray = {(n, c) for n, c, *_ in block.pins if n not in flat[c]}
     if stray:
         raise RuntimeError(f"sacomp: pins without a track: {sorted(stray)}")
 
     # Spines over the tracks they join
-    for (net, x), ys in spans.items():
+    for (net, x, *lift), ys in spans.items():
         low, high = min(ys), max(ys)
+        if lift:
+            for y in (low, high):
+                top.via(x, y, "Metal3", "Metal5")
+            top.box("Metal5", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
+            continue
         if net == "vss":
             low = min(low, sum(n_strip) / 2)
         top.box("Metal4", x - SPINE_WIDTH / 2, low - 0.2, x + SPINE_WIDTH / 2, high + 0.2)
@@ -328,7 +405,7 @@ def main(path):
     devices = len(NMOS_LEFT) + len(NMOS_RIGHT) + len(PMOS_LEFT) + len(PMOS_RIGHT) + 2
     fingers = devices + sum(len(pair[1]) for pair in (LATCH_PAIR, STAGE2_PAIR, STAGE1_PAIR))
     print(f"sacomp: {fingers} MOS fingers in six rows, {len(block.pins)} pins, "
-          f"spines at +-{edge:.2f} um")
+          f"vss spines at +-{edge:.2f} um")
     top.drawing.write(path)
 
 
