@@ -9,11 +9,12 @@ LAYER.setdefault("NWell", (31, 0))
 
 # Rows bottom to top: each row faces a channel of Metal3 tracks, one track a net. A net of one side
 # shares its track with its twin of the other, so that both rise alike; nets that cross the axis lie in
-# mirrored order about a shared net between two vss shields, and the clock lies away from the latch nodes.
+# mirrored order between vss shields, the two outputs lie either side of en, and the clock lies away from
+# the latch nodes.
 # A row below its channel rises on Metal2 and a row above it drops on Metal4, so the two never meet.
 CHANNELS = {
-    "a": ["clk", "clkb", "en", "s1", "r2", "r1", "outb", "out", ("xpb", "xnb"), "vss", "xp", "xn", "vss",
-          ("dp", "dn"), "rbot", "tail", "bias", "ptail2", "ptail1"],
+    "a": ["clk", "clkb", "s1", "r2", "r1", "outb", "en", "out", ("xpb", "xnb"), "vss", "xp", "vss", "xn",
+          "vss", ("dp", "dn"), "rbot", "tail", "bias", "ptail2", "ptail1"],
     "b": ["tail", ("qn", "qp"), ("pap", "pan"), ("dp", "dn"), "ptail2"],
     "c": ["bias", "rbot", ("pap", "pan"), "vss", "qn", "inp", "ptail1", "inn", "qp", "vss"],
 }
@@ -30,7 +31,7 @@ SPINE_WIDTH = 0.3
 # place on the upper channel's track that clears the Metal4 drops; the two sides' nets at mirrored places.
 # Those between the second and third channel pass beside the first-stage pair, not over it, where both
 # would run over qn's stripes.
-# Long spines put 15 to 25 fF on each latch node, which slowed the decision by a third.
+# Spines beyond the rows put 15 fF on dp and dn, lifts over the rows about half that.
 # The tails rise at both sides, so that each couples to the two sides' nets alike.
 LIFT_PAIRS = [("dp", "dn", 3.0), ("pap", "pan", 8.5), ("qn", "qp", 9.5), ("tail", "tail", 0.5),
               ("ptail2", "ptail2", 3.0), ("ptail1", "ptail1", 4.0)]
@@ -64,7 +65,8 @@ STAGE2_PAIR = (["ptail2", "pap", "ptail2", "pan", "ptail2"], ["qn", "qn", "qp", 
 STAGE1_PAIR = (["ptail1", "ptail1", "qn", "ptail1", "qp", "ptail1", "qp", "ptail1", "qn", "ptail1",
                 "ptail1"], ["dummy", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "dummy"], 20)
 
-# Resistor segments as (centre x, w, l, bottom net); top ends are joined below
+# Resistor segments: first-stage loads interleaved A B B A between end dummies, second-stage loads
+# mirrored, the reference folded
 RL1_L = 24.0         # two segments make each 48 um load
 RL2_L = 48.0         # two segments make each 96 um load
 RREF_L = 41.67       # six segments make the 250 um reference
@@ -107,6 +109,8 @@ class Sacomp:
         # Activ top on the row's common line, so that every pin sits next to the channel
         kind, drain, gate, source, w, l = device
         pitch = l + 0.38
+        gate_x = x0 + 0.15
+        x0 += pitch
         y0 = line - w
         frame.device(kind, x0, y0, w=f"{w:g}u", l=f"{l:g}u", ng=1)
 
@@ -117,13 +121,12 @@ class Sacomp:
             else:
                 self.pin(frame, net, channel, x, line - 0.3, mode)
 
-        # Gate taken out beyond the drain
+        # Gate taken out beyond the source, so that its riser keeps away from the drain's
         centre = x0 + 0.34 + l / 2
-        gate_x = x0 + 0.15 + 2 * pitch
         bar = self.gate_strap(frame, l, [centre], line, 1)
-        frame.box("Metal1", centre - 0.13, bar[0], gate_x + 0.105, bar[1])
+        frame.box("Metal1", gate_x - 0.105, bar[0], centre + 0.13, bar[1])
         self.pin(frame, gate, channel, gate_x, line + 0.33, mode)
-        return gate_x + 0.1
+        return x0 + 0.15 + pitch + 0.1
 
     def half(self, frame, x, devices, channel, mode, supply, strip_y, line):
         for device in devices:
