@@ -18,6 +18,8 @@ CHANNELS = {
     "b": ["tail", ("qn", "qp"), ("pap", "pan"), ("dp", "dn"), "ptail2"],
     "c": ["bias", "rbot", ("pap", "pan"), "vss", "qn", "inp", "ptail1", "inn", "qp", "vss"],
 }
+# Ports, and the twin inner nets that the benches probe, which the matcher could otherwise exchange
+LABELLED = ["inp", "inn", "clk", "en", "out", "outb", "xp", "xn", "pap", "pan", "qn", "qp", "dp", "dn"]
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
 WIRE = 0.2           # risers and drops at the minimum width, so a gate riser fits between stripes
@@ -226,7 +228,7 @@ class Sacomp:
         for x in spine_x.get(net, []):
             top.cut("Via3", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
             spans.setdefault((net, x), []).append(y)
-        if net in ("inp", "inn", "clk", "en", "out", "outb"):
+        if net in LABELLED:
             top.label("Metal3", net, min(xs), y)
         return min(xs) - 0.2, max(xs) + 0.2
 
