@@ -135,7 +135,7 @@ With the trunk wiring in both, the model agrees with the extracted core within 0
 Layout
 ------
 
-Both drawn blocks are written by short klayout.db scripts with the kit's PCells (layout/swcore.py and layout/trimbank.py, `make layout`). Each passes the kit's KLayout DRC with no error, matches its schematic in LVS and is extracted with capacitance only (signoff run of signoff/swcore.toml and signoff/trimbank.toml, 2026-12-23).
+Every analog block is drawn by a short klayout.db script with the kit's PCells and hand-placed wires (layout/BLOCK.py, `make layout`). The scripts share one transformable drawing frame and one via helper (layout/kit.py). Each block passes the kit's KLayout DRC with no error, matches its schematic in LVS, is extracted with capacitance only and meets one row of its own in its configuration (signoff/BLOCK.toml). The macro's sign-off simulates every block as extracted, and the kit's buffer and gate cells in the front end and the strobe (sg13g2_buf_1, sg13g2_inv_1 and sg13g2_and2_1) with the kit's own layouts. ind_q15 is the specification's lumped inductor, a model that the configuration includes, and is not drawn.
 
 .. figure:: plots/swcore_layout.png
 
@@ -148,6 +148,30 @@ The RF path runs on TopMetal2, 4 um wide, which carries 64 mA at the kit's curre
    trimbank, 84.3 um by 38.4 um (drawn by layout/plot_layout.py with `make layout-plots`).
 
 The bank is one row of 15 units with a capacitor-and-switch dummy at each end. The binary groups are placed in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, centred on the antn feed, so that a linear gradient cancels in every bit. The antn bus runs on the top metals over the capacitor plates, and the control lines k0 to k3 and n0 to n3 run below the row on the lower metals.
+
+.. figure:: plots/gatedrv_layout.png
+
+   gatedrv, 84.1 um by 27.8 um (drawn by layout/plot_layout.py with `make layout-plots`).
+
+The gate driver holds two inverter rows on their own wells, one on vdd and one on the vmid rail, with the mid-rail divider above them and its 20 um capacitor at the right. The four k drivers stand side by side at one pitch, so every bank bit has the same horizontal wiring, and the four n drivers are identical cells. The nets between columns run on Metal3 tracks below the rows.
+
+.. figure:: plots/envdet_layout.png
+
+   envdet, 68.1 um by 96.2 um (drawn by layout/plot_layout.py with `make layout-plots`).
+
+The coupling capacitor sits at the left edge, where antn arrives on TopMetal1. The square-law device sits directly under the capacitor's via stack with its own substrate tap, and its bias resistor joins the stack by about 5 um of Metal2, so gdet carries 1.84 fF of wiring and no routing track. The follower (eight fingers of 12 um) and the sink stand in one nMOS row, the mirror and header in one pMOS row, and the reference and load resistors stand upright at the right.
+
+.. figure:: plots/trackhold_layout.png
+
+   trackhold, 90.0 um by 43.9 um (drawn by layout/plot_layout.py with `make layout-plots`).
+
+The track-and-hold is one device row under a channel of Metal3 tracks. The hold capacitor and its twin on the live input stand side by side in one orientation, centred on the switch pair. The input dummies lie on the twin's side and the hold dummies are drawn as their mirror image about the switch centre. Each dummy finger is as wide as a switch finger, with half the switch's finger count.
+
+.. figure:: plots/sacomp_layout.png
+
+   sacomp, 52.9 um by 155.7 um (drawn by layout/plot_layout.py with `make layout-plots`).
+
+The comparator has six device rows about one vertical axis, with three channels of Metal3 tracks between them. The first-stage pair is one Activ in the order AABBBBAA, four fingers of 20 um a side, with a dummy at each end, and its load resistors are split into two segments each and interleaved ABBA between end dummies. Every device of the latch and the SR latch has its twin at the mirrored place. Twin nets (qn and qp, pap and pan, dp and dn, xpb and xnb) share one track each, xp and xn run between vss shields, and the clock runs away from the latch nodes, so that the drawn block's own offset is -0.07 mV (signoff sim comparator, typ, no mismatch, 2026-12-25).
 
 .. list-table::
    :header-rows: 1

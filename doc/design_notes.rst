@@ -277,3 +277,13 @@ Standby current read over half a clock period
 ---------------------------------------------
 
 With the drawn track-and-hold, the front end's current outside trim read 5.21 uA at typ against 1.47 uA with its schematic (signoff sim standby, typ, 2026-12-25). The clock wiring couples into nodes held by vdd_trim, and the 6 to 12 ns window held a falling clock edge and no rising one, so the coupled charge was counted in one direction only. The window now runs from 7 to 17 ns, one whole clock period, and the front end reads 1.28 uA, with 2.60 uA in all outside trim at typ and 3.70 uA at fast_hot (signoff sim standby, typ and fast_hot, 2026-12-25).
+
+Offset of the drawn comparator
+------------------------------
+
+The first drawing of the comparator that passed DRC and LVS had a systematic offset of 1.36 mV at typ, against 0.03 mV on its schematic, which would have taken nearly half of the 3 mV that the offset rows allow. Removing the extracted capacitors net by net showed about 0.6 mV from dp and dn, and about 0.3 mV each from pap and pan, qn and qp, and the clock. Each twin pair of nets now shares one track, xp and xn run between vss shields with the clock moved away from them, the long spines beyond the rows gave way to Metal5 connections placed in mirrored pairs, and the two halves of the pMOS row stand 2.5 um clear of the tail switch. The offset of the drawn block is now -0.07 mV (signoff sim comparator, typ, no mismatch, 2026-12-25). The same script once shorted the tail to xnb, because the search that places the Metal5 connections ran past its range and used its last candidate, which lay on another net. It now stops with an error when no place is free.
+
+Decision time of the drawn comparator
+-------------------------------------
+
+Wiring on the latch nodes slowed the decision at 1 mV from 2.28 ns on the schematic to 3.44 ns at typ in the first drawing (signoff sim sacomp_decision, typ, 2026-12-25). The short devices now sit against their channel rather than the tie strip, gate risers leave beyond the source, and the two outputs lie either side of en, which brought it to 2.55 ns at typ and 3.33 ns at slow_cold. The remaining loss is mostly wiring on xp and xn (about 0.24 ns) and on xpb and xnb (about 0.19 ns). The logic registers the decision at the clock's falling edge, about 4.8 ns after the strobe, so the row holds 4 ns at 1 mV. The 1 ns for 0.1 mV that the trim sequence asks for is not met even by the schematic (2.28 ns at 1 mV), and signoff/pending lists it.

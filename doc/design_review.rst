@@ -189,7 +189,7 @@ Review of the revised plan
      - blocks the faults check
      - Circuit faults sit in blocks that stay schematic.
      - [[fault]] in the sign-off configuration
-     - The first circuit fault feeds the M4 gate driver in gatedrv from mode instead of its complement. Applied to a copy, it gave 5.0 dB of isolation at typ against 18 dB (signoff sim sparam, typ, 2026-12-23). The model fault comes with the model.
+     - The first circuit fault fed the M4 gate driver in gatedrv from mode instead of its complement, and gave 5.0 dB of isolation at typ against 18 dB (signoff sim sparam, typ, 2026-12-23). Since gatedrv is drawn, the fault sits in the front end, which wires the core's M4 gate pin to g3, so that the rows still simulate it. The model fault comes with the model.
    * - R19
      - A bank wide enough to fail a search that stands still leaves choosable codes with under 10 dB of ANT return loss.
      - blocks ant_rl_tx
@@ -264,8 +264,8 @@ Review of the plan for the drawn, costed macro
      - Once sacomp is extracted, the trim bench's offset alter of XMPP1 names no device, or one finger of sixteen.
      - blocks trim_offset once sacomp is drawn
      - The offset lines are written from the extracted netlist for every finger on inp, and the bench stops on a count mismatch.
-     - comparator bench on the extracted sacomp, reading back an injected 3 mV
-     - Not built yet: sacomp is still a schematic block, where the alter of XMPP1 holds.
+     - trim runs with the offset at both signs; tests of benches/offset_fingers.py
+     - Fixed: benches/offset_fingers.py writes one alter a finger from the run's own netlist and writes nothing on a count mismatch, so the source line stops the run. The drawn comparator has four fingers on inp, and the detuned trim case with 3 mV applied found its code within 0.0201 dB (signoff sim trim, typ, l4tol 0.47, vos 3 mV, 2026-12-25). A read-back of the injected offset in the comparator bench is not built; the script's tests cover the count.
    * - R27
      - l4tol and ltol scaled only the lumped inductors, so with wiring counted L4 at 0.47 would move its total to only about 0.54.
      - the detuned case vanishes
