@@ -256,7 +256,7 @@ The other segments are short and carry no estimate: the feeds from CTX, CANT and
 Results
 -------
 
-The table gives every figure at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. The Source column says what was simulated. Extracted core means the drawn swcore and trimbank as extracted with capacitance only, beside schematic netlists of the gate drivers, detector, track-and-hold, comparator, inductors and the kit's buffer cells. Schematic means that no drawn block is in the run. The model row compares the real-number model with the extracted core. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss. Blank cells were not run. The comparator offset and the hold step under mismatch are sampled at typ only. The trim search runs with the comparator offset at both signs at every corner, and with no offset and in the detuned cases at typ. The logic and flow rows hold at no process corner. The runs are numbered after the table.
+The table gives every figure at the four corners of the specification: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives at the slow corners and bcs at the fast one. The Source column says what was simulated. Extracted means that every analog block of the run is simulated from its drawn layout, extracted with capacitance only, beside the kit's own layouts of its buffer and gate cells and the lumped inductor model. Schematic means that no drawn block is in the run. The model row compares the real-number model with the extracted blocks. RF figures are the worst over the choosable codes, every code within 0.3 dB of the lowest Tx loss. Blank cells were not run. The comparator offset and the hold step under mismatch are sampled at typ only. The trim search runs with the comparator offset at both signs at every corner, and with no offset and in the detuned cases at typ. The logic and flow rows hold at no process corner. The runs are numbered after the table.
 
 .. figure:: plots/sparam_codes.png
 
@@ -808,4 +808,4 @@ The following have not been run:
 - the held level's droop and pull (thold_droop) at corners other than typ; it is a bench with no row, which `signoff run` does not run;
 - the flow's timing with the slow and fast RC corners, because the flow extracts one RC corner and the script uses it at both Liberty corners.
 
-The crossings of the ranges were run once outside CI (`make crossings`), before the detector, comparator and hold-step benches were cut for cost, and they have not been run since. At slow_cold_tone_low the stepped detector bench gives a level 5.5 percent and a slope 2.7 percent higher than the table, because the former bench had not settled there (`signoff sim benches/crossings.toml detector --corner slow_cold_tone_low`, before and after the change, 2026-12-24). Crossings of the ranges holds every figure against its limit, and the failures are listed in signoff/pending with every other open item.
+The crossings of the ranges were run once outside CI (`make crossings`), before the detector, comparator and hold-step benches were cut for cost and before the gate driver, detector, track-and-hold and comparator were drawn, and they have not been run since. At slow_cold_tone_low the stepped detector bench gives a level 5.5 percent and a slope 2.7 percent higher than the table, because the former bench had not settled there (`signoff sim benches/crossings.toml detector --corner slow_cold_tone_low`, before and after the change, 2026-12-24). Crossings of the ranges holds every figure against its limit, and the failures are listed in signoff/pending with every other open item.

@@ -38,7 +38,7 @@ The circuits are hand-written SPICE on the kit's sg13_lv devices (one block a fi
 
 ## Results
 
-The table is the datasheet's (pohtrimswitch datasheet, Results), where the plots and the notes on each row are. typ is tt, 1.2 V, 27 C; slow_cold ss, 1.08 V, -40 C; slow_hot ss, 1.08 V, 85 C; fast_hot ff, 1.32 V, 85 C. Extracted core means the drawn swcore and trimbank as extracted with capacitance only, beside schematic netlists of the other blocks, so signoff itself reports those rows on the schematic. The RF rows are the worst over every code within 0.3 dB of the best Tx loss.
+The table is the datasheet's (pohtrimswitch datasheet, Results), where the plots and the notes on each row are. typ is tt, 1.2 V, 27 C; slow_cold ss, 1.08 V, -40 C; slow_hot ss, 1.08 V, 85 C; fast_hot ff, 1.32 V, 85 C. Extracted means that every analog block of the run is simulated from its drawn layout, extracted with capacitance only, beside the kit's own layouts of its buffer and gate cells and the lumped inductor model. Schematic means that no drawn block is in the run. The RF rows are the worst over every code within 0.3 dB of the best Tx loss.
 
 | Figure | Limit | Source | typ | slow_cold | slow_hot | fast_hot | Bench (run) |
 |---|---|---|---|---|---|---|---|
