@@ -208,6 +208,40 @@ The comparator has six device rows about one vertical axis, with three channels 
      - 4.2
      -
 
+Each block's configuration holds one row on the extracted block alone, at typ and the two extreme corners (run 21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Block row
+     - Limit
+     - typ
+     - slow_cold
+     - fast_hot
+   * - gatedrv, mid rail over vdd, Tx mode, code 0
+     - 0.45 to 0.55
+     - 0.500
+     - 0.500
+     - 0.500
+   * - envdet, slope from -1 to +1 dBm, 60 GHz at antn through 25 ohm (mV/dB)
+     - at least 40
+     - 72.1
+     - 78.7
+     - 61.4
+   * - trackhold, designed hold step 10 ns after the hold edge (mV)
+     - 3 to 9
+     - 6.96
+     - 8.12
+     - 6.88
+   * - sacomp, strobe edge to out at 1 mV (ns)
+     - at most 4.0
+     - 2.55
+     - 3.33
+     - 2.27
+
+The drawn areas are 2338 um2 (gatedrv), 6553 um2 (envdet), 3954 um2 (trackhold) and 8230 um2 (sacomp).
+
 The drawn figures come from signoff run of the two analog configurations on 2026-12-23, and the schematic figures from `signoff sim` of the same benches with --schematic at typ. The drawn wiring adds 209 fF to swcore and 214 fF to trimbank over all their nets.
 
 Inductors and wiring
@@ -280,8 +314,8 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 2.09
      - 2.16
      - 2.11
-     - extracted core
-     - sparam (20)
+     - extracted
+     - sparam (21)
    * - Tx insertion loss, schematic core (dB)
      -
      - 1.65
@@ -295,9 +329,9 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 2.41
      - 2.42
      - 2.51
-     - 2.49
-     - extracted core
-     - sparam (20)
+     - 2.50
+     - extracted
+     - sparam (21)
    * - Rx insertion loss, schematic core (dB)
      -
      - 2.41
@@ -312,8 +346,8 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 24.2
      - 22.7
      - 24.4
-     - extracted core
-     - sparam (20)
+     - extracted
+     - sparam (21)
    * - Tx-mode isolation, schematic core (dB)
      -
      - 24.6
@@ -324,12 +358,12 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - sparam (2)
    * - ANT return loss in Tx mode, 58 to 64 GHz (dB)
      - at least 10
-     - 14.2
-     - 13.6
+     - 13.9
+     - 13.3
+     - 14.3
      - 14.6
-     - 14.9
-     - extracted core
-     - sparam (20)
+     - extracted
+     - sparam (21)
    * - ANT return loss in Tx mode, schematic core (dB)
      -
      - 13.1
@@ -340,12 +374,12 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - sparam (2)
    * - ANT return loss in Rx mode, 58 to 64 GHz (dB)
      - at least 10
-     - 14.2
-     - 14.3
-     - 15.0
-     - 13.6
-     - extracted core
-     - sparam (20)
+     - 14.0
+     - 14.0
+     - 14.8
+     - 13.5
+     - extracted
+     - sparam (21)
    * - ANT return loss in Rx mode, schematic core (dB)
      -
      - 14.2
@@ -360,56 +394,56 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - 0
      - 0
      - 0
-     - extracted core
-     - sparam (20)
+     - extracted
+     - sparam (21)
    * - Input power at which a switch device first reaches 1.5 V (dBm)
      - at least 6
      - 12.5
-     - 12.5
      - 12.4
      - 12.4
-     - extracted core
-     - p1db (20)
+     - 12.4
+     - extracted
+     - p1db (21)
    * - Input 1 dB compression, Tx mode (dBm)
      -
      - 22.4
      - 21.6
      - 21.9
      - 23.3
-     - extracted core
-     - p1db (20)
+     - extracted
+     - p1db (21)
    * - Detector slope at 0 dBm into TX (mV/dB)
      - at least 15
-     - 74.9
-     - 81.7
-     - 66.8
-     - 62.5
-     - extracted core
-     - detector (20)
+     - 72.3
+     - 78.4
+     - 63.7
+     - 61.4
+     - extracted
+     - detector (21)
    * - Detector level at 0 dBm (mV)
      -
-     - 399
-     - 200
-     - 258
-     - 608
-     - extracted core
-     - detector (20)
+     - 358
+     - 160
+     - 219
+     - 568
+     - extracted
+     - detector (21)
    * - Detector error at code 0's hold edge after the fuse code (mV)
      - within 0.3
-     - 0.294
-     - 0.081
-     - 0.178
-     - 0.244
-     - extracted core
-     - det_settle (20)
+     - 0.303 (missed)
+     - 0.163
+     - 0.284
+     - 0.253
+     - extracted
+     - det_settle (21)
    * - Worst detector error where the search reads it, code 0 and the carries 3 to 4 and 7 to 8 (mV)
      - at most 0.3
-     - 0.294
-     - 0.452 (missed)
-     - 0.199
-     - 0.244
-     - extracted core
-     - det_settle (20)
+     - 0.303 (missed)
+     - 0.517 (missed)
+     - 0.284
+     - 0.253
+     - extracted
+     - det_settle (21)
    * - Hold step one slot after code 0 is taken, hold edge moved by plus and minus 300 ps (mV)
      -
      - 5.58 to 5.61
@@ -420,12 +454,12 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - thold_edge (14)
    * - Held level at code 0's hold edge against the settled live level, take from 330 mV below (mV)
      - within 0.3
-     - -0.0006
-     - -0.048
-     - -0.039
-     - 0.029
-     - schematic
-     - thold_step (20)
+     - 0.011
+     - 0.012
+     - -0.172
+     - -0.002
+     - extracted
+     - thold_step (21)
    * - Held level droop over the fifteen slots of a search (mV)
      -
      - 0.019
@@ -444,100 +478,100 @@ The table gives every figure at the four corners of the specification: typ (tt, 
      - thold_droop (17)
    * - Hold step under mismatch, 30 samples (mV)
      - at least 3
-     - 5.46 to 5.76
+     - 5.16 to 5.47
      -
      -
      -
-     - schematic
-     - thold_mismatch (20)
+     - extracted
+     - thold_mismatch (21)
    * - Comparator offset, 3-sigma bounds of 30 samples (mV)
      - within plus and minus 3
-     - -1.95 to 2.06
+     - -1.97 to 1.85
      -
      -
      -
-     - schematic
-     - comparator (20)
+     - extracted
+     - comparator (21)
    * - Trim circuitry current outside trim at 85 C, 12 dBm at TX, clock running (uA)
      - at most 10
-     - 2.85
-     - 2.57
-     - 2.57
-     - 4.67
-     - extracted core
-     - standby (20)
+     - 1.47
+     - 1.61
+     - 1.61
+     - 2.79
+     - extracted
+     - standby (21)
    * - Trim-mode supply current (mA)
      - at most 1.0
-     - 0.395
+     - 0.360
      -
      -
      -
-     - extracted core
-     - trimcur (20)
+     - extracted
+     - trimcur (21)
    * - Searched code above the best code, no offset (dB)
      - at most 0.3
      - 0
      -
      -
      -
-     - extracted core
-     - trim (20)
+     - extracted
+     - trim (21)
    * - Searched code above the best code, offset of -3 and +3 mV (dB)
      - at most 0.3
      - 0 and 0
      - 0 and 0
      - 0 and 0
      - 0 and 0
-     - extracted core
-     - trim (20)
+     - extracted
+     - trim (21)
    * - Searched code above the best code, L4 at 0.47 of its value (dB)
      - at most 0.15
-     - 0.085
+     - 0.082
      -
      -
      -
-     - extracted core
-     - trim (20)
+     - extracted
+     - trim (21)
    * - Code 0 above the best code, L4 at 0.47 of its value (dB)
      - at least 0.2
-     - 0.228
+     - 0.221
      -
      -
      -
-     - extracted core
-     - trim (20)
+     - extracted
+     - trim (21)
    * - Searched code above the best code, L4 at 0.47, offset of -3 and +3 mV (dB)
      - at most 0.15
-     - 0.017 and 0.032
-     - 0 and 0.130
-     - 0.031 and 0.031
-     - 0.077 and 0.023
-     - extracted core
-     - trim (20)
+     - 0.020 and 0.020
+     - 0.010 and 0.123
+     - 0.028 and 0.028
+     - 0.030 and 0.022
+     - extracted
+     - trim (21)
    * - Tx loss at the mid code 8 before trim (dB)
      -
-     - 2.03
-     - 2.18
+     - 2.04
+     - 2.19
      - 2.32
-     - 2.00
-     - extracted core
-     - trim (20)
+     - 1.99
+     - extracted
+     - trim (21)
    * - Searched code (best code with the detector on)
      -
      - 0 (0)
      -
      -
      -
-     - extracted core
-     - trim (20)
+     - extracted
+     - trim (21)
    * - Model Tx loss against the transistors, worst of 16 codes (dB)
      - at most 0.4
-     - 0.0063
-     - 0.0083
+     - 0.0064
+     - 0.0084
+     - 0.0091
      - 0.0090
-     - 0.0089
-     - model and extracted core
-     - model (20)
+     - model and extracted
+     - model (21)
    * - Failed checks of the logic bench around the model
      - 0
      - 0
@@ -601,6 +635,7 @@ Runs:
 18. `signoff sim signoff/pohtrimswitch.toml det_settle` at the four corners, 2026-12-24, with take as in the search and code 0 read at its hold edge.
 19. The CI run on a clean clone of commit 44a20f1, 2026-12-24 (`.ci/run`, 70 minutes on eight cores with other runs alongside): every row of the macro's sign-off at the corners that its configuration names.
 20. The CI run on a clean clone of commit e0e4b92, 2026-12-24 (`.ci/run`, 27.5 minutes on eight cores, 11,645 CPU seconds in the macro's sign-off): every row of the macro's sign-off at the corners that its configuration names, with the trim run at 1.75 ps steps and the block benches cut for cost (Simulation cost).
+21. The CI run on a clean clone of commit b9d65cc, 2026-12-25 (`.ci/run`, 37 minutes on eight cores, 15,813 CPU seconds in the macro's sign-off): every row of the macro's sign-off, with every analog block simulated from its drawn layout.
 
 .. figure:: plots/p1db.png
 
@@ -714,7 +749,7 @@ Drive the trim tone at 0 dBm within plus and minus 3 dB. The detector slope stay
 Simulation cost
 ---------------
 
-CI must finish within two hours on a machine with two cores, so the macro's sign-off has a budget of 12,000 CPU seconds summed over all of its simulator runs. Every deck ends by printing `cpu_s`, the user and system time of its ngspice process (benches/cpu_seconds.sh), and every command bench prints the time of the simulators that it ran. After the three sign-off runs, CI prints each run's figure, each bench's sum and the total, with the transistor count of each trim run (benches/cpu_report.py). A run that left no figure fails CI. The total is a figure to read and gates nothing.
+CI must finish within two hours on a machine with two cores, so the macro's sign-off has a budget of 12,000 CPU seconds summed over all of its simulator runs. Every deck ends by printing `cpu_s`, the user and system time of its ngspice process (benches/cpu_seconds.sh), and every command bench prints the time of the simulators that it ran. After the seven sign-off runs, CI prints each run's figure, each bench's sum and the total, with the transistor count of each trim run (benches/cpu_report.py). A run that left no figure fails CI. The total is a figure to read and gates nothing.
 
 .. list-table:: CPU seconds of the macro's sign-off
    :header-rows: 1
@@ -723,58 +758,72 @@ CI must finish within two hours on a machine with two cores, so the macro's sign
      - Runs
      - Before
      - After
+     - Drawn trim path
    * - trim
      - 18
      - 17,900 to 20,700 (997 to 1149 a run)
      - 7280 (396 to 419 a run)
+     - 9949 (533 to 582 a run)
    * - thold_mismatch
      - 30
      - 2867
      - 1573
+     - 2198
    * - det_settle
      - 4
      - 3243
      - 433
+     - 577
    * - detector
      - 4
      - 1778
      - 194
+     - 229
    * - standby
      - 4
      - 1091
      - 243
+     - 319
    * - thold_step
      - 4
      - 823
      - 867
+     - 1253
    * - comparator
      - 30
      - 533
      - 96
+     - 134
    * - p1db
      - 4
      - 469
      - 419
+     - 514
    * - trimcur
      - 1
      - 447
      - 196
+     - 189
    * - model
      - 4
      - 283
      - 86
+     - 130
    * - flow, logic and sparam
      - 6
      - 162
      - 107
+     - 112
    * - planted faults
      - 9
      - not measured
      - 150
+     - 210
    * - all
      -
      - 29,600 to 32,400, without the faults
      - 11,645
+     - 15,813
 
 The Before column comes from `signoff sim signoff/pohtrimswitch.toml` of every bench that a row uses, at the rows' corners and samples, on commit 5eb24bd, which adds only the CPU figures to the head of 2026-12-24, run three at a time on a shared machine. Its trim figures are the deck's analysis time in the CI run on a clean clone of commit 44a20f1 (run 19), with the same circuit. The After column comes from run 20 (the CI run on a clean clone of commit e0e4b92, 27.5 minutes on eight cores).
 
@@ -798,6 +847,10 @@ The block benches:
 Three cuts in the block benches did not hold. In thold_step, 1 ps steps moved the first-take error by 0.03 mV, a tenth of its limit, and its other errors by 10 to 15 percent. A 0.25 ps copy at typ gave acquisition errors of 0.1255, -0.0162 and -0.0200 mV, against 0.1274, -0.0135 and -0.0174 at 0.5 ps and 0.128, -0.0115 and -0.0155 at 1 ps, so the bench keeps 0.5 ps. In p1db, gear's truncation error sets the steps at high power, and a step limit of 0.5 ps in place of 0.25 ps saved nothing. Shorter windows in thold_mismatch and det_settle moved their figures, because the detector is still settling where they would start.
 
 History of the trim run. The first extracted trim run took 1617.7 CPU seconds at typ. The run at typ on the first-cut netlists took 1533.7 CPU seconds before and 866.6 after keeping the truncation tolerance at its default (`set xtrtol=7`), because ngspice lowers trtol to 1 whenever XSPICE devices are present and then splits the steps and rejects about a quarter of all points. The logic's clock, reset and trim_start come from a digital vector source whose edges sit where the analog pins cross mid-rail, plus the 20 ps bridge delay. Magic ties the capacitance of each resistor body to ground through 1e15 ohm only, and the deck sets rshunt=1e12, which took a 40 ns copy from 179 to 134 CPU seconds (design notes, Device count of the extracted trim run). The KLU solver saved about 2 percent, and starting the search sooner would save at most 3 percent, because the synchroniser cycles and the settled fused code before trim_start are fixed.
+
+The Drawn trim path column comes from run 21 (the CI run on a clean clone of commit b9d65cc, 37 minutes on eight cores), where every block is simulated from its drawn layout. The sum is 15,813 CPU seconds, 3,813 over the budget, and signoff/pending lists the miss. Drawing raised the trim run from 409.5 to 553.6 CPU seconds at typ. Its transistors grew from 155 to 177, because the extractor writes one transistor a finger (the comparator has 46 where its schematic had 36 devices) and the kit's buffer and gate cells now carry their drawn wiring, and every drawn net adds its wiring capacitance and couplings to the matrix. The same holds for the hold-step benches, which simulate the detector, the track-and-hold and the comparator, and for det_settle and p1db, which simulate the whole macro.
+
+Three cuts were made while drawing. The track-and-hold and the detector were redrawn with fewer, wider fingers (50 to 19 and 41 to 22), which took thold_edge from 273.9 to 187.8 CPU seconds at typ (design notes, Finger count of the drawn trim path). The comparator's pairs were drawn with four and two fingers of 20 and 10 um, so it has 46 fingers where its schematic's finger counts would have given 82. The hold-step and front-end benches shunt every node with 1e12 ohm, as the trim bench does. The standby bench now averages over a whole clock period, which added about 35 CPU seconds a corner (design notes, Standby current read over half a clock period). The budget would need the trim run near 400 CPU seconds again, which the step and the device count of the drawn blocks do not allow without a change of the trim bench's method.
 
 What is not measured yet
 ------------------------

@@ -287,3 +287,17 @@ Decision time of the drawn comparator
 -------------------------------------
 
 Wiring on the latch nodes slowed the decision at 1 mV from 2.28 ns on the schematic to 3.44 ns at typ in the first drawing (signoff sim sacomp_decision, typ, 2026-12-25). The short devices now sit against their channel rather than the tie strip, gate risers leave beyond the source, and the two outputs lie either side of en, which brought it to 2.55 ns at typ and 3.33 ns at slow_cold. The remaining loss is mostly wiring on xp and xn (about 0.24 ns) and on xpb and xnb (about 0.19 ns). The logic registers the decision at the clock's falling edge, about 4.8 ns after the strobe, so the row holds 4 ns at 1 mV. The 1 ns for 0.1 mV that the trim sequence asks for is not met even by the schematic (2.28 ns at 1 mV), and signoff/pending lists it.
+
+Detector start-up on the drawn trim path
+----------------------------------------
+
+With every block drawn, code 0 read 0.3027 mV above its settled value at its hold edge at typ, against 0.2924 mV before the comparator was drawn and a limit of 0.3 mV, and the carry 7 to 8 at slow_cold read 0.517 mV short (CI run of commit b9d65cc, 2026-12-25). The mid rail, the n lines of bits 0 and 3 and two bank islands were read every 0.5 ns on a copy of the typ deck of that run (plain ngspice, 2026-12-25). When the bank leaves fuse code 15 for code 0, fifteen islands leave vss for the mid rail. Their charge pulls the mid rail from 600 to 465 mV within 10 ns, and the 0.6 pF capacitor behind the 115 kohm divider gives it back at about 1 mV/ns. The n-line drivers' pMOS sources sit on that rail with their gates at vss, so they conduct in subthreshold and bring bit 3's line up at only 10 mV/ns. Det follows the islands' junction capacitance at ANT and still drifts down by about 0.04 mV/ns at the hold edge.
+
+Four changes were tried on copies of the decks of that run, with the figures at code 0's hold edge:
+
+- n-line drivers with 4 and 8 um pMOS: 0.341 and 0.350 mV at typ, because the faster pull drew the mid rail down to 390 mV;
+- a mid-rail capacitor of 40 um square: 0.273 mV at typ, 0.198 at slow_cold, 0.329 at slow_hot and 0.123 at fast_hot;
+- that capacitor with 4 um pMOS drivers: 0.130 mV at typ, 0.263 at slow_cold, 0.318 at slow_hot and 0.149 at fast_hot, with the carry 7 to 8 at slow_cold 0.551 mV short;
+- a 60 um capacitor with 4 um pMOS drivers: 0.070 mV at typ and 0.319 at slow_cold.
+
+Each moved the miss to another corner, and none changed the carry error at slow_cold, which the bank gates' own edges set (Detector error after a carry). The circuit is unchanged. detector_startup and detector_ringing are listed in signoff/pending with these attempts. A mid rail that holds its level under the islands' charge needs either a much lower divider impedance, against the 3 uA that the driver may draw, or a buffered rail, which is a change to the gate driver's architecture.

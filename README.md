@@ -42,39 +42,39 @@ The table is the datasheet's (pohtrimswitch datasheet, Results), where the plots
 
 | Figure | Limit | Source | typ | slow_cold | slow_hot | fast_hot | Bench (run) |
 |---|---|---|---|---|---|---|---|
-| Tx insertion loss at 60 GHz (dB) | at most 4.0 | extracted core | 2.06 | 2.09 | 2.16 | 2.11 | sparam (20) |
+| Tx insertion loss at 60 GHz (dB) | at most 4.0 | extracted | 2.06 | 2.09 | 2.16 | 2.11 | sparam (21) |
 | Tx insertion loss, schematic core (dB) |  | schematic | 1.65 | 1.76 | 1.83 | 1.63 | sparam (2) |
-| Rx insertion loss at 60 GHz (dB) | at most 3.5 | extracted core | 2.41 | 2.42 | 2.51 | 2.49 | sparam (20) |
+| Rx insertion loss at 60 GHz (dB) | at most 3.5 | extracted | 2.41 | 2.42 | 2.51 | 2.50 | sparam (21) |
 | Rx insertion loss, schematic core (dB) |  | schematic | 2.41 | 2.52 | 2.55 | 2.39 | sparam (2) |
-| Tx-mode isolation, 57 to 66 GHz (dB) | at least 18 | extracted core | 24.9 | 24.2 | 22.7 | 24.4 | sparam (20) |
+| Tx-mode isolation, 57 to 66 GHz (dB) | at least 18 | extracted | 24.9 | 24.2 | 22.7 | 24.4 | sparam (21) |
 | Tx-mode isolation, schematic core (dB) |  | schematic | 24.6 | 23.9 | 22.4 | 24.1 | sparam (2) |
-| ANT return loss in Tx mode, 58 to 64 GHz (dB) | at least 10 | extracted core | 14.2 | 13.6 | 14.6 | 14.9 | sparam (20) |
+| ANT return loss in Tx mode, 58 to 64 GHz (dB) | at least 10 | extracted | 13.9 | 13.3 | 14.3 | 14.6 | sparam (21) |
 | ANT return loss in Tx mode, schematic core (dB) |  | schematic | 13.1 | 13.9 | 13.8 | 12.2 | sparam (2) |
-| ANT return loss in Rx mode, 58 to 64 GHz (dB) | at least 10 | extracted core | 14.2 | 14.3 | 15.0 | 13.6 | sparam (20) |
+| ANT return loss in Rx mode, 58 to 64 GHz (dB) | at least 10 | extracted | 14.0 | 14.0 | 14.8 | 13.5 | sparam (21) |
 | ANT return loss in Rx mode, schematic core (dB) |  | schematic | 14.2 | 12.9 | 14.6 | 17.1 | sparam (2) |
-| Code of lowest Tx loss, detector off | 2 to 13 | extracted core | 0 | 0 | 0 | 0 | sparam (20) |
-| Input power at which a switch device first reaches 1.5 V (dBm) | at least 6 | extracted core | 12.5 | 12.5 | 12.4 | 12.4 | p1db (20) |
-| Input 1 dB compression, Tx mode (dBm) |  | extracted core | 22.4 | 21.6 | 21.9 | 23.3 | p1db (20) |
-| Detector slope at 0 dBm into TX (mV/dB) | at least 15 | extracted core | 74.9 | 81.7 | 66.8 | 62.5 | detector (20) |
-| Detector level at 0 dBm (mV) |  | extracted core | 399 | 200 | 258 | 608 | detector (20) |
-| Detector error at code 0's hold edge after the fuse code (mV) | within 0.3 | extracted core | 0.294 | 0.081 | 0.178 | 0.244 | det_settle (20) |
-| Worst detector error where the search reads it, code 0 and the carries 3 to 4 and 7 to 8 (mV) | at most 0.3 | extracted core | 0.294 | 0.452 (missed) | 0.199 | 0.244 | det_settle (20) |
+| Code of lowest Tx loss, detector off | 2 to 13 | extracted | 0 | 0 | 0 | 0 | sparam (21) |
+| Input power at which a switch device first reaches 1.5 V (dBm) | at least 6 | extracted | 12.5 | 12.4 | 12.4 | 12.4 | p1db (21) |
+| Input 1 dB compression, Tx mode (dBm) |  | extracted | 22.4 | 21.6 | 21.9 | 23.3 | p1db (21) |
+| Detector slope at 0 dBm into TX (mV/dB) | at least 15 | extracted | 72.3 | 78.4 | 63.7 | 61.4 | detector (21) |
+| Detector level at 0 dBm (mV) |  | extracted | 358 | 160 | 219 | 568 | detector (21) |
+| Detector error at code 0's hold edge after the fuse code (mV) | within 0.3 | extracted | 0.303 (missed) | 0.163 | 0.284 | 0.253 | det_settle (21) |
+| Worst detector error where the search reads it, code 0 and the carries 3 to 4 and 7 to 8 (mV) | at most 0.3 | extracted | 0.303 (missed) | 0.517 (missed) | 0.284 | 0.253 | det_settle (21) |
 | Hold step one slot after code 0 is taken, hold edge moved by plus and minus 300 ps (mV) |  | schematic | 5.58 to 5.61 | 5.08 to 5.10 | 5.28 to 5.29 | 6.04 to 6.05 | thold_edge (14) |
-| Held level at code 0's hold edge against the settled live level, take from 330 mV below (mV) | within 0.3 | schematic | -0.0006 | -0.048 | -0.039 | 0.029 | thold_step (20) |
+| Held level at code 0's hold edge against the settled live level, take from 330 mV below (mV) | within 0.3 | extracted | 0.011 | 0.012 | -0.172 | -0.002 | thold_step (21) |
 | Held level droop over the fifteen slots of a search (mV) |  | schematic | 0.019 |  |  |  | thold_droop (17) |
 | Held level change for each volt of live level change |  | schematic | 0.15 |  |  |  | thold_droop (17) |
-| Hold step under mismatch, 30 samples (mV) | at least 3 | schematic | 5.46 to 5.76 |  |  |  | thold_mismatch (20) |
-| Comparator offset, 3-sigma bounds of 30 samples (mV) | within plus and minus 3 | schematic | -1.95 to 2.06 |  |  |  | comparator (20) |
-| Trim circuitry current outside trim at 85 C, 12 dBm at TX, clock running (uA) | at most 10 | extracted core | 2.85 | 2.57 | 2.57 | 4.67 | standby (20) |
-| Trim-mode supply current (mA) | at most 1.0 | extracted core | 0.395 |  |  |  | trimcur (20) |
-| Searched code above the best code, no offset (dB) | at most 0.3 | extracted core | 0 |  |  |  | trim (20) |
-| Searched code above the best code, offset of -3 and +3 mV (dB) | at most 0.3 | extracted core | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | trim (20) |
-| Searched code above the best code, L4 at 0.47 of its value (dB) | at most 0.15 | extracted core | 0.085 |  |  |  | trim (20) |
-| Code 0 above the best code, L4 at 0.47 of its value (dB) | at least 0.2 | extracted core | 0.228 |  |  |  | trim (20) |
-| Searched code above the best code, L4 at 0.47, offset of -3 and +3 mV (dB) | at most 0.15 | extracted core | 0.017 and 0.032 | 0 and 0.130 | 0.031 and 0.031 | 0.077 and 0.023 | trim (20) |
-| Tx loss at the mid code 8 before trim (dB) |  | extracted core | 2.03 | 2.18 | 2.32 | 2.00 | trim (20) |
-| Searched code (best code with the detector on) |  | extracted core | 0 (0) |  |  |  | trim (20) |
-| Model Tx loss against the transistors, worst of 16 codes (dB) | at most 0.4 | model and extracted core | 0.0063 | 0.0083 | 0.0090 | 0.0089 | model (20) |
+| Hold step under mismatch, 30 samples (mV) | at least 3 | extracted | 5.16 to 5.47 |  |  |  | thold_mismatch (21) |
+| Comparator offset, 3-sigma bounds of 30 samples (mV) | within plus and minus 3 | extracted | -1.97 to 1.85 |  |  |  | comparator (21) |
+| Trim circuitry current outside trim at 85 C, 12 dBm at TX, clock running (uA) | at most 10 | extracted | 1.47 | 1.61 | 1.61 | 2.79 | standby (21) |
+| Trim-mode supply current (mA) | at most 1.0 | extracted | 0.360 |  |  |  | trimcur (21) |
+| Searched code above the best code, no offset (dB) | at most 0.3 | extracted | 0 |  |  |  | trim (21) |
+| Searched code above the best code, offset of -3 and +3 mV (dB) | at most 0.3 | extracted | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | trim (21) |
+| Searched code above the best code, L4 at 0.47 of its value (dB) | at most 0.15 | extracted | 0.082 |  |  |  | trim (21) |
+| Code 0 above the best code, L4 at 0.47 of its value (dB) | at least 0.2 | extracted | 0.221 |  |  |  | trim (21) |
+| Searched code above the best code, L4 at 0.47, offset of -3 and +3 mV (dB) | at most 0.15 | extracted | 0.020 and 0.020 | 0.010 and 0.123 | 0.028 and 0.028 | 0.030 and 0.022 | trim (21) |
+| Tx loss at the mid code 8 before trim (dB) |  | extracted | 2.04 | 2.19 | 2.32 | 1.99 | trim (21) |
+| Searched code (best code with the detector on) |  | extracted | 0 (0) |  |  |  | trim (21) |
+| Model Tx loss against the transistors, worst of 16 codes (dB) | at most 0.4 | model and extracted | 0.0064 | 0.0084 | 0.0091 | 0.0090 | model (21) |
 | Failed checks of the logic bench around the model | 0 | RTL and synthesised netlist | 0 |  |  |  | logic (9) |
 | Unknown outputs after reset, power-up failures | 0 and 0 | RTL and synthesised netlist | 0 and 0 |  |  |  | logic (9) |
 | Routing violations of trim_fsm | 0 | routed netlist | 0 |  |  |  | flow (10) |
@@ -103,8 +103,9 @@ Runs:
 18. `signoff sim signoff/pohtrimswitch.toml det_settle` at the four corners, 2026-12-24, with take as in the search and code 0 read at its hold edge.
 19. The CI run on a clean clone of commit 44a20f1, 2026-12-24 (`.ci/run`, 70 minutes on eight cores with other runs alongside): every row of the macro's sign-off at the corners that its configuration names.
 20. The CI run on a clean clone of commit e0e4b92, 2026-12-24 (`.ci/run`, 27.5 minutes on eight cores, 11,645 CPU seconds in the macro's sign-off): every row of the macro's sign-off at the corners that its configuration names, with the trim run at 1.75 ps steps and the block benches cut for cost (pohtrimswitch datasheet, Simulation cost).
+21. The CI run on a clean clone of commit b9d65cc, 2026-12-25 (`.ci/run`, 37 minutes on eight cores, 15,813 CPU seconds in the macro's sign-off): every row of the macro's sign-off, with every analog block simulated from its drawn layout.
 
-On the drawn core the lowest Tx loss lies at code 0 at every corner, because each on unit of the bank adds more loss than the match that it restores (Design notes, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range is missed and listed in signoff/pending with its three recorded attempts. The detuned case now runs with L4 at 0.47 of its value, where the lowest loss moves to code 15 and the search must move. The planted faults are caught: the core's M4 gate pin wired to g3, M3's driver output, in the front end fails isolation, L5 joined to antn instead of rxn fails model_agreement (2.08 dB at typ), the CBR feed without its via fails LVS of swcore, and a search that skips code 15 fails the logic bench. signoff/pending lists every open item.
+On the drawn core the lowest Tx loss lies at code 0 at every corner, because each on unit of the bank adds more loss than the match that it restores (Design notes, Best code on the drawn core). The search keeps code 0, which is also the best, so the trim rows are met, while best_code_range is missed and listed in signoff/pending with its three recorded attempts. The detuned case now runs with L4 at 0.47 of its value, where the lowest loss moves to code 15 and the search must move. With every block drawn, code 0's detector error at its hold edge is 0.303 mV at typ, 0.003 mV over its limit, and the macro's sign-off takes 15,813 CPU seconds against its budget of 12,000; both are listed in signoff/pending. The planted faults are caught: the core's M4 gate pin wired to g3, M3's driver output, in the front end fails isolation, L5 joined to antn instead of rxn fails model_agreement (2.08 dB at typ), the CBR feed without its via fails LVS of swcore, and a search that skips code 15 fails the logic bench. signoff/pending lists every open item.
 
 ## Commands
 
