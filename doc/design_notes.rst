@@ -293,8 +293,9 @@ Detector start-up on the drawn trim path
 
 With every block drawn, code 0 read 0.3027 mV above its settled value at its hold edge at typ, against 0.2924 mV before the comparator was drawn and a limit of 0.3 mV, and the carry 7 to 8 at slow_cold read 0.517 mV short (CI run of commit b9d65cc, 2026-12-25). The mid rail, the n lines of bits 0 and 3 and two bank islands were read every 0.5 ns on a copy of the typ deck of that run (plain ngspice, 2026-12-25). When the bank leaves fuse code 15 for code 0, fifteen islands leave vss for the mid rail. Their charge pulls the mid rail from 600 to 465 mV within 10 ns, and the 0.6 pF capacitor behind the 115 kohm divider gives it back at about 1 mV/ns. The n-line drivers' pMOS sources sit on that rail with their gates at vss, so they conduct in subthreshold and bring bit 3's line up at only 10 mV/ns. Det follows the islands' junction capacitance at ANT and still drifts down by about 0.04 mV/ns at the hold edge.
 
-Four changes were tried on copies of the decks of that run, with the figures at code 0's hold edge:
+Six changes were tried on copies of the decks of that run, with the figures at code 0's hold edge:
 
+- mid-rail capacitors of 28 and 32 um square: 0.299 and 0.287 mV at typ, 0.308 and 0.317 mV at slow_hot;
 - n-line drivers with 4 and 8 um pMOS: 0.341 and 0.350 mV at typ, because the faster pull drew the mid rail down to 390 mV;
 - a mid-rail capacitor of 40 um square: 0.273 mV at typ, 0.198 at slow_cold, 0.329 at slow_hot and 0.123 at fast_hot;
 - that capacitor with 4 um pMOS drivers: 0.130 mV at typ, 0.263 at slow_cold, 0.318 at slow_hot and 0.149 at fast_hot, with the carry 7 to 8 at slow_cold 0.551 mV short;
