@@ -187,7 +187,7 @@ Review of the revised plan
    * - R18
      - Circuit faults planted in swcore or trimbank would only break LVS once those are drawn.
      - blocks the faults check
-     - Circuit faults sit in blocks that stay schematic.
+     - Circuit faults sit where a patch still changes what the rows simulate: in a block that stays schematic or in the level above a drawn block.
      - [[fault]] in the sign-off configuration
      - The first circuit fault fed the M4 gate driver in gatedrv from mode instead of its complement, and gave 5.0 dB of isolation at typ against 18 dB (signoff sim sparam, typ, 2026-12-23). Since gatedrv is drawn, the fault sits in the front end, which wires the core's M4 gate pin to g3, so that the rows still simulate it. The model fault comes with the model.
    * - R19
@@ -277,7 +277,7 @@ Review of the plan for the drawn, costed macro
      - breaks the CPU budget
      - Drawn finger counts chosen from the budget, a lever on evaluations per point, and the device count printed beside each trim run's CPU seconds.
      - CI log
-     - Partly fixed: the trim run's time points were halved with a pre-warped tone, 36 transistors that switch nothing were removed, and CI prints each trim run's transistor count (155) beside its CPU seconds (CI run of commit e0e4b92, 2026-12-24). The finger counts of the drawn trim path wait for its layout.
+     - Partly fixed: the trim run's time points were halved with a pre-warped tone, 36 transistors that switch nothing were removed, and CI prints each trim run's transistor count (155) beside its CPU seconds (CI run of commit e0e4b92, 2026-12-24). The drawn trim path was drawn with fewer, wider fingers (track-and-hold 19, detector 22, comparator 46), and the trim run now holds 177 transistors and takes 533 to 582 CPU seconds, so the macro's sign-off takes 15,813 CPU seconds and misses its budget, which signoff/pending lists (CI run of commit b9d65cc, 2026-12-25).
    * - R29
      - A macro LVS cannot match a top with ideal inductors and wiring elements, and the routes from swcore to the macro edge have no estimate.
      - breaks the macro's LVS and margin
