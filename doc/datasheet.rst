@@ -848,7 +848,7 @@ Three cuts in the block benches did not hold. In thold_step, 1 ps steps moved th
 
 History of the trim run. The first extracted trim run took 1617.7 CPU seconds at typ. The run at typ on the first-cut netlists took 1533.7 CPU seconds before and 866.6 after keeping the truncation tolerance at its default (`set xtrtol=7`), because ngspice lowers trtol to 1 whenever XSPICE devices are present and then splits the steps and rejects about a quarter of all points. The logic's clock, reset and trim_start come from a digital vector source whose edges sit where the analog pins cross mid-rail, plus the 20 ps bridge delay. Magic ties the capacitance of each resistor body to ground through 1e15 ohm only, and the deck sets rshunt=1e12, which took a 40 ns copy from 179 to 134 CPU seconds (design notes, Device count of the extracted trim run). The KLU solver saved about 2 percent, and starting the search sooner would save at most 3 percent, because the synchroniser cycles and the settled fused code before trim_start are fixed.
 
-The Drawn trim path column comes from run 21 (the CI run on a clean clone of commit b9d65cc, 37 minutes on eight cores), where every block is simulated from its drawn layout. The sum is 15,813 CPU seconds, 3,813 over the budget, and signoff/pending lists the miss. Drawing raised the trim run from 409.5 to 553.6 CPU seconds at typ. Its transistors grew from 155 to 177, because the extractor writes one transistor a finger (the comparator has 46 where its schematic had 36 devices) and the kit's buffer and gate cells now carry their drawn wiring, and every drawn net adds its wiring capacitance and couplings to the matrix. The same holds for the hold-step benches, which simulate the detector, the track-and-hold and the comparator, and for det_settle and p1db, which simulate the whole macro.
+The Drawn trim path column comes from run 21 (the CI run on a clean clone of commit b9d65cc, 37 minutes on eight cores), where every block is simulated from its drawn layout. The sum is 15,813 CPU seconds, 3,813 over the budget, and signoff/pending lists the miss. A second CI run on a clean clone of commit 5015f94, with the same circuits and benches, took 16,486 CPU seconds with every figure unchanged, so the sum moves by about 4 percent with the machine. Drawing raised the trim run from 409.5 to 553.6 CPU seconds at typ. Its transistors grew from 155 to 177, because the extractor writes one transistor a finger (the comparator has 46 where its schematic had 36 devices) and the kit's buffer and gate cells now carry their drawn wiring, and every drawn net adds its wiring capacitance and couplings to the matrix. The same holds for the hold-step benches, which simulate the detector, the track-and-hold and the comparator, and for det_settle and p1db, which simulate the whole macro.
 
 Three cuts were made while drawing. The track-and-hold and the detector were redrawn with fewer, wider fingers (50 to 19 and 41 to 22), which took thold_edge from 273.9 to 187.8 CPU seconds at typ (design notes, Finger count of the drawn trim path). The comparator's pairs were drawn with four and two fingers of 20 and 10 um, so it has 46 fingers where its schematic's finger counts would have given 82. The hold-step and front-end benches shunt every node with 1e12 ohm, as the trim bench does. The standby bench now averages over a whole clock period, which added about 35 CPU seconds a corner (design notes, Standby current read over half a clock period). The budget would need the trim run near 400 CPU seconds again, which the step and the device count of the drawn blocks do not allow without a change of the trim bench's method.
 
