@@ -12,8 +12,6 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # GDS layer numbers of the metals and the vias above them
 METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
          "TopMetal1": 126, "TopMetal2": 134}
-VIA = {"Metal1": 19, "Metal2": 29, "Metal3": 49, "Metal4": 66, "Metal5": 125,
-       "TopMetal1": 133}
 LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
          "MIM": (36, 0), "Vmim": (129, 0), "PWellBlock": (46, 21), "EXTBlock": (111, 0),
          "NWell": (31, 0)}
@@ -128,8 +126,7 @@ class Frame:
             half = PAD[metal] / 2
             self.box(metal, x - half, y - half, x + half, y + half)
         for name in CUT[first:last]:
-            half = VIAS[name][1] / 2 + VIAS[name][3]
-            self.cut(name, x - half, y - half, x + half, y + half)
+            self.cut_at(name, x, y)
 
     def label(self, metal, text, x, y):
         point = self.point(x, y)

@@ -3,9 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LAYER, Drawing, Frame  # noqa: E402
-
-LAYER.setdefault("NWell", (31, 0))
+from kit import Drawing, Frame  # noqa: E402
 
 # Rows bottom to top: each row faces a channel of Metal3 tracks, one track a net. A net of one side
 # shares its track with its twin of the other, so that both rise alike; nets that cross the axis lie in

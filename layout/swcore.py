@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LAYER, Drawing, Frame, snap  # noqa: E402
+from kit import Drawing, Frame  # noqa: E402
 from wiring import ITF, parameter_file, read_stack  # noqa: E402
 
 # Finger count of M3 and of each M4 unit. Each finger's own gate resistance
